@@ -1,0 +1,44 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KIT := ihp-sg13g2
+CELLS := switch_quad sign_cell
+
+export PDK_ROOT
+
+# xschem needs a writable HOME with .xschem, which CI may not have
+XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/xschem_home)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SOURCES := $(wildcard dryphase/*.py dryphase/primitives/*.py)
+
+.PHONY: all layouts netlists signoff test pytest clean
+
+all: layouts netlists signoff
+
+layouts: $(GDS)
+
+netlists: $(NETLISTS)
+
+build/gds/%.gds: $(SOURCES)
+	$(PYTHON) -m dryphase build $*
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	mkdir -p "$(XSCHEM_HOME)/.xschem" build/netlist
+	HOME="$(XSCHEM_HOME)" PDK=$(KIT) xschem -n -s -q -x --rcfile "$(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc" \
+	  --tcl 'set undo_type memory; set lvs_netlist 1' -o build/netlist -N $*.spice xschem/$*.sch
+	@# xschem exits 0 when a symbol is missing, so look for its mark
+	! grep -q 'IS MISSING' $@
+
+signoff: layouts netlists
+	signoff run signoff/primitives.toml
+
+pytest: layouts netlists
+	$(PYTHON) -m pytest -q tests
+
+test: pytest signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,226 @@
+"""A row of NMOS switches with Metal3 buses, the layout behind switch_quad and sign_cell.
+
+Each switch has its even source/drain strips on net a and its odd strips on net b. Net a leaves
+downwards in Metal2 to a Metal3 bus below the row, net b upwards to a bus above it. Gates are
+contacted on one side and joined on Metal1 across neighbours that share the gate net.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from dryphase import magic
+from dryphase.draw import DrawError
+from dryphase.primitives import guard_ring
+
+DEVICE = "sg13_lv_nmos"
+
+# Layout constants in um
+DEVICE_GAP = 1.0
+GATE_BAR = 0.5
+BUS_WIDTH = 1.0
+BUS_SPACE = 0.6
+BUS_CLEARANCE = 0.8
+RING_CLEARANCE = 1.0
+BAND_SHARE = 0.4
+
+
+@dataclass(frozen=True)
+class Switch:
+    name: str
+    a: str
+    b: str
+    gate: str
+    gate_side: str
+    fingers: int
+
+
+@dataclass
+class DeviceShape:
+    cell: db.Cell
+    activ: db.DBox
+    strips: list
+    pads: list
+
+
+def check_size(kit, finger_width, length, fingers):
+    """Refuse a size past the kit's limits before Magic runs."""
+    limits = kit.mos_limits(DEVICE)
+    if not limits.min_width <= finger_width <= limits.max_width:
+        raise DrawError(
+            f"{DEVICE} finger width {finger_width} um is outside the kit's {limits.min_width} to {limits.max_width} um"
+        )
+    if not limits.min_length <= length <= limits.max_length:
+        raise DrawError(
+            f"{DEVICE} length {length} um is outside the kit's {limits.min_length} to {limits.max_length} um"
+        )
+    if not isinstance(fingers, int) or not 1 <= fingers <= limits.max_fingers:
+        raise DrawError(f"{DEVICE} finger count {fingers!r} is outside the kit's 1 to {limits.max_fingers}")
+    if fingers % 2:
+        raise DrawError(f"finger count {fingers} is odd; a switch row needs even counts so both ends are net a")
+    for value in (finger_width, length):
+        if abs(value / kit.rule("grid") - round(value / kit.rule("grid"))) > 1e-6:
+            raise DrawError(f"{value} um is off the kit's {kit.rule('grid')} um grid")
+
+
+def device(canvas, cache, build_folder, finger_width, length, fingers, gate_side):
+    """The generated device cell with its strips and gate pads, from Magic once per size."""
+    key = (finger_width, length, fingers, gate_side)
+    if key in cache:
+        return cache[key]
+    check_size(canvas.kit, finger_width, length, fingers)
+    name = f"nmos_w{finger_width:g}_l{length:g}_nf{fingers}_{gate_side}".replace(".", "p")
+    parameters = {
+        "w": finger_width,
+        "l": length,
+        "nf": fingers,
+        "topc": 1 if gate_side == "top" else 0,
+        "botc": 1 if gate_side == "bottom" else 0,
+        "viasrc": 0,
+        "viadrn": 0,
+        "viagate": 0,
+        "guard": 0,
+    }
+    gds_path, log_path = magic.generate(canvas.kit, DEVICE, parameters, Path(build_folder) / name)
+    cell = magic.read_device(canvas.layout, gds_path, name, log_path)
+    cache[key] = _measure(canvas, cell, finger_width, log_path)
+    return cache[key]
+
+
+def _measure(canvas, cell, finger_width, log_path):
+    layout = canvas.layout
+    activ = db.Region(cell.begin_shapes_rec(canvas.layer("Activ"))).bbox().to_dtype(layout.dbu)
+    strips, pads = [], []
+    for shape in cell.shapes(canvas.layer("Metal1")).each():
+        box = shape.dbbox()
+        (strips if box.height() > finger_width / 2 else pads).append(box)
+    strips.sort(key=lambda box: box.left)
+    pads.sort(key=lambda box: box.left)
+    if len(strips) < 2 or not pads:
+        raise DrawError(f"generated device {cell.name} has {len(strips)} strips and {len(pads)} gate pads (log: {log_path})")
+    return DeviceShape(cell=cell, activ=activ, strips=strips, pads=pads)
+
+
+def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="vss"):
+    """Draw a row of switches in a new top cell. Returns the cell."""
+    top = canvas.layout.create_cell(name)
+    cache = {}
+    shapes = [device(canvas, cache, build_folder, finger_width, length, s.fingers, s.gate_side) for s in switches]
+    _check_gate_groups(switches)
+
+    # place left to right
+    x = 0.0
+    placed = []
+    for switch, shape in zip(switches, shapes):
+        offset = canvas.grid(x - shape.cell.dbbox().left)
+        top.insert(db.DCellInstArray(shape.cell.cell_index(), db.DTrans(offset, 0.0)))
+        placed.append((switch, shape, offset))
+        x = offset + shape.cell.dbbox().right + DEVICE_GAP
+    row_left = placed[0][2] + placed[0][1].cell.dbbox().left
+    row_right = placed[-1][2] + placed[-1][1].cell.dbbox().right
+
+    # Strips are shortened on the gate side, so the bands use the span common to all devices
+    strip_bottom = max(strip.bottom for _, shape, _ in placed for strip in shape.strips)
+    strip_top = min(strip.top for _, shape, _ in placed for strip in shape.strips)
+    band = canvas.grid(BAND_SHARE * (strip_top - strip_bottom))
+    enclosure = canvas.kit.rule("V1_c1")
+
+    # source and drain bands on Metal2
+    for switch, shape, offset in placed:
+        left = offset + shape.strips[0].left
+        right = offset + shape.strips[-1].right
+        canvas.box(top, "Metal2", left, strip_bottom, right, strip_bottom + band)
+        canvas.box(top, "Metal2", left, strip_top - band, right, strip_top)
+        for index, strip in enumerate(shape.strips):
+            centre = offset + strip.center().x
+            if index % 2 == 0:
+                canvas.cut_column(top, "Via1", centre, strip_bottom + enclosure, strip_bottom + band - enclosure)
+            else:
+                canvas.cut_column(top, "Via1", centre, strip_top - band + enclosure, strip_top - enclosure)
+
+    # gate bars on Metal1
+    extent_bottom, extent_top = strip_bottom, strip_top
+    for group in _gate_groups(placed):
+        side = group[0][0].gate_side
+        left = min(offset + shape.pads[0].left for _, shape, offset in group)
+        right = max(offset + shape.pads[-1].right for _, shape, offset in group)
+        if side == "top":
+            bottom = min(shape.pads[0].bottom for _, shape, _ in group)
+            bar = (left, bottom, right, bottom + GATE_BAR)
+            extent_top = max(extent_top, bar[3])
+        else:
+            top_edge = max(shape.pads[0].top for _, shape, _ in group)
+            bar = (left, top_edge - GATE_BAR, right, top_edge)
+            extent_bottom = min(extent_bottom, bar[1])
+        canvas.box(top, "Metal1", *bar)
+        canvas.pin(top, "Metal1", group[0][0].gate, *bar)
+
+    # buses on Metal3, net a below and net b above
+    a_nets = _in_order(switch.a for switch in switches)
+    b_nets = _in_order(switch.b for switch in switches)
+    buses = {}
+    for index, net in enumerate(a_nets):
+        upper = extent_bottom - BUS_CLEARANCE - index * (BUS_WIDTH + BUS_SPACE)
+        buses[("a", net)] = (row_left, upper - BUS_WIDTH, row_right, upper)
+    for index, net in enumerate(b_nets):
+        lower = extent_top + BUS_CLEARANCE + index * (BUS_WIDTH + BUS_SPACE)
+        buses[("b", net)] = (row_left, lower, row_right, lower + BUS_WIDTH)
+    for (_, net), bus in buses.items():
+        canvas.box(top, "Metal3", *bus)
+        canvas.pin(top, "Metal3", net, bus[0], bus[1], bus[0] + BUS_WIDTH, bus[3])
+
+    # Metal2 risers from the bands to the buses
+    for switch, shape, offset in placed:
+        left = offset + shape.strips[0].left
+        right = offset + shape.strips[-1].right
+        bus = buses[("a", switch.a)]
+        canvas.box(top, "Metal2", left, bus[1], right, strip_bottom + band)
+        canvas.cuts(top, "Via2", left, bus[1], right, bus[3])
+        bus = buses[("b", switch.b)]
+        canvas.box(top, "Metal2", left, strip_top - band, right, bus[3])
+        canvas.cuts(top, "Via2", left, bus[1], right, bus[3])
+
+    # substrate ring
+    lowest = min(bus[1] for bus in buses.values())
+    highest = max(bus[3] for bus in buses.values())
+    guard_ring.draw(
+        canvas,
+        top,
+        (row_left - RING_CLEARANCE, lowest - RING_CLEARANCE, row_right + RING_CLEARANCE, highest + RING_CLEARANCE),
+        kind="p",
+        net=ring_net,
+    )
+    return top
+
+
+def _in_order(nets):
+    seen = []
+    for net in nets:
+        if net not in seen:
+            seen.append(net)
+    return seen
+
+
+def _gate_groups(placed):
+    groups = []
+    for item in placed:
+        switch = item[0]
+        if groups and groups[-1][-1][0].gate == switch.gate and groups[-1][-1][0].gate_side == switch.gate_side:
+            groups[-1].append(item)
+        else:
+            groups.append([item])
+    return groups
+
+
+def _check_gate_groups(switches):
+    seen = set()
+    previous = None
+    for switch in switches:
+        if switch.gate_side not in ("top", "bottom"):
+            raise DrawError(f"switch {switch.name}: gate side must be top or bottom, not {switch.gate_side!r}")
+        key = (switch.gate, switch.gate_side)
+        if key != previous and switch.gate in seen:
+            raise DrawError(f"switch {switch.name}: gate {switch.gate} is split across the row; place its switches side by side")
+        seen.add(switch.gate)
+        previous = key
