@@ -1,0 +1,156 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+# Volts across the switch, from the specification row
+ACROSS = 10e-3
+
+# Allowed gap between bench and hand figure
+TOLERANCE = 0.02
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|simulation\(s\) aborted|no simulations run", re.I | re.M)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def read_figure(text, name):
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=(.*)$", text)
+    if not found:
+        raise SimulationError(f"no line '{name} = ...' in the output")
+    if len(found) > 1:
+        raise SimulationError(f"{len(found)} lines '{name} = ...' in the output, where one was expected")
+    word = found[0].strip()
+    if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
+        raise SimulationError(f"'{name} = {word}' is not a number")
+    return float(word)
+
+
+def simulate(folder, deck, kit):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SimulationError("ngspice is not on PATH")
+    environment = dict(os.environ, PDK_ROOT=str(kit.root.parent), PDK=kit.name)
+    environment.pop("SPICE_USERINIT_DIR", None)
+    done = subprocess.run([ngspice, "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    if done.returncode != 0 or FAILURE.search(output):
+        raise SimulationError(f"ngspice failed on {deck} with exit code {done.returncode}:\n{output[-2000:]}")
+    return done.stdout
+
+
+def hand_resistance(conductance, overdrive):
+    """Resistance over ACROSS volts from the conductance and overdrive at 0 V across."""
+    if conductance <= 0 or overdrive <= ACROSS:
+        raise SimulationError(f"the switch is not on: gds {conductance} S, Vgs - Vth {overdrive} V")
+    # In triode I = gds0 (V - V^2 / (2 Vgt)), so the current falls
+    # short of gds0 V by V / (2 Vgt), about 0.7% at tt.
+    return 1 / (conductance * (1 - ACROSS / (2 * overdrive)))
+
+
+def agrees(bench, hand):
+    return abs(bench / hand - 1) <= TOLERANCE
+
+
+def project_copy(folder, kit, with_netlist=True):
+    """The bench in a copy of the project's layout, where its include finds the case netlist."""
+    if not kit.spiceinit.is_file():
+        raise SimulationError(f"the kit's {kit.spiceinit} is missing")
+    benches = folder / "benches"
+    benches.mkdir()
+    shutil.copy(kit.spiceinit, benches)
+    shutil.copy(ROOT / "benches" / "switch.sp", benches)
+    shutil.copy(CASES / "switch_operating_point.sp", benches)
+    if with_netlist:
+        netlist_for_simulation(folder / "build" / "netlist", kit)
+    return benches
+
+
+def netlist_for_simulation(folder, kit):
+    """The schematic netlisted with the kit's simulation format (XM lines), unlike the LVS netlist."""
+    xschem = shutil.which("xschem")
+    if xschem is None:
+        raise SimulationError("xschem is not on PATH")
+    folder.mkdir(parents=True)
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True)
+    environment = dict(os.environ, HOME=str(home), PDK_ROOT=str(kit.root.parent), PDK=kit.name)
+    command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(kit.xschemrc), "--tcl", "set undo_type memory; set top_is_subckt 1",
+               "-o", str(folder), "-N", "switch_quad.spice", str(ROOT / "xschem" / "switch_quad.sch")]
+    done = subprocess.run(command, env=environment, capture_output=True, text=True)
+    netlist = folder / "switch_quad.spice"
+    if done.returncode != 0 or not netlist.is_file() or "IS MISSING" in netlist.read_text():
+        raise SimulationError(f"xschem could not netlist switch_quad:\n{done.stdout[-1000:]}{done.stderr[-1000:]}")
+
+
+@pytest.fixture(scope="module")
+def benches(tmp_path_factory, kit):
+    return project_copy(tmp_path_factory.mktemp("switch"), kit)
+
+
+def test_bench_agrees_with_hand_figure(benches, kit):
+    bench = read_figure(simulate(benches, "switch.sp", kit), "ron_ohm")
+
+    point = simulate(benches, "switch_operating_point.sp", kit)
+    hand = hand_resistance(read_figure(point, "gds_siemens"), read_figure(point, "vgt_volt"))
+
+    assert agrees(bench, hand), f"bench {bench:.4g} ohm, hand {hand:.4g} ohm"
+
+
+def test_agreement_ends_at_tolerance():
+    assert agrees(11.5 * (1 + 0.99 * TOLERANCE), 11.5)
+    assert not agrees(11.5 * (1 + 1.01 * TOLERANCE), 11.5)
+    assert not agrees(11.5 * (1 - 1.01 * TOLERANCE), 11.5)
+    assert not agrees(11.5 / 2, 11.5)
+
+
+def test_figure_is_read():
+    assert read_figure("Doing analysis at TEMP = 27.000000\nron_ohm = 1.153296e+01\n", "ron_ohm") == 11.53296
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "Doing analysis at TEMP = 27.000000\n",
+    "ron_ohm_max = 1.3e+01\n",
+])
+def test_missing_figure_fails(text):
+    with pytest.raises(SimulationError, match="no line"):
+        read_figure(text, "ron_ohm")
+
+
+@pytest.mark.parametrize("value", ["", "nan", "1.15.3", "1.153296e+01Warning", "1e999", "failed"])
+def test_garbled_figure_fails(value):
+    with pytest.raises(SimulationError, match="not a number"):
+        read_figure(f"ron_ohm = {value}\n", "ron_ohm")
+
+
+def test_repeated_figure_fails():
+    with pytest.raises(SimulationError, match="where one was expected"):
+        read_figure("ron_ohm = 11.5\nron_ohm = 11.6\n", "ron_ohm")
+
+
+def test_switch_that_is_off_fails():
+    with pytest.raises(SimulationError, match="not on"):
+        hand_resistance(0.087, 0.004)
+
+
+def test_missing_ngspice_fails(monkeypatch, tmp_path, kit):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError, match="ngspice is not on PATH"):
+        simulate(tmp_path, "switch.sp", kit)
+
+
+def test_missing_netlist_fails(tmp_path, kit):
+    benches = project_copy(tmp_path, kit, with_netlist=False)
+    with pytest.raises(SimulationError, match="ngspice failed"):
+        simulate(benches, "switch.sp", kit)
