@@ -19,7 +19,7 @@ DEVICE = "sg13_lv_nmos"
 # Layout constants in um
 DEVICE_GAP = 1.0
 GATE_BAR = 0.5
-BUS_WIDTH = 1.0
+BUS_WIDTH = 2.0
 BUS_SPACE = 0.6
 BUS_CLEARANCE = 0.8
 RING_CLEARANCE = 1.0
@@ -166,9 +166,11 @@ def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="v
     for index, net in enumerate(b_nets):
         lower = extent_top + BUS_CLEARANCE + index * (BUS_WIDTH + BUS_SPACE)
         buses[("b", net)] = (row_left, lower, row_right, lower + BUS_WIDTH)
+    # The pin sits at the middle of its bus so that both switches on a net see alike wiring
     for (_, net), bus in buses.items():
         canvas.box(top, "Metal3", *bus)
-        canvas.pin(top, "Metal3", net, bus[0], bus[1], bus[0] + BUS_WIDTH, bus[3])
+        middle = (bus[0] + bus[2]) / 2
+        canvas.pin(top, "Metal3", net, middle - BUS_WIDTH / 2, bus[1], middle + BUS_WIDTH / 2, bus[3])
 
     # Metal2 risers from the bands to the buses
     for switch, shape, offset in placed:
