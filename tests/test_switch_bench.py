@@ -70,27 +70,29 @@ def project_copy(folder, kit, with_netlist=True):
     benches.mkdir()
     shutil.copy(kit.spiceinit, benches)
     shutil.copy(ROOT / "benches" / "switch.sp", benches)
+    shutil.copy(ROOT / "benches" / "sign.sp", benches)
     shutil.copy(CASES / "switch_operating_point.sp", benches)
     if with_netlist:
-        netlist_for_simulation(folder / "build" / "netlist", kit)
+        for cell in ("switch_quad", "sign_cell"):
+            netlist_for_simulation(folder / "build" / "netlist", kit, cell)
     return benches
 
 
-def netlist_for_simulation(folder, kit):
+def netlist_for_simulation(folder, kit, cell):
     """The schematic netlisted with the kit's simulation format (XM lines), unlike the LVS netlist."""
     xschem = shutil.which("xschem")
     if xschem is None:
         raise SimulationError("xschem is not on PATH")
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, HOME=str(home), PDK_ROOT=str(kit.root.parent), PDK=kit.name)
     command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(kit.xschemrc), "--tcl", "set undo_type memory; set top_is_subckt 1",
-               "-o", str(folder), "-N", "switch_quad.spice", str(ROOT / "xschem" / "switch_quad.sch")]
+               "-o", str(folder), "-N", f"{cell}.spice", str(ROOT / "xschem" / f"{cell}.sch")]
     done = subprocess.run(command, env=environment, capture_output=True, text=True)
-    netlist = folder / "switch_quad.spice"
+    netlist = folder / f"{cell}.spice"
     if done.returncode != 0 or not netlist.is_file() or "IS MISSING" in netlist.read_text():
-        raise SimulationError(f"xschem could not netlist switch_quad:\n{done.stdout[-1000:]}{done.stderr[-1000:]}")
+        raise SimulationError(f"xschem could not netlist {cell}:\n{done.stdout[-1000:]}{done.stderr[-1000:]}")
 
 
 @pytest.fixture(scope="module")
@@ -105,6 +107,13 @@ def test_bench_agrees_with_hand_figure(benches, kit):
     hand = hand_resistance(read_figure(point, "gds_siemens"), read_figure(point, "vgt_volt"))
 
     assert agrees(bench, hand), f"bench {bench:.4g} ohm, hand {hand:.4g} ohm"
+
+
+def test_sign_bench_scales_with_segment_width(benches, kit):
+    # Segment 0 is 2 of 20 fingers, so the odd-code switch is ten times the even one
+    output = simulate(benches, "sign.sp", kit)
+    ratio = read_figure(output, "odd_ohm") / read_figure(output, "even_ohm")
+    assert agrees(ratio, 10.0), f"odd over even is {ratio:.3f}"
 
 
 def test_agreement_ends_at_tolerance():
