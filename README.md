@@ -1,0 +1,111 @@
+# dryphase
+
+dryphase is a Python library of layout primitives for the IHP SG13G2 process and the RF blocks we build from them. Its reference block is a true time delay element at 2.4 to 2.5 GHz for full-duplex cancellers, after "Multi-band RF Time Delay Element Based on Frequency Translation". Passive 25% mixers move the signal to baseband, an RC low-pass with a 3-bit cmim bank delays it, sign cells set the carrier phase in 45° steps, and an npn13G2 CML divider makes the clock.
+
+This release holds the first two signal-path cells, switch_quad and sign_cell, with the guard ring generator.
+
+## Running it
+
+On a fresh machine with the tools below, from the top of a clone:
+
+```
+make
+make test
+```
+
+`make` builds every layout and netlist from source and runs sign-off of the primitives. `make test` does the same, runs the tests, and prints `signoff/pending`. `.ci/run` installs the Python packages and calls `make test`.
+
+## What it needs
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, benches over corners, planted faults |
+| Magic | device layouts from the kit's generators |
+| KLayout's Python module `klayout` | placement, wiring, pins and the GDS |
+| xschem | schematics, netlisted as the LVS reference |
+| ngspice | benches and tests, with the kit's models |
+| IHP SG13G2 under `PDK_ROOT` | models, generators, rules (`PDK_ROOT` defaults to /opt/pdk) |
+| python3 with numpy, klayout and pytest | the library and its tests |
+
+`signoff` is a tool that the project needs and does not contain. A cell is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`, and the release is not signed off.
+
+Every tool that the plan names is used as named. None is replaced.
+
+## Cells
+
+| cell | what it is | signed-off instance |
+|---|---|---|
+| switch_quad | four sg13_lv_nmos switches of one width, two gate nets | 54 µm each at 0.13 µm, 10 fingers of 5.4 µm (the up-conversion set) |
+| sign_cell | straight switches on A, crossed switches on B, each in two segments with their own enables | segment 0 is 2 fingers and segment 1 is 18 fingers of 5.4 µm, 108 µm per switch in all |
+| guard_ring | closed ptap or ntap ring with Metal1 around a box | used by both cells |
+
+switch_quad is the double-balanced quad of the mixers.
+
+| port | connects |
+|---|---|
+| a_p, a_n | one side of the quad, the baseband or RF pair |
+| b_p, b_n | the other side |
+| lo_p | gates of the straight switches a_p to b_p and a_n to b_n |
+| lo_n | gates of the crossed switches a_p to b_n and a_n to b_p |
+| vss | substrate ring |
+
+sign_cell sits between a baseband pair and an up-conversion path. With every enable low it is open and draws no current. On an odd phase code the decoder keeps only segment 0 on, which raises the switch to about 60 Ω (architecture, "Baseband, delay and the sign cells").
+
+| port | connects |
+|---|---|
+| bb_p, bb_n | baseband pair |
+| path_p, path_n | up-conversion path pair |
+| a0, a1 | segment 0 and segment 1 of the straight switches bb_p to path_p and bb_n to path_n |
+| b0, b1 | segment 0 and segment 1 of the crossed switches bb_p to path_n and bb_n to path_p |
+| vss | substrate ring |
+
+## How a layout is made
+
+`python -m dryphase build CELL` draws a cell into `build/gds/CELL.gds`. A generator parameter can be changed with `--set`, for example `--set width=40 --set fingers=8 --set name=quad_40`. Sizes past the kit's limits are refused before Magic runs.
+
+Each device comes from the kit's Magic generator (`magic::gencell sg13g2::sg13_lv_nmos`), run in batch in its own folder under `build/magic`. We turn off the generator's Metal2 via stubs (viasrc, viadrn and viagate), because on a lone device they break M2.d and M1.b. The device labels are dropped, and klayout.db adds the wiring: a Metal2 band and Via1 on the lower part of one terminal's strips and the upper part of the other's, Metal2 risers to 2 µm Metal3 buses below and above the row, and a Metal1 bar over the gate contacts of each gate net. A lone device already fails LU.b, so every cell has a ptap guard ring.
+
+The schematics under `xschem/` are drawn apart from the generators and netlisted by `make` into `build/netlist/CELL.spice`, the LVS reference.
+
+## Results
+
+All figures below are from the extracted layout with wire resistance (`parasitics = "rc"`) unless marked as schematic.
+
+On-resistance of one switch of switch_quad, gate at vdd and 10 mV across, printed by `signoff sim signoff/primitives.toml switch --corner tt,slow_hot,slow_cold,fast_cold` (add `--schematic` for the second column):
+
+| corner | extracted | schematic | stretch row, at most 13 Ω |
+|---|---|---|---|
+| tt | 13.92 Ω | 11.53 Ω | missed |
+| slow_hot (ss, 1.14 V, 85 °C) | 16.95 Ω | 14.57 Ω | missed |
+| slow_cold (ss, 1.14 V, -40 °C) | 14.28 Ω | 11.90 Ω | missed |
+| fast_cold (ff, 1.26 V, -40 °C) | 12.14 Ω | 9.75 Ω | met |
+
+The row is a stretch row and gates nothing. About 2.4 Ω of the extracted figure is contact, via and strip resistance, which we keep in the figure because the mixer sees it. The tt schematic figure agrees within 0.1% with a hand calculation from the switch's conductance at its operating point (`python3 -m pytest tests/test_switch_bench.py`).
+
+Sign cell straight switch, printed by `signoff sim signoff/primitives.toml sign --corner tt,slow_hot,slow_cold,fast_cold`:
+
+| corner | odd code, segment 0 | even code, both segments |
+|---|---|---|
+| tt | 66.1 Ω | 7.80 Ω |
+| slow_hot | 81.3 Ω | 9.32 Ω |
+| slow_cold | 67.9 Ω | 7.98 Ω |
+| fast_cold | 57.2 Ω | 6.91 Ω |
+
+The two sign cell rows (odd code 54 to 66 Ω, even code at most 8 Ω) are our own stretch targets from the plan's 60 Ω, not rows of the specification. Their sizes come back in the switch-level study of release 0.2.
+
+Cell areas from `signoff run signoff/primitives.toml`: switch_quad 548.5 µm², sign_cell 1056.1 µm². The Metal3 buses are 2 µm wide with their pins at the middle. With 1 µm buses the cells are 20% smaller, but the tt on-resistance rose from 13.92 to 15.15 Ω in the same run.
+
+## What is still open
+
+Everything not yet met or built is listed in `signoff/pending`, which CI prints. The cells do not yet carry dummy gates at the ends of their rows, which come with the layout checker.
+
+## Repository
+
+| path | holds |
+|---|---|
+| `dryphase/` | `kit.py` (kit paths, layers, rules and limits), `magic.py` (the generator runs), `draw.py` (wires, vias, pins), `primitives/` |
+| `xschem/` | schematics and symbols |
+| `benches/` | ngspice decks that signoff runs |
+| `signoff/` | the configuration, copies of the locked limits, and `pending` |
+| `doc/` | the design review table and design notes |
+| `tests/` | pytest, with `cases/` for inputs we write |
