@@ -93,7 +93,7 @@ Sign cell straight switch, printed by `signoff sim signoff/primitives.toml sign 
 
 The two sign cell rows (odd code 54 to 66 Ω, even code at most 8 Ω) are our own stretch targets from the plan's 60 Ω, not rows of the specification. Their sizes come back in the switch-level study of release 0.2.
 
-Cell areas from `signoff run signoff/primitives.toml`: switch_quad 548.5 µm², sign_cell 1056.1 µm². The Metal3 buses are 2 µm wide with their pins at the middle. With 1 µm buses the cells are 20% smaller, but the tt on-resistance rose from 13.92 to 15.15 Ω in the same run.
+Cell areas from `signoff run signoff/primitives.toml`: switch_quad 548.5 µm², sign_cell 1056.1 µm². The Metal3 buses are 2 µm wide with their pins at the middle. With BUS_WIDTH set to 1 µm in `dryphase/primitives/switches.py` the cells were 20% smaller, but `signoff run signoff/primitives.toml` then gave 15.15 Ω at tt instead of 13.92 Ω.
 
 ## What is still open
 
