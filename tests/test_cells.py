@@ -1,0 +1,46 @@
+import klayout.db as db
+import pytest
+
+from dryphase.draw import Canvas
+from dryphase.primitives import guard_ring, sign_cell, switch_quad
+
+CELLS = {
+    "switch_quad": (switch_quad.draw, switch_quad.PORTS),
+    "sign_cell": (sign_cell.draw, sign_cell.ports(sign_cell.SIGNED_OFF["segments"])),
+}
+
+
+@pytest.fixture(scope="module", params=sorted(CELLS))
+def built(request, kit, tmp_path_factory):
+    draw, ports = CELLS[request.param]
+    canvas = Canvas(kit)
+    cell = draw(canvas, tmp_path_factory.mktemp(request.param))
+    return canvas, cell, ports
+
+
+def labels(canvas, cell):
+    found = set()
+    for name in ("Metal1.text", "Metal3.text"):
+        for shape in cell.shapes(canvas.layer(name)).each(db.Shapes.STexts):
+            found.add(shape.text_string)
+    return found
+
+
+def test_every_port_is_labelled_once(built):
+    canvas, cell, ports = built
+    assert labels(canvas, cell) == set(ports)
+
+
+def test_devices_sit_inside_a_closed_ring(built, kit):
+    canvas, cell, _ = built
+    devices = db.Region(cell.begin_shapes_rec(canvas.layer("GatPoly"))).bbox().to_dtype(canvas.layout.dbu)
+    box = (devices.left, devices.bottom, devices.right, devices.top)
+    assert guard_ring.is_closed(kit, canvas.layout, cell, box)
+
+
+def test_switch_quad_has_four_devices_of_the_signed_off_size(kit, tmp_path):
+    canvas = Canvas(kit)
+    cell = switch_quad.draw(canvas, tmp_path)
+    gates = db.Region(cell.begin_shapes_rec(canvas.layer("GatPoly"))) & db.Region(cell.begin_shapes_rec(canvas.layer("Activ")))
+    width = sum(polygon.bbox().height() for polygon in gates.merged().each()) * canvas.layout.dbu
+    assert width == pytest.approx(4 * switch_quad.SIGNED_OFF["width"])
