@@ -35,7 +35,7 @@ def test_devices_sit_inside_a_closed_ring(built, kit):
     canvas, cell, _ = built
     devices = db.Region(cell.begin_shapes_rec(canvas.layer("GatPoly"))).bbox().to_dtype(canvas.layout.dbu)
     box = (devices.left, devices.bottom, devices.right, devices.top)
-    assert guard_ring.is_closed(kit, canvas.layout, cell, box)
+    assert guard_ring.is_closed(kit, canvas.layout, cell, box, kind="p")
 
 
 def test_switch_quad_has_four_devices_of_the_signed_off_size(kit, tmp_path):

@@ -76,13 +76,18 @@ def encloses(region, box):
     return False
 
 
-def is_closed(kit, layout, cell, box):
-    """Whether cell carries a closed ring of Activ and of Metal1 around box (um), each in one piece."""
-    inner = db.DBox(*box).to_itype(layout.dbu)
-    for layer_name in ("Activ", "Metal1"):
+def is_closed(kit, layout, cell, box, kind="p"):
+    """Whether cell carries a closed ring of Activ, Metal1 and the tap's implant or well around box (um)."""
+    if kind not in DEFAULT_WIDTH:
+        raise DrawError(f"guard ring kind must be 'p' or 'n', not {kind!r}")
+
+    # the implant and the well reach inwards past the ring's Activ
+    tap_layer, reach = ("pSD", IMPLANT_ENCLOSURE) if kind == "p" else ("NWell", NWELL_ENCLOSURE)
+    for layer_name, margin in (("Activ", 0.0), ("Metal1", 0.0), (tap_layer, reach)):
         layer_index = layout.find_layer(*kit.layer(layer_name))
         if layer_index is None:
             return False
+        inner = db.DBox(*box).enlarged(-margin, -margin).to_itype(layout.dbu)
         if not encloses(db.Region(cell.begin_shapes_rec(layer_index)), inner):
             return False
     return True
