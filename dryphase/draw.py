@@ -1,16 +1,14 @@
 """Wires, vias, pins and labels on klayout.db cells, in microns."""
 
-import math
-
 import klayout.db as db
 
-# Cut layers with their metal below and above, and the rule names of size, space, array space and enclosure
+# Rule names of each cut's size, space, space in large arrays and enclosure
 CUTS = {
-    "Cont": ("Activ", "Metal1", "Cnt_a", "Cnt_b", "Cnt_b1", "Cnt_c"),
-    "Via1": ("Metal1", "Metal2", "V1_a", "V1_b", "V1_b1", "V1_c1"),
-    "Via2": ("Metal2", "Metal3", "Vn_a", "Vn_b", "Vn_b1", "Vn_c1"),
-    "Via3": ("Metal3", "Metal4", "Vn_a", "Vn_b", "Vn_b1", "Vn_c1"),
-    "Via4": ("Metal4", "Metal5", "Vn_a", "Vn_b", "Vn_b1", "Vn_c1"),
+    "Cont": ("Cnt_a", "Cnt_b", "Cnt_b1", "Cnt_c"),
+    "Via1": ("V1_a", "V1_b", "V1_b1", "V1_c1"),
+    "Via2": ("Vn_a", "Vn_b", "Vn_b1", "Vn_c1"),
+    "Via3": ("Vn_a", "Vn_b", "Vn_b1", "Vn_c1"),
+    "Via4": ("Vn_a", "Vn_b", "Vn_b1", "Vn_c1"),
 }
 
 # Array size past which the wider array spacing applies
@@ -49,8 +47,8 @@ class Canvas:
         return shape
 
     def cuts(self, cell, cut, left, bottom, right, top):
-        """Fill a box with an array of cuts, kept the enclosure rule inside the box. Returns the count."""
-        below, above, size_rule, space_rule, array_rule, enclosure_rule = CUTS[cut]
+        """Fill a box with an array of cuts, their enclosure rule kept inside the box. Returns the count."""
+        size_rule, space_rule, array_rule, enclosure_rule = CUTS[cut]
         size = self.kit.rule(size_rule)
         enclosure = self.kit.rule(enclosure_rule)
         inner_width = right - left - 2 * enclosure
@@ -79,7 +77,7 @@ class Canvas:
 
     def cut_column(self, cell, cut, x_centre, bottom, top):
         """One column of cuts centred on x between bottom and top, which the caller keeps enclosed."""
-        size_rule, space_rule = CUTS[cut][2], CUTS[cut][3]
+        size_rule, space_rule = CUTS[cut][:2]
         size = self.kit.rule(size_rule)
         pitch = size + self.kit.rule(space_rule)
         rows = 1 + int((top - bottom - size) / pitch + 1e-9)
@@ -90,17 +88,6 @@ class Canvas:
         for row in range(rows):
             self.box(cell, cut, x0, y0 + row * pitch, x0 + size, y0 + row * pitch + size)
         return rows
-
-    def via_stack(self, cell, lower, upper, left, bottom, right, top):
-        """Metal from lower to upper over a box, with every cut between them."""
-        order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-        first, last = order.index(lower), order.index(upper)
-        if first >= last:
-            raise DrawError(f"no via from {lower} up to {upper}")
-        for index in range(first, last + 1):
-            self.box(cell, order[index], left, bottom, right, top)
-        for index in range(first, last):
-            self.cuts(cell, f"Via{index + 1}", left, bottom, right, top)
 
     def pin(self, cell, metal, net, left, bottom, right, top):
         """A port: pin shape and text label on a metal, over drawn metal of the same box."""
@@ -115,6 +102,3 @@ class Canvas:
         options.select_cell(cell.cell_index())
         self.layout.write(str(path), options)
 
-
-def snap_up(value, step):
-    return math.ceil(value / step - 1e-9) * step
