@@ -1,4 +1,5 @@
 import argparse
+import inspect
 import os
 import sys
 import tempfile
@@ -37,10 +38,11 @@ def build(cell_name, gds_folder, run_folder, kit_name, parameters):
     canvas = Canvas(kit)
     options = dict(parse_parameter(text) for text in parameters)
     name = str(options.pop("name", cell_name))
-    try:
-        cell = CELLS[cell_name](canvas, Path(run_folder) / cell_name, name=name, **options)
-    except TypeError as error:
-        raise DrawError(f"{cell_name}: {error}") from None
+    allowed = set(inspect.signature(CELLS[cell_name]).parameters) - {"canvas", "build_folder", "name"}
+    unknown = sorted(set(options) - allowed)
+    if unknown:
+        raise DrawError(f"{cell_name} has no parameter {', '.join(unknown)}; it takes {', '.join(sorted(allowed))}")
+    cell = CELLS[cell_name](canvas, Path(run_folder) / cell_name, name=name, **options)
 
     # write beside the target and rename, so a failed build leaves the old GDS in place
     gds_folder = Path(gds_folder)

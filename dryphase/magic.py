@@ -11,7 +11,7 @@ DONE_MARK = "dryphase: generation done"
 ERROR_MARK = "dryphase: generation failed:"
 
 # Magic clamps a bad parameter to its limit and reports it on stderr only, so these are errors too.
-MAGIC_COMPLAINTS = re.compile(r"must be|can't be|must be an integer|Error|error:", re.IGNORECASE)
+MAGIC_COMPLAINTS = re.compile(r"must be|can't be|error", re.IGNORECASE)
 
 
 class MagicError(Exception):
