@@ -80,7 +80,7 @@ On-resistance of one switch of switch_quad, gate at vdd and 10 mV across, printe
 | slow_cold (ss, 1.14 V, -40 °C) | 14.28 Ω | 11.90 Ω | missed |
 | fast_cold (ff, 1.26 V, -40 °C) | 12.14 Ω | 9.75 Ω | met |
 
-The row is a stretch row and gates nothing. About 2.4 Ω of the extracted figure is contact, via and strip resistance, which we keep in the figure because the mixer sees it. The tt schematic figure agrees within 0.1% with a hand calculation from the switch's conductance at its operating point (`python3 -m pytest tests/test_switch_bench.py`).
+The row is a stretch row and gates nothing. About 2.4 Ω of the extracted figure is contact, via and strip resistance, which we keep in the figure because the mixer sees it. At tt the bench agrees within 2% with a hand calculation from the switch's conductance at its operating point, which `python3 -m pytest tests/test_switch_bench.py` checks on the schematic.
 
 Sign cell straight switch, printed by `signoff sim signoff/primitives.toml sign --corner tt,slow_hot,slow_cold,fast_cold`:
 
