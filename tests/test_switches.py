@@ -48,9 +48,9 @@ def test_width_off_grid_is_refused(kit, tmp_path, no_magic):
 
 def test_split_gate_is_refused(kit, tmp_path, no_magic):
     row = [
-        switches.Switch("one", "a", "b", "g", "top", 2),
-        switches.Switch("two", "a", "b", "h", "top", 2),
-        switches.Switch("three", "a", "b", "g", "top", 2),
+        switches.Switch("one", "a", "b", "g", 2),
+        switches.Switch("two", "a", "b", "h", 2),
+        switches.Switch("three", "a", "b", "g", 2),
     ]
     with pytest.raises(DrawError, match="split across the row"):
         switches._check_gate_groups(row)

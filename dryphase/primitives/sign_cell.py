@@ -18,8 +18,8 @@ def switch_list(segments):
     for control, kind, crossing in (("a", "straight", False), ("b", "crossed", True)):
         for index, fingers in enumerate(segments):
             gate = f"{control}{index}"
-            result.append(switches.Switch(f"{kind}_p{index}", "bb_p", "path_n" if crossing else "path_p", gate, "top", fingers))
-            result.append(switches.Switch(f"{kind}_n{index}", "bb_n", "path_p" if crossing else "path_n", gate, "top", fingers))
+            result.append(switches.Switch(f"{kind}_p{index}", "bb_p", "path_n" if crossing else "path_p", gate, fingers))
+            result.append(switches.Switch(f"{kind}_n{index}", "bb_n", "path_p" if crossing else "path_n", gate, fingers))
     return result
 
 

@@ -12,10 +12,10 @@ PORTS = ["a_p", "a_n", "b_p", "b_n", "lo_p", "lo_n", "vss"]
 def switch_list(fingers):
     # lo_p switches first, then lo_n, so each gate net is one bar and all four devices are alike
     return [
-        switches.Switch("straight_p", "a_p", "b_p", "lo_p", "top", fingers),
-        switches.Switch("straight_n", "a_n", "b_n", "lo_p", "top", fingers),
-        switches.Switch("crossed_p", "a_p", "b_n", "lo_n", "top", fingers),
-        switches.Switch("crossed_n", "a_n", "b_p", "lo_n", "top", fingers),
+        switches.Switch("straight_p", "a_p", "b_p", "lo_p", fingers),
+        switches.Switch("straight_n", "a_n", "b_n", "lo_p", fingers),
+        switches.Switch("crossed_p", "a_p", "b_n", "lo_n", fingers),
+        switches.Switch("crossed_n", "a_n", "b_p", "lo_n", fingers),
     ]
 
 

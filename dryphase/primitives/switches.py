@@ -2,7 +2,7 @@
 
 Each switch has its even source/drain strips on net a and its odd strips on net b. Net a leaves
 downwards in Metal2 to a Metal3 bus below the row, net b upwards to a bus above it. Gates are
-contacted on one side and joined on Metal1 across neighbours that share the gate net.
+contacted at the top and joined on Metal1 across neighbours that share the gate net.
 """
 
 from dataclasses import dataclass
@@ -32,7 +32,6 @@ class Switch:
     a: str
     b: str
     gate: str
-    gate_side: str
     fingers: int
 
 
@@ -64,19 +63,19 @@ def check_size(kit, finger_width, length, fingers):
             raise DrawError(f"{value} um is off the kit's {kit.rule('grid')} um grid")
 
 
-def device(canvas, cache, build_folder, finger_width, length, fingers, gate_side):
+def device(canvas, cache, build_folder, finger_width, length, fingers):
     """The generated device cell with its strips and gate pads, from Magic once per size."""
-    key = (finger_width, length, fingers, gate_side)
+    key = (finger_width, length, fingers)
     if key in cache:
         return cache[key]
     check_size(canvas.kit, finger_width, length, fingers)
-    name = f"nmos_w{finger_width:g}_l{length:g}_nf{fingers}_{gate_side}".replace(".", "p")
+    name = f"nmos_w{finger_width:g}_l{length:g}_nf{fingers}".replace(".", "p")
     parameters = {
         "w": finger_width,
         "l": length,
         "nf": fingers,
-        "topc": 1 if gate_side == "top" else 0,
-        "botc": 1 if gate_side == "bottom" else 0,
+        "topc": 1,
+        "botc": 0,
         "viasrc": 0,
         "viadrn": 0,
         "viagate": 0,
@@ -106,7 +105,7 @@ def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="v
     """Draw a row of switches in a new top cell. Returns the cell."""
     top = canvas.layout.create_cell(name)
     cache = {}
-    shapes = [device(canvas, cache, build_folder, finger_width, length, s.fingers, s.gate_side) for s in switches]
+    shapes = [device(canvas, cache, build_folder, finger_width, length, s.fingers) for s in switches]
     _check_gate_groups(switches)
 
     # place left to right
@@ -142,17 +141,11 @@ def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="v
     # gate bars on Metal1
     extent_bottom, extent_top = strip_bottom, strip_top
     for group in _gate_groups(placed):
-        side = group[0][0].gate_side
         left = min(offset + shape.pads[0].left for _, shape, offset in group)
         right = max(offset + shape.pads[-1].right for _, shape, offset in group)
-        if side == "top":
-            bottom = min(shape.pads[0].bottom for _, shape, _ in group)
-            bar = (left, bottom, right, bottom + GATE_BAR)
-            extent_top = max(extent_top, bar[3])
-        else:
-            top_edge = max(shape.pads[0].top for _, shape, _ in group)
-            bar = (left, top_edge - GATE_BAR, right, top_edge)
-            extent_bottom = min(extent_bottom, bar[1])
+        bottom = min(shape.pads[0].bottom for _, shape, _ in group)
+        bar = (left, bottom, right, bottom + GATE_BAR)
+        extent_top = max(extent_top, bar[3])
         canvas.box(top, "Metal1", *bar)
         canvas.pin(top, "Metal1", group[0][0].gate, *bar)
 
@@ -208,7 +201,7 @@ def _gate_groups(placed):
     groups = []
     for item in placed:
         switch = item[0]
-        if groups and groups[-1][-1][0].gate == switch.gate and groups[-1][-1][0].gate_side == switch.gate_side:
+        if groups and groups[-1][-1][0].gate == switch.gate:
             groups[-1].append(item)
         else:
             groups.append([item])
@@ -219,10 +212,7 @@ def _check_gate_groups(switches):
     seen = set()
     previous = None
     for switch in switches:
-        if switch.gate_side not in ("top", "bottom"):
-            raise DrawError(f"switch {switch.name}: gate side must be top or bottom, not {switch.gate_side!r}")
-        key = (switch.gate, switch.gate_side)
-        if key != previous and switch.gate in seen:
+        if switch.gate != previous and switch.gate in seen:
             raise DrawError(f"switch {switch.name}: gate {switch.gate} is split across the row; place its switches side by side")
         seen.add(switch.gate)
-        previous = key
+        previous = switch.gate
