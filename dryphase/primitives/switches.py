@@ -41,6 +41,7 @@ class DeviceShape:
     activ: db.DBox
     strips: list
     pads: list
+    gates: list
 
 
 def check_size(kit, finger_width, length, fingers):
@@ -98,7 +99,12 @@ def _measure(canvas, cell, finger_width, log_path):
     pads.sort(key=lambda box: box.left)
     if len(strips) < 2 or not pads:
         raise DrawError(f"generated device {cell.name} has {len(strips)} strips and {len(pads)} gate pads (log: {log_path})")
-    return DeviceShape(cell=cell, activ=activ, strips=strips, pads=pads)
+    poly = db.Region(cell.begin_shapes_rec(canvas.layer("GatPoly")))
+    active = db.Region(cell.begin_shapes_rec(canvas.layer("Activ")))
+    gates = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in (poly & active).merged().each()), key=lambda box: box.left)
+    if not gates:
+        raise DrawError(f"generated device {cell.name} has no gate (log: {log_path})")
+    return DeviceShape(cell=cell, activ=activ, strips=strips, pads=pads, gates=gates)
 
 
 def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="vss"):
@@ -116,8 +122,12 @@ def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="v
         top.insert(db.DCellInstArray(shape.cell.cell_index(), db.DTrans(offset, 0.0)))
         placed.append((switch, shape, offset))
         x = offset + shape.cell.dbbox().right + DEVICE_GAP
-    row_left = placed[0][2] + placed[0][1].cell.dbbox().left
-    row_right = placed[-1][2] + placed[-1][1].cell.dbbox().right
+    # Dummy gates on both sides of every device, so that each switch sees the same poly neighbours
+    dummies = [box for _, shape, offset in placed for box in _dummy_gates(canvas, shape, offset)]
+    for box in dummies:
+        canvas.box(top, "GatPoly", *box)
+    row_left = min(placed[0][2] + placed[0][1].cell.dbbox().left, min(box[0] for box in dummies))
+    row_right = max(placed[-1][2] + placed[-1][1].cell.dbbox().right, max(box[2] for box in dummies))
 
     # Strips are shortened on the gate side, so the bands use the span common to all devices
     strip_bottom = max(strip.bottom for _, shape, _ in placed for strip in shape.strips)
@@ -187,6 +197,21 @@ def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="v
         net=ring_net,
     )
     return top
+
+
+def _dummy_gates(canvas, shape, offset):
+    """Poly stripes of the gate's length just outside the device's Activ, one each side."""
+    space = canvas.kit.rule("Gat_d")
+    end_cap = canvas.kit.rule("Gat_c")
+    gate = shape.gates[0]
+    bottom = gate.bottom - end_cap
+    top = gate.top + end_cap
+    left_edge = offset + shape.activ.left - space
+    right_edge = offset + shape.activ.right + space
+    return [
+        (left_edge - gate.width(), bottom, left_edge, top),
+        (right_edge, bottom, right_edge + gate.width(), top),
+    ]
 
 
 def _in_order(nets):
