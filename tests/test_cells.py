@@ -2,38 +2,40 @@ import klayout.db as db
 import pytest
 
 from dryphase.draw import Canvas
-from dryphase.primitives import guard_ring, sign_cell, switch_quad
+from dryphase.primitives import cmim_array, guard_ring, sign_cell, switch_quad
 
+# Each cell's generator, ports and the layer that marks its devices
 CELLS = {
-    "switch_quad": (switch_quad.draw, switch_quad.PORTS),
-    "sign_cell": (sign_cell.draw, sign_cell.ports(sign_cell.SIGNED_OFF["segments"])),
+    "switch_quad": (switch_quad.draw, switch_quad.PORTS, "GatPoly"),
+    "sign_cell": (sign_cell.draw, sign_cell.ports(sign_cell.SIGNED_OFF["segments"]), "GatPoly"),
+    "cmim_array": (cmim_array.draw, cmim_array.ports(cmim_array.SIGNED_OFF["groups"]), "MIM"),
 }
 
 
 @pytest.fixture(scope="module", params=sorted(CELLS))
 def built(request, kit, tmp_path_factory):
-    draw, ports = CELLS[request.param]
+    draw, ports, device_layer = CELLS[request.param]
     canvas = Canvas(kit)
     cell = draw(canvas, tmp_path_factory.mktemp(request.param))
-    return canvas, cell, ports
+    return canvas, cell, ports, device_layer
 
 
 def labels(canvas, cell):
     found = set()
-    for name in ("Metal1.text", "Metal3.text"):
+    for name in ("Metal1.text", "Metal3.text", "Metal5.text", "TopMetal1.text"):
         for shape in cell.shapes(canvas.layer(name)).each(db.Shapes.STexts):
             found.add(shape.text_string)
     return found
 
 
 def test_every_port_is_labelled_once(built):
-    canvas, cell, ports = built
+    canvas, cell, ports, _ = built
     assert labels(canvas, cell) == set(ports)
 
 
 def test_devices_sit_inside_a_closed_ring(built, kit):
-    canvas, cell, _ = built
-    devices = db.Region(cell.begin_shapes_rec(canvas.layer("GatPoly"))).bbox().to_dtype(canvas.layout.dbu)
+    canvas, cell, _, device_layer = built
+    devices = db.Region(cell.begin_shapes_rec(canvas.layer(device_layer))).bbox().to_dtype(canvas.layout.dbu)
     box = (devices.left, devices.bottom, devices.right, devices.top)
     assert guard_ring.is_closed(kit, canvas.layout, cell, box, kind="p")
 
@@ -44,3 +46,12 @@ def test_switch_quad_has_four_devices_of_the_signed_off_size(kit, tmp_path):
     gates = db.Region(cell.begin_shapes_rec(canvas.layer("GatPoly"))) & db.Region(cell.begin_shapes_rec(canvas.layer("Activ")))
     width = sum(polygon.bbox().height() for polygon in gates.merged().each()) * canvas.layout.dbu
     assert width == pytest.approx(4 * switch_quad.SIGNED_OFF["width"])
+
+
+def test_cmim_array_has_every_unit_of_the_bank(kit, tmp_path):
+    canvas = Canvas(kit)
+    cell = cmim_array.draw(canvas, tmp_path)
+    size = round(cmim_array.SIGNED_OFF["unit_size"] / canvas.layout.dbu)
+    shapes = db.Region(cell.begin_shapes_rec(canvas.layer("MIM"))).merged()
+    units = [polygon for polygon in shapes.each() if polygon.bbox().width() == size and polygon.bbox().height() == size]
+    assert len(units) == sum(cmim_array.SIGNED_OFF["groups"])

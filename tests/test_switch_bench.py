@@ -1,11 +1,11 @@
-import math
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from simulation import SimulationError, read_figure, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -15,39 +15,6 @@ ACROSS = 10e-3
 
 # Allowed gap between bench and hand figure
 TOLERANCE = 0.02
-
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|simulation\(s\) aborted|no simulations run", re.I | re.M)
-
-
-class SimulationError(Exception):
-    pass
-
-
-def read_figure(text, name):
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=(.*)$", text)
-    if not found:
-        raise SimulationError(f"no line '{name} = ...' in the output")
-    if len(found) > 1:
-        raise SimulationError(f"{len(found)} lines '{name} = ...' in the output, where one was expected")
-    word = found[0].strip()
-    if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
-        raise SimulationError(f"'{name} = {word}' is not a number")
-    return float(word)
-
-
-def simulate(folder, deck, kit):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise SimulationError("ngspice is not on PATH")
-    environment = dict(os.environ, PDK_ROOT=str(kit.root.parent), PDK=kit.name)
-    environment.pop("SPICE_USERINIT_DIR", None)
-    done = subprocess.run([ngspice, "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    if done.returncode != 0 or FAILURE.search(output):
-        raise SimulationError(f"ngspice failed on {deck} with exit code {done.returncode}:\n{output[-2000:]}")
-    return done.stdout
-
 
 def hand_resistance(conductance, overdrive):
     """Resistance over ACROSS volts from the conductance and overdrive at 0 V across."""
