@@ -8,11 +8,12 @@ from pathlib import Path
 from dryphase import kit as kit_module
 from dryphase.draw import Canvas, DrawError
 from dryphase.magic import MagicError
-from dryphase.primitives import sign_cell, switch_quad
+from dryphase.primitives import cmim_array, sign_cell, switch_quad
 
 CELLS = {
     "switch_quad": switch_quad.draw,
     "sign_cell": sign_cell.draw,
+    "cmim_array": cmim_array.draw,
 }
 
 
@@ -69,7 +70,15 @@ def main(argv=None):
     build_parser.add_argument("--kit", default=kit_module.DEFAULT_KIT)
     build_parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE",
                               help="a generator parameter, such as width=40 or segments=2,18")
+    check_parser = commands.add_parser("check", help="check guard rings and dummies of GDS files")
+    check_parser.add_argument("files", nargs="+", metavar="GDS")
+    check_parser.add_argument("--kit", default=kit_module.DEFAULT_KIT)
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "check":
+        from dryphase import check
+
+        return check.run(arguments.files, arguments.kit)
 
     try:
         for cell_name in arguments.cells:

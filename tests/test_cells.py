@@ -1,6 +1,7 @@
 import klayout.db as db
 import pytest
 
+from dryphase.check import check_file
 from dryphase.draw import Canvas
 from dryphase.primitives import cmim_array, guard_ring, sign_cell, switch_quad
 
@@ -38,6 +39,24 @@ def test_devices_sit_inside_a_closed_ring(built, kit):
     devices = db.Region(cell.begin_shapes_rec(canvas.layer(device_layer))).bbox().to_dtype(canvas.layout.dbu)
     box = (devices.left, devices.bottom, devices.right, devices.top)
     assert guard_ring.is_closed(kit, canvas.layout, cell, box, kind="p")
+
+
+def test_checker_finds_rings_and_dummies(built, kit, tmp_path):
+    canvas, cell, _, _ = built
+    path = tmp_path / f"{cell.name}.gds"
+    canvas.write(cell, path)
+    assert [str(finding) for finding in check_file(path, kit)] == []
+
+
+def test_switch_quad_without_its_outer_dummy_is_reported(kit, tmp_path):
+    canvas = Canvas(kit)
+    cell = switch_quad.draw(canvas, tmp_path / "magic")
+    poly = cell.shapes(canvas.layer("GatPoly"))
+    leftmost = min(poly.each(), key=lambda shape: shape.bbox().left)
+    poly.erase(leftmost)
+    path = tmp_path / "switch_quad.gds"
+    canvas.write(cell, path)
+    assert [finding.message for finding in check_file(path, kit)] == ["no dummy gate at its left end"]
 
 
 def test_switch_quad_has_four_devices_of_the_signed_off_size(kit, tmp_path):

@@ -1,0 +1,467 @@
+"""Guard rings and dummies around the device groups of one flattened layout."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from dryphase.primitives.guard_ring import encloses
+
+# Reaches in um
+ROW_GAP = 2.0
+DUMMY_REACH = 1.0
+HBT_REACH = 5.0
+MIM_REACH = 5.0
+CONTACT_REACH = 1.0
+
+# Metal stack from Metal1 up, each cut between the two layers it joins
+STACK = (
+    "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+    "TopVia1", "TopMetal1", "TopVia2", "TopMetal2",
+)
+# Every layer is looked up in the kit before a file is read. Vmim is never read, since a path
+# through a MIM plate is no short.
+LAYERS = ("Activ", "GatPoly", "Cont", "pSD", "NWell", "TRANS", "EmWind", "MIM", "Vmim") + STACK
+
+SIDES = ("left", "right", "bottom", "top")
+
+# Tap kind each MOS polarity needs, and the finding when the ring is the other kind
+TAP_NEEDED = {
+    "NMOS": ("ptap", "NMOS row needs a ptap ring, found an ntap ring"),
+    "PMOS": ("ntap", "PMOS row needs an ntap ring, found a ptap ring"),
+}
+
+
+class CheckError(Exception):
+    pass
+
+
+@dataclass
+class Finding:
+    cell: str
+    group: str
+    box: db.DBox
+    message: str
+
+    def __str__(self):
+        return f"{self.cell}: {self.group} {_box_text(self.box)} um: {self.message}"
+
+
+@dataclass
+class Group:
+    kind: str
+    box: db.Box
+    polarity: str = ""
+    problems: list = field(default_factory=list)
+    name: str = ""
+
+
+@dataclass
+class Gate:
+    box: db.Box
+    along_x: bool
+    polarity: str
+
+
+@dataclass
+class Unit:
+    box: db.Box
+    emitter: db.Region
+    live: bool = True
+
+
+class _Shapes:
+    """Merged, flattened regions of the top cell by kit layer name, read on first use."""
+
+    def __init__(self, kit, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.numbers = {name: kit.layer(name) for name in LAYERS}
+        self.regions = {}
+        self._gates = None
+
+    def __getitem__(self, name):
+        if name not in self.regions:
+            index = self.layout.find_layer(*self.numbers[name])
+            region = db.Region() if index is None else db.Region(self.cell.begin_shapes_rec(index))
+            self.regions[name] = region.merged()
+        return self.regions[name]
+
+    @property
+    def gates(self):
+        if self._gates is None:
+            self._gates = (self["GatPoly"] & self["Activ"]).merged()
+        return self._gates
+
+
+def check_file(path, kit):
+    """Findings of one GDS file. Raises CheckError when the file can't be judged."""
+    layout, cell = _read(path)
+    try:
+        shapes = _Shapes(kit, layout, cell)
+        dbu = layout.dbu
+        groups = []
+        for kind, found in (("MOS row", _mos_rows(shapes, dbu)), ("HBT array", _hbt_arrays(shapes, dbu)),
+                            ("MIM array", _mim_arrays(shapes, dbu))):
+            for number, group in enumerate(sorted(found, key=lambda group: (group.box.left, group.box.bottom)), 1):
+                group.name = f"{kind} {number}"
+                groups.append(group)
+    except CheckError as error:
+        raise CheckError(f"{path}: {error}") from None
+
+    rings = _guard_rings(shapes)
+    findings = []
+    for group in groups:
+        problem = _ring_problem(group, rings, shapes, dbu)
+        messages = ([problem] if problem else []) + group.problems
+        findings += [Finding(cell.name, group.name, group.box.to_dtype(dbu), message) for message in messages]
+    return findings
+
+
+def _read(path):
+    path = Path(path)
+    if not path.exists():
+        raise CheckError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        # klayout appends the file name, which the line already starts with
+        reason = str(error).split(", in file:")[0]
+        raise CheckError(f"{path}: cannot read it: {reason}") from None
+    tops = layout.top_cells()
+    if not tops:
+        raise CheckError(f"{path}: has no top cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise CheckError(f"{path}: has {len(tops)} top cells ({names}); the check needs one")
+    return layout, tops[0]
+
+
+# MOS rows
+
+def _mos_rows(shapes, dbu):
+    gates = _find_gates(shapes, dbu)
+    gap = round(ROW_GAP / dbu)
+    dummies = [polygon.bbox() for polygon in shapes["GatPoly"].not_interacting(shapes["Activ"]).each()]
+    reach = round(DUMMY_REACH / dbu)
+    groups = []
+    for along_x in (True, False):
+        family = [gate for gate in gates if gate.along_x == along_x]
+        for members in _clusters(family, lambda a, b: _in_one_row(a.box, b.box, along_x, gap)):
+            box = _bounding_box(gate.box for gate in members)
+            polarities = {gate.polarity for gate in members}
+            if len(polarities) > 1:
+                raise CheckError(f"MOS row at {_box_text(box, dbu)} um mixes NMOS and PMOS gates")
+            group = Group("MOS row", box, polarities.pop())
+
+            # one dummy beyond each end gate
+            for side in ("left", "right") if along_x else ("bottom", "top"):
+                outer = max(_outward_edge(gate.box, side) for gate in members)
+                ends = [gate.box for gate in members if _outward_edge(gate.box, side) == outer]
+                found = [_dummy_beyond(end, side, dummies, reach) for end in ends]
+                if any(dummy is None for dummy in found):
+                    group.problems.append(f"no dummy gate at its {side} end")
+                for dummy in found:
+                    if dummy is not None:
+                        group.box = group.box + dummy
+            groups.append(group)
+    return groups
+
+
+def _find_gates(shapes, dbu):
+    poly = list(shapes["GatPoly"].each())
+    gates = []
+    for polygon in shapes.gates.each():
+        box = polygon.bbox()
+        where = _centre_text(box, dbu)
+        if not polygon.is_box():
+            raise CheckError(f"gate at {where} um is not a rectangle")
+        holder = next(p for p in poly if box.inside(p.bbox()) and (db.Region(box) - db.Region(p)).is_empty())
+        caps = _end_caps(holder, box)
+        vertical = max(caps["bottom"], caps["top"])
+        horizontal = max(caps["left"], caps["right"])
+        if vertical == horizontal == 0:
+            raise CheckError(f"gate at {where} um has no GatPoly end cap, so no orientation")
+        if vertical == horizontal:
+            raise CheckError(f"gate at {where} um has end caps of equal length both ways, so no orientation")
+        gates.append(Gate(box, vertical > horizontal, _polarity(shapes, box, where)))
+    return gates
+
+
+def _end_caps(holder, gate):
+    """How far the GatPoly holding a gate reaches past each of its sides, in database units."""
+    rest = db.Region(holder) - db.Region(gate)
+    outer = holder.bbox()
+    bands = {
+        "left": db.Box(outer.left, gate.bottom, gate.left, gate.top),
+        "right": db.Box(gate.right, gate.bottom, outer.right, gate.top),
+        "bottom": db.Box(gate.left, outer.bottom, gate.right, gate.bottom),
+        "top": db.Box(gate.left, gate.top, gate.right, outer.top),
+    }
+    caps = {}
+    for side, band in bands.items():
+        caps[side] = 0
+        if band.width() == 0 or band.height() == 0:
+            continue
+        for piece in (rest & db.Region(band)).each():
+            # only poly that starts at the gate's edge is its cap
+            gap, _ = _beyond(gate, piece.bbox(), side)
+            if gap == 0:
+                caps[side] = max(caps[side], _outward_edge(piece.bbox(), side) - _outward_edge(gate, side))
+    return caps
+
+
+def _polarity(shapes, box, where):
+    gate = db.Region(box)
+    if (gate - shapes["NWell"]).is_empty():
+        return "PMOS"
+    if (gate & shapes["NWell"]).is_empty():
+        return "NMOS"
+    raise CheckError(f"gate at {where} um lies partly in NWell")
+
+
+def _in_one_row(a, b, along_x, gap):
+    across = _overlap(a.bottom, a.top, b.bottom, b.top) if along_x else _overlap(a.left, a.right, b.left, b.right)
+    along = max(b.left - a.right, a.left - b.right) if along_x else max(b.bottom - a.top, a.bottom - b.top)
+    return across > 0 and along <= gap
+
+
+def _dummy_beyond(gate, side, dummies, reach):
+    """A dummy of the gate's length that covers it across the row within reach beyond its side."""
+    length = gate.width() if side in ("left", "right") else gate.height()
+    low, high = _side_span(gate, side)
+    for dummy in dummies:
+        gap, (dummy_low, dummy_high) = _beyond(gate, dummy, side)
+        dummy_length = dummy.width() if side in ("left", "right") else dummy.height()
+        if 0 <= gap <= reach and abs(dummy_length - length) <= 1 and dummy_low <= low and dummy_high >= high:
+            return dummy
+    return None
+
+
+# HBT arrays
+
+def _hbt_arrays(shapes, dbu):
+    trans, emitters = shapes["TRANS"], shapes["EmWind"]
+    stray = emitters - trans
+    if not stray.is_empty():
+        raise CheckError(f"EmWind at {_centre_text(_first_box(stray), dbu)} um is not inside a TRANS")
+    empty = trans.not_interacting(emitters)
+    if not empty.is_empty():
+        raise CheckError(f"TRANS at {_centre_text(_first_box(empty), dbu)} um holds no EmWind")
+    units = [Unit(polygon.bbox(), emitters & db.Region(polygon)) for polygon in trans.each()]
+    if not units:
+        return []
+    _mark_dummies(shapes, units, dbu)
+
+    reach = round(HBT_REACH / dbu)
+    groups = []
+    for members in _clusters(units, lambda a, b: _near(a.box, b.box, reach)):
+        group = Group("HBT array", _bounding_box(unit.box for unit in members))
+        for unit in sorted(members, key=lambda unit: (unit.box.left, unit.box.bottom)):
+            if not unit.live:
+                continue
+            for side in SIDES:
+                if not any(_neighbour(unit.box, other.box, side, reach) for other in members if other is not unit):
+                    group.problems.append(f"live HBT at {_centre_text(unit.box, dbu)} um has no neighbour on its {side}")
+        groups.append(group)
+    return groups
+
+
+def _mark_dummies(shapes, units, dbu):
+    """A unit is a dummy when its emitter Metal1 reaches, through the metal stack, one of its own contacts.
+
+    A Metal1 strap merges the emitter and base metal into one polygon, so we find the other
+    terminals by the Cont under their Metal1 rather than as separate Metal1 polygons.
+    """
+    layout = db.Layout()
+    layout.dbu = dbu
+    cell = layout.create_cell("nets")
+    indexes = []
+    for name in STACK:
+        index = layout.insert_layer(db.LayerInfo(name))
+        cell.shapes(index).insert(shapes[name])
+        indexes.append(index)
+
+    # connect along the stack only, never through Cont, Activ or GatPoly
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = [extractor.make_layer(index, name) for index, name in zip(indexes, STACK)]
+    for lower, upper in zip(layers, layers[1:]):
+        extractor.connect(lower)
+        extractor.connect(lower, upper)
+    extractor.connect(layers[-1])
+    extractor.extract_netlist()
+
+    emitter_nets = []
+    for net in extractor.netlist().circuit_by_name("nets").each_net():
+        metal = extractor.shapes_of_net(net, layers[0], True)
+        if not metal.interacting(shapes["EmWind"]).is_empty():
+            emitter_nets.append(metal)
+    for unit in units:
+        contacts = shapes["Cont"] & db.Region(unit.box)
+        unit.live = not any(
+            not metal.interacting(unit.emitter).is_empty() and not metal.interacting(contacts).is_empty()
+            for metal in emitter_nets
+        )
+
+
+def _neighbour(box, other, side, reach):
+    gap, (low, high) = _beyond(box, other, side)
+    return 0 <= gap <= reach and _overlap(low, high, *_side_span(box, side)) > 0
+
+
+# MIM arrays
+
+def _mim_arrays(shapes, dbu):
+    rectangles = []
+    for polygon in shapes["MIM"].each():
+        if not polygon.is_box():
+            raise CheckError(f"MIM at {_centre_text(polygon.bbox(), dbu)} um is not a rectangle")
+        rectangles.append(polygon.bbox())
+
+    reach = round(MIM_REACH / dbu)
+    groups = []
+    for members in _clusters(rectangles, lambda a, b: _near(a, b, reach)):
+        unit_side = max(min(box.width(), box.height()) for box in members)
+        units = [box for box in members if min(box.width(), box.height()) >= unit_side - 1]
+        strips = [box for box in members if min(box.width(), box.height()) < unit_side - 1]
+        core = _bounding_box(units)
+        group = Group("MIM array", _bounding_box(members))
+        for side in SIDES:
+            if not _strips_cover(core, strips, side, reach):
+                group.problems.append(f"no dummy strip along its {side} side")
+        groups.append(group)
+    return groups
+
+
+def _strips_cover(core, strips, side, reach):
+    spans = []
+    for strip in strips:
+        gap, span = _beyond(core, strip, side)
+        if 0 <= gap <= reach:
+            spans.append(span)
+    covered, end = _side_span(core, side)
+    for low, high in sorted(spans):
+        if low > covered:
+            break
+        covered = max(covered, high)
+    return covered >= end
+
+
+# Guard rings
+
+def _guard_rings(shapes):
+    """Merged Activ polygons with a hole and no gate, each with its holes."""
+    rings = []
+    for polygon in shapes["Activ"].each():
+        if polygon.holes() == 0 or not db.Region(polygon).interacting(shapes.gates).is_empty():
+            continue
+        holes = [db.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes())]
+        rings.append((polygon, holes))
+    return rings
+
+
+def _ring_problem(group, rings, shapes, dbu):
+    """None when some ring around the group passes, else the innermost ring's first failure."""
+    around = []
+    for polygon, holes in rings:
+        for hole in holes:
+            if group.box.inside(hole.bbox()) and (db.Region(group.box) - db.Region(hole)).is_empty():
+                around.append((hole.area(), polygon))
+    if not around:
+        return "no closed guard ring"
+    around.sort(key=lambda item: item[0])
+    problems = [_ring_test(polygon, group, shapes, dbu) for _, polygon in around]
+    return None if None in problems else problems[0]
+
+
+def _ring_test(polygon, group, shapes, dbu):
+    ring = db.Region(polygon)
+    if not encloses(shapes["Metal1"] & ring, group.box):
+        return "guard ring Metal1 is open"
+
+    contacts = shapes["Cont"].interacting(ring)
+    bare = ring - contacts.sized(round(CONTACT_REACH / dbu))
+    if not bare.is_empty():
+        return f"guard ring has no contact within {CONTACT_REACH:g} um at {_centre_text(_first_box(bare), dbu)}"
+
+    ptap = (ring - shapes["pSD"]).is_empty() and ring.interacting(shapes["NWell"]).is_empty()
+    ntap = (ring - shapes["NWell"]).is_empty() and ring.interacting(shapes["pSD"]).is_empty()
+    if not (ptap or ntap):
+        return "guard ring is neither ptap nor ntap"
+    if group.polarity:
+        needed, message = TAP_NEEDED[group.polarity]
+        if needed != ("ptap" if ptap else "ntap"):
+            return message
+    return None
+
+
+# Geometry in database units
+
+def _clusters(items, linked):
+    """Items joined into groups by a chain of linked pairs, in the order of their first member."""
+    parent = list(range(len(items)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for first in range(len(items)):
+        for second in range(first + 1, len(items)):
+            if linked(items[first], items[second]):
+                parent[root(second)] = root(first)
+    groups = {}
+    for index, item in enumerate(items):
+        groups.setdefault(root(index), []).append(item)
+    return list(groups.values())
+
+
+def _near(a, b, reach):
+    dx = max(b.left - a.right, a.left - b.right, 0)
+    dy = max(b.bottom - a.top, a.bottom - b.top, 0)
+    return dx * dx + dy * dy <= reach * reach
+
+
+def _beyond(box, other, side):
+    """Gap from a side of box out to other, negative unless other lies wholly past that side, and other's span along it."""
+    if side == "left":
+        return box.left - other.right, (other.bottom, other.top)
+    if side == "right":
+        return other.left - box.right, (other.bottom, other.top)
+    if side == "bottom":
+        return box.bottom - other.top, (other.left, other.right)
+    return other.bottom - box.top, (other.left, other.right)
+
+
+def _side_span(box, side):
+    return (box.bottom, box.top) if side in ("left", "right") else (box.left, box.right)
+
+
+def _outward_edge(box, side):
+    """The edge of box on that side, signed so that larger is farther out."""
+    return {"left": -box.left, "right": box.right, "bottom": -box.bottom, "top": box.top}[side]
+
+
+def _overlap(low, high, other_low, other_high):
+    return min(high, other_high) - max(low, other_low)
+
+
+def _bounding_box(boxes):
+    total = db.Box()
+    for box in boxes:
+        total = total + box
+    return total
+
+
+def _first_box(region):
+    return min((polygon.bbox() for polygon in region.each()), key=lambda box: (box.bottom, box.left))
+
+
+def _centre_text(box, dbu):
+    return f"({(box.left + box.right) / 2 * dbu:.3f}, {(box.bottom + box.top) / 2 * dbu:.3f})"
+
+
+def _box_text(box, dbu=1.0):
+    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) to ({box.right * dbu:.3f}, {box.top * dbu:.3f})"

@@ -1,0 +1,308 @@
+import klayout.db as db
+import pytest
+
+from dryphase.__main__ import main
+from dryphase.check import DUMMY_REACH, HBT_REACH, MIM_REACH, ROW_GAP, check_file
+from dryphase.draw import Canvas
+from dryphase.primitives import guard_ring
+
+LENGTH = 0.15
+PITCH = 0.5
+NPN_PITCH = 7.0
+
+
+@pytest.fixture(scope="module")
+def library(kit):
+    layout = db.Layout()
+    layout.read(str(kit.root / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"))
+    return layout
+
+
+def new(kit, name="top"):
+    canvas = Canvas(kit)
+    return canvas, canvas.layout.create_cell(name)
+
+
+def box(canvas, cell, layer, left, bottom, right, top, turned=False):
+    # not snapped to the kit's grid, so that tests can step by one database unit
+    if turned:
+        left, bottom, right, top = bottom, left, top, right
+    cell.shapes(canvas.layer(layer)).insert(db.DBox(left, bottom, right, top))
+
+
+def cut(canvas, cell, layer, left, bottom, right, top):
+    index = canvas.layer(layer)
+    region = db.Region(cell.shapes(index)) - db.Region(db.DBox(left, bottom, right, top).to_itype(canvas.layout.dbu))
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(region)
+
+
+def mos_row(canvas, cell, x=0.0, count=2, ends=("low", "high"), gap=0.5, turned=False,
+            dummy_length=LENGTH, dummy_bottom=-0.2):
+    """Gates across one Activ from y 0 to 1, dummies gap um past the end gates. Returns the row's box."""
+    gates = [x + 0.3 + index * PITCH for index in range(count)]
+    box(canvas, cell, "Activ", x, 0.0, gates[-1] + LENGTH + 0.3, 1.0, turned)
+    for left in gates:
+        box(canvas, cell, "GatPoly", left, -0.2, left + LENGTH, 1.2, turned)
+    low = gates[0] - gap - dummy_length
+    high = gates[-1] + LENGTH + gap
+    if "low" in ends:
+        box(canvas, cell, "GatPoly", low, dummy_bottom, low + dummy_length, 1.2, turned)
+    if "high" in ends:
+        box(canvas, cell, "GatPoly", high, dummy_bottom, high + dummy_length, 1.2, turned)
+    return (-0.2, low, 1.2, high + dummy_length) if turned else (low, -0.2, high + dummy_length, 1.2)
+
+
+def ring(canvas, cell, around, kind="p"):
+    left, bottom, right, top = around
+    return guard_ring.draw(canvas, cell, (left - 1.0, bottom - 1.0, right + 1.0, top + 1.0), kind=kind)
+
+
+def npn_array(canvas, cell, library, columns, rows, strap=None):
+    """Units of the kit's npn13G2, all but the middle one strapped into dummies. Returns the array's box."""
+    npn = canvas.layout.create_cell("npn13G2")
+    npn.copy_tree(library.cell("npn13G2"))
+    for column in range(columns):
+        for row in range(rows):
+            x, y = column * NPN_PITCH, row * NPN_PITCH
+            cell.insert(db.DCellInstArray(npn.cell_index(), db.DTrans(x, y)))
+            if (column, row) == (columns // 2, rows // 2) or strap is None:
+                continue
+            # emitter Metal1 down to the base Metal1 strip
+            if strap == "Metal1":
+                box(canvas, cell, "Metal1", x - 0.1, y - 1.1, x + 0.1, y - 0.7)
+            else:
+                box(canvas, cell, "Metal2", x - 0.925, y - 1.26, x - 0.6, y - 0.7)
+                box(canvas, cell, "Via1", x - 0.85, y - 1.23, x - 0.66, y - 1.04)
+    outline = npn.dbbox()
+    return (outline.left, outline.bottom, outline.right + (columns - 1) * NPN_PITCH, outline.top + (rows - 1) * NPN_PITCH)
+
+
+def mim_array(canvas, cell, sides=("left", "right", "bottom", "top")):
+    """Four 5 um units 1 um apart, with 1 um strips 1 um out on the given sides. Returns the array's box."""
+    for x in (0.0, 6.0):
+        for y in (0.0, 6.0):
+            box(canvas, cell, "MIM", x, y, x + 5.0, y + 5.0)
+    strips = {"left": (-2, 0, -1, 11), "right": (12, 0, 13, 11), "bottom": (0, -2, 11, -1), "top": (0, 12, 11, 13)}
+    for side in sides:
+        box(canvas, cell, "MIM", *strips[side])
+    return (-2.0, -2.0, 13.0, 13.0)
+
+
+def check(canvas, cell, tmp_path, name="cell.gds"):
+    path = tmp_path / name
+    canvas.write(cell, path)
+    return check_file(path, canvas.kit)
+
+
+def messages(findings):
+    return [f"{finding.group}: {finding.message}" for finding in findings]
+
+
+# Guard rings
+
+def test_closed_ring_passes(kit, tmp_path):
+    canvas, cell = new(kit)
+    ring(canvas, cell, mos_row(canvas, cell))
+    assert check(canvas, cell, tmp_path) == []
+
+
+@pytest.mark.parametrize("layer, bottom, top, message", [
+    ("Activ", 0.5, 0.501, "no closed guard ring"),
+    ("Metal1", 0.5, 0.501, "guard ring Metal1 is open"),
+    ("Cont", -1.2, 2.2, "guard ring has no contact within 1 um at ("),
+])
+def test_ring_defect_is_reported(kit, tmp_path, layer, bottom, top, message):
+    canvas, cell = new(kit)
+    row = mos_row(canvas, cell)
+    ring(canvas, cell, row)
+
+    # a slice of the right side, or the whole of it for the contacts
+    inner_right = row[2] + 1.0
+    cut(canvas, cell, layer, inner_right - 0.1, bottom, inner_right + 1.0, top)
+    found = messages(check(canvas, cell, tmp_path))
+    assert len(found) == 1 and found[0].startswith(f"MOS row 1: {message}")
+
+
+def test_ring_that_holds_a_gate_is_no_guard_ring(kit, tmp_path):
+    canvas, cell = new(kit)
+    row = mos_row(canvas, cell)
+    ring(canvas, cell, row)
+
+    # a poly stripe across the bottom side makes a gate in the ring's Activ
+    box(canvas, cell, "GatPoly", 0.5, row[1] - 1.8, 0.65, row[1] - 0.7)
+    found = messages(check(canvas, cell, tmp_path))
+    assert "MOS row 1: no closed guard ring" in found
+
+
+def test_nmos_row_in_an_ntap_ring_is_reported(kit, tmp_path):
+    canvas, cell = new(kit)
+    ring(canvas, cell, mos_row(canvas, cell), kind="n")
+    assert messages(check(canvas, cell, tmp_path)) == ["MOS row 1: NMOS row needs a ptap ring, found an ntap ring"]
+
+
+@pytest.mark.parametrize("bare_first", [False, True])
+def test_only_the_bare_group_is_reported(kit, tmp_path, bare_first):
+    canvas, cell = new(kit)
+    if bare_first:
+        bare = mos_row(canvas, cell, x=20.0)
+        ring(canvas, cell, mos_row(canvas, cell))
+    else:
+        ring(canvas, cell, mos_row(canvas, cell))
+        bare = mos_row(canvas, cell, x=20.0)
+    findings = check(canvas, cell, tmp_path)
+    assert messages(findings) == ["MOS row 2: no closed guard ring"]
+    assert findings[0].box == db.DBox(*bare)
+
+
+# MOS dummies
+
+@pytest.mark.parametrize("ends, turned, missing", [
+    (("high",), False, "left"),
+    (("low",), False, "right"),
+    (("high",), True, "bottom"),
+    (("low",), True, "top"),
+])
+def test_missing_dummy_is_reported_per_end(kit, tmp_path, ends, turned, missing):
+    canvas, cell = new(kit)
+    ring(canvas, cell, mos_row(canvas, cell, ends=ends, turned=turned))
+    assert messages(check(canvas, cell, tmp_path)) == [f"MOS row 1: no dummy gate at its {missing} end"]
+
+
+@pytest.mark.parametrize("gap, dummy_length, dummy_bottom, reported", [
+    (DUMMY_REACH, LENGTH, -0.2, False),
+    (DUMMY_REACH + 0.001, LENGTH, -0.2, True),
+    (0.5, LENGTH, 0.001, True),
+    (0.5, LENGTH - 0.001, -0.2, False),
+    (0.5, LENGTH - 0.002, -0.2, True),
+])
+def test_dummy_limits(kit, tmp_path, gap, dummy_length, dummy_bottom, reported):
+    canvas, cell = new(kit)
+    ring(canvas, cell, mos_row(canvas, cell, gap=gap, dummy_length=dummy_length, dummy_bottom=dummy_bottom))
+    expected = ["MOS row 1: no dummy gate at its left end", "MOS row 1: no dummy gate at its right end"]
+    assert messages(check(canvas, cell, tmp_path)) == (expected if reported else [])
+
+
+# Reaches that join devices into one group
+
+def two_groups(canvas, cell, library, kind, gap):
+    if kind == "MOS row":
+        mos_row(canvas, cell, count=1, ends=("low",))
+        mos_row(canvas, cell, x=0.15 + gap, count=1, ends=("high",))
+    elif kind == "HBT array":
+        npn = canvas.layout.create_cell("npn13G2")
+        npn.copy_tree(library.cell("npn13G2"))
+        for x in (0.0, 4.9 + gap):
+            cell.insert(db.DCellInstArray(npn.cell_index(), db.DTrans(x, 0.0)))
+    else:
+        box(canvas, cell, "MIM", 0.0, 0.0, 5.0, 5.0)
+        box(canvas, cell, "MIM", 5.0 + gap, 0.0, 10.0 + gap, 5.0)
+
+
+@pytest.mark.parametrize("kind, reach", [("MOS row", ROW_GAP), ("HBT array", HBT_REACH), ("MIM array", MIM_REACH)])
+@pytest.mark.parametrize("past, groups", [(0.0, 1), (0.005, 2)])
+def test_reach_joins_a_group(kit, tmp_path, library, kind, reach, past, groups):
+    canvas, cell = new(kit)
+    two_groups(canvas, cell, library, kind, reach + past)
+    assert {finding.group for finding in check(canvas, cell, tmp_path)} == {f"{kind} {n}" for n in range(1, groups + 1)}
+
+
+# HBT and MIM arrays
+
+@pytest.mark.parametrize("strap", ["Metal1", "Metal2"])
+def test_hbt_array_with_its_dummy_ring_passes(kit, tmp_path, library, strap):
+    canvas, cell = new(kit)
+    ring(canvas, cell, npn_array(canvas, cell, library, 3, 3, strap=strap))
+    assert check(canvas, cell, tmp_path) == []
+
+
+def test_hbt_array_without_dummies_is_reported(kit, tmp_path, library):
+    canvas, cell = new(kit)
+    ring(canvas, cell, npn_array(canvas, cell, library, 3, 3))
+    found = messages(check(canvas, cell, tmp_path))
+
+    # four corners lack two neighbours and four edge units one, the middle unit none
+    assert len(found) == 12
+    assert "HBT array 1: live HBT at (0.000, 0.225) um has no neighbour on its left" in found
+    assert not any("(7.000, 7.225)" in line for line in found)
+
+
+@pytest.mark.parametrize("short_top", [None, 10.995])
+def test_mim_array_with_strips_on_three_sides_is_reported(kit, tmp_path, short_top):
+    canvas, cell = new(kit)
+    ring(canvas, cell, mim_array(canvas, cell, sides=("left", "right", "bottom")))
+    if short_top:
+        box(canvas, cell, "MIM", 0.0, 12.0, short_top, 13.0)
+    assert messages(check(canvas, cell, tmp_path)) == ["MIM array 1: no dummy strip along its top side"]
+
+
+def test_mim_array_of_full_units_only_is_reported(kit, tmp_path):
+    canvas, cell = new(kit)
+    ring(canvas, cell, mim_array(canvas, cell, sides=()))
+    found = messages(check(canvas, cell, tmp_path))
+    assert found == [f"MIM array 1: no dummy strip along its {side} side" for side in ("left", "right", "bottom", "top")]
+
+
+# Command line
+
+def bare_file(kit, tmp_path, name="bare"):
+    canvas, cell = new(kit, name)
+    mos_row(canvas, cell)
+    path = tmp_path / f"{name}.gds"
+    canvas.write(cell, path)
+    return path
+
+
+def broken_file(kit, tmp_path, fault):
+    path = tmp_path / f"{fault}.gds"
+    if fault == "missing":
+        return path, "no such file"
+    canvas, cell = new(kit)
+    if fault == "two top cells":
+        canvas.layout.create_cell("other")
+        canvas.layout.write(str(path))
+        return path, "has 2 top cells"
+    if fault == "truncated":
+        mos_row(canvas, cell)
+        canvas.write(cell, path)
+        path.write_bytes(path.read_bytes()[:200])
+        return path, "cannot read it"
+    box(canvas, cell, "Activ", 0.0, 0.0, 1.0, 1.0)
+    box(canvas, cell, "GatPoly", 0.4, 0.0, 0.55, 1.0)
+    canvas.write(cell, path)
+    return path, "no GatPoly end cap"
+
+
+@pytest.mark.parametrize("fault", ["missing", "truncated", "two top cells", "unclassifiable"])
+def test_file_that_cannot_be_judged_fails(kit, tmp_path, capsys, fault):
+    path, reason = broken_file(kit, tmp_path, fault)
+    assert main(["check", str(path), str(bare_file(kit, tmp_path))]) == 2
+    output = capsys.readouterr()
+    assert output.err.count("\n") == 1
+    assert str(path) in output.err and reason in output.err
+
+    # the other file is still checked
+    assert "bare: MOS row 1 (-0.350, -0.200) to (1.600, 1.200) um: no closed guard ring" in output.out
+
+
+def test_crash_is_an_error_not_a_finding(kit, tmp_path, capsys, monkeypatch):
+    def crash(path, kit):
+        raise ValueError("bad polygon")
+
+    monkeypatch.setattr("dryphase.check.check_file", crash)
+    assert main(["check", str(bare_file(kit, tmp_path))]) == 2
+    assert "the check failed: ValueError: bad polygon" in capsys.readouterr().err
+
+
+def test_clean_file_prints_nothing(kit, tmp_path, capsys):
+    canvas, cell = new(kit, "clean")
+    ring(canvas, cell, mos_row(canvas, cell))
+    canvas.write(cell, tmp_path / "clean.gds")
+    assert main(["check", str(bare_file(kit, tmp_path)), str(tmp_path / "clean.gds")]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines and all(line.startswith("bare: ") for line in lines)
+
+
+def test_unknown_kit_is_an_error(kit, tmp_path, capsys):
+    assert main(["check", str(bare_file(kit, tmp_path)), "--kit", "nokit"]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
