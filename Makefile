@@ -1,7 +1,7 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 KIT := ihp-sg13g2
-CELLS := switch_quad sign_cell
+CELLS := switch_quad sign_cell cmim_array
 
 export PDK_ROOT
 
@@ -12,7 +12,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard dryphase/*.py dryphase/primitives/*.py)
 
-.PHONY: all layouts netlists signoff test pytest clean
+.PHONY: all layouts netlists check signoff test pytest clean
 
 all: layouts netlists signoff
 
@@ -30,13 +30,17 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@# xschem exits 0 when a symbol is missing, so look for its mark
 	! grep -q 'IS MISSING' $@
 
+# guard rings and dummies of every cell
+check: layouts
+	$(PYTHON) -m dryphase check $(GDS)
+
 signoff: layouts netlists
 	signoff run signoff/primitives.toml
 
 pytest: layouts netlists
 	$(PYTHON) -m pytest -q tests
 
-test: pytest signoff
+test: pytest check signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -3,8 +3,8 @@ Design review
 
 This document carries every case of the design review of the first architecture (R1 to R12)
 and of a second review of the revised plan (N1 to N6), each with its fix and the test or run
-that covers it. Only the primitives switch_quad and sign_cell are built so far, so most cases
-name the part that will carry their test, which has not run.
+that covers it. Only the primitives switch_quad, sign_cell and cmim_array are built so far, so
+most cases name the part that will carry their test, which has not run.
 
 First review
 ------------
@@ -46,8 +46,12 @@ First review
        shorten τ by 10 to 15%, and its first step was 7.7%.
      - C_d is about 15 pF per pair, and C_unit and N_fixed come from the switch-level model at
        all three corners.
-     - cmim_array (release 0.1, issue 3), the calibration, and the envelope_delay row at
-       fast_cold with the bank_unit_halved fault. None has run.
+     - cmim_array is the bank with C_unit of 0.9006 pF and N_fixed of 13. Its ``bank`` bench
+       gives 0.9043 pF a unit at tt on the extracted layout, and
+       ``tests/test_cmim_array.py`` holds each group to its units times the hand figure within
+       2%. The final C_unit and N_fixed come from the switch-level study of release 0.2. The
+       calibration and the envelope_delay row at fast_cold with the bank_unit_halved fault
+       have not run.
    * - R4
      - high
      - A four-phase 25% up-conversion leaves the third harmonic at 1/3 (9.5 dB), and the output
@@ -103,8 +107,13 @@ First review
      - medium
      - A ring of full cmim dummies around the bank took the area to 0.11 to 0.13 mm².
      - One shared array with narrow dummy strips, and the smaller C_d of R3.
-     - cmim_array and the layout checker (release 0.1, issue 3), and the stretch area row. Not
-       built.
+     - cmim_array has a ring of 2 µm dummy strips and takes 17198 µm² in ``signoff run
+       signoff/primitives.toml``, so the I and Q banks come to 0.034 mm². The layout checker
+       reports an array without its strips in
+       ``tests/test_check.py::test_mim_array_with_strips_on_three_sides_is_reported`` and
+       ``test_mim_array_of_full_units_only_is_reported``, and finds nothing on the built array in
+       ``tests/test_cells.py::test_checker_finds_rings_and_dummies`` and ``make check``. The
+       stretch area row of the delay element has not run.
    * - R11
      - medium
      - A quarter-width up-conversion switch costs about 0.4 dB, so the gain row misses

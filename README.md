@@ -2,7 +2,7 @@
 
 dryphase is a Python library of layout primitives for the IHP SG13G2 process and the RF blocks we build from them. Its reference block is a true time delay element at 2.4 to 2.5 GHz for full-duplex cancellers, after "Multi-band RF Time Delay Element Based on Frequency Translation". Passive 25% mixers move the signal to baseband, an RC low-pass with a 3-bit cmim bank delays it, sign cells set the carrier phase in 45° steps, and an npn13G2 CML divider makes the clock.
 
-This release holds the first two signal-path cells, switch_quad and sign_cell, with the guard ring generator.
+This release holds the first signal-path cells, switch_quad and sign_cell, the delay bank's cmim_array, the guard ring generator, and a layout checker for guard rings and dummies.
 
 ## Running it
 
@@ -37,7 +37,8 @@ Every tool that the plan names is used as named. None is replaced.
 |---|---|---|
 | switch_quad | four sg13_lv_nmos switches of one width, two gate nets | 54 µm each at 0.13 µm, 10 fingers of 5.4 µm (the up-conversion set) |
 | sign_cell | straight switches on A, crossed switches on B, each in two segments with their own enables | segment 0 is 2 fingers and segment 1 is 18 fingers of 5.4 µm, 108 µm per switch in all |
-| guard_ring | closed ptap or ntap ring with Metal1 around a box | used by both cells |
+| cmim_array | one cmim unit in a shared array, the units grouped onto top-plate pins over one bottom plate, inside a ring of narrow dummy strips | the bank, groups of 13, 1, 2 and 4 units of 24.45 µm, so C_d = (13 + k) × 0.9006 pF |
+| guard_ring | closed ptap or ntap ring with Metal1 around a box | used by every cell |
 
 switch_quad is the double-balanced quad of the mixers.
 
@@ -59,11 +60,26 @@ sign_cell sits between a baseband pair and an up-conversion path. With every ena
 | b0, b1 | segment 0 and segment 1 of the crossed switches bb_p to path_n and bb_n to path_p |
 | vss | substrate ring |
 
+cmim_array holds the baseband capacitance of one I or Q pair of the delay element. The fixed group is always across the pair, and the bank switches add the three binary groups.
+
+| port | connects |
+|---|---|
+| top0 | top plates of the 13 fixed units |
+| top1, top2, top3 | top plates of the 1, 2 and 4 units of bank bits 0, 1 and 2 |
+| bottom | the shared Metal5 bottom plate |
+| vss | substrate ring |
+
+A unit is 1.5 fF/µm² × 24.45² µm² plus 0.04 fF/µm of edge, 900.6 fF in the kit's cmim model. The top plates are on TopMetal1, with the group pins on the plate of each group's first unit.
+
 ## How a layout is made
 
 `python -m dryphase build CELL` draws a cell into `build/gds/CELL.gds`. A generator parameter can be changed with `--set`, for example `--set width=40 --set fingers=8 --set name=quad_40`. Sizes past the kit's limits are refused before Magic runs.
 
-Each device comes from the kit's Magic generator (`magic::gencell sg13g2::sg13_lv_nmos`), run in batch in its own folder under `build/magic`. We turn off the generator's Metal2 via stubs (viasrc, viadrn and viagate), because on a lone device they break M2.d and M1.b. The device labels are dropped, and klayout.db adds the wiring: a Metal2 band and Via1 on the lower part of one terminal's strips and the upper part of the other's, Metal2 risers to 2 µm Metal3 buses below and above the row, and a Metal1 bar over the gate contacts of each gate net. A lone device already fails LU.b, so every cell has a ptap guard ring.
+Each device comes from the kit's Magic generator (`magic::gencell sg13g2::sg13_lv_nmos`), run in batch in its own folder under `build/magic`. We turn off the generator's Metal2 via stubs (viasrc, viadrn and viagate), because on a lone device they break M2.d and M1.b. The device labels are dropped, and klayout.db adds the wiring: a Metal2 band and Via1 on the lower part of one terminal's strips and the upper part of the other's, Metal2 risers to 2 µm Metal3 buses below and above the row, and a Metal1 bar over the gate contacts of each gate net. Each device has a dummy gate of its own length on both sides, a GatPoly stripe just outside its Activ, so that the outer fingers of every switch see the same poly neighbours as the inner ones. A lone device already fails LU.b, so every cell has a ptap guard ring.
+
+cmim_array takes one 24.45 µm unit from `magic::gencell sg13g2::cap_cmim` and places it in rows of five at a 26.45 µm pitch, filled in snake order so that the units of each group are neighbours. TopMetal1 straps join each group's plates. Around the units runs a ring of 2 µm MIM strips at the same 2 µm gap, with the unit's Vmim pattern. Their top plates are tied to the bottom plate through TopVia1, so they are shorted dummies that LVS drops. A ring of full dummy units would have taken the delay element's area over its 0.1 mm² stretch row (design review R10).
+
+`python -m dryphase check GDS...` reads each GDS and reports every device group without a closed guard ring and every array without its dummies. Each line names the cell, the group and its box in µm, and the command exits non-zero on any finding or on a file that it cannot judge. `make test` runs it on every cell.
 
 The schematics under `xschem/` are drawn apart from the generators and netlisted by `make` into `build/netlist/CELL.spice`, the LVS reference.
 
@@ -93,19 +109,29 @@ Sign cell straight switch, printed by `signoff sim signoff/primitives.toml sign 
 
 The two sign cell rows (odd code 54 to 66 Ω, even code at most 8 Ω) are our own stretch targets from the plan's 60 Ω, not rows of the specification. Their sizes come back in the switch-level study of release 0.2.
 
-Cell areas from `signoff run signoff/primitives.toml`: switch_quad 548.5 µm², sign_cell 1056.1 µm². The Metal3 buses are 2 µm wide with their pins at the middle. With BUS_WIDTH set to 1 µm in `dryphase/primitives/switches.py` the cells were 20% smaller, but `signoff run signoff/primitives.toml` then gave 15.15 Ω at tt instead of 13.92 Ω.
+Capacitance of each group of cmim_array to the bottom plate on the extracted layout, printed by `signoff sim signoff/primitives.toml bank --corner tt,slow_hot,fast_cold`. The cmim corners of the kit are 10% apart:
+
+| corner | top0, 13 units | top1, 1 unit | top2, 2 units | top3, 4 units |
+|---|---|---|---|---|
+| tt | 11.773 pF | 0.9043 pF | 1.8131 pF | 3.6251 pF |
+| slow_hot (cmim wcs) | 12.942 pF | 0.9942 pF | 1.9929 pF | 3.9847 pF |
+| fast_cold (cmim bcs) | 10.605 pF | 0.8144 pF | 1.6334 pF | 3.2657 pF |
+
+At tt each group is 0.4 to 0.7% above its units times the hand figure of 900.6 fF, which is the wiring of the straps and plates. `python3 -m pytest tests/test_cmim_array.py` holds the bench to the hand figure within 2%. Our own stretch row bank_unit_capacitance asks for 0.8 to 1.0 pF a unit at every corner.
+
+Cell areas from `signoff run signoff/primitives.toml`: switch_quad 556.4 µm², sign_cell 1064.1 µm², cmim_array 17198 µm². The Metal3 buses are 2 µm wide with their pins at the middle. With BUS_WIDTH set to 1 µm in `dryphase/primitives/switches.py` the cells were 20% smaller, but `signoff run signoff/primitives.toml` then gave 15.15 Ω at tt instead of 13.92 Ω. That run was made before the dummy gates were added, and the dummy gates left the on-resistance figures above unchanged to the digit.
 
 ## What is still open
 
-Everything not yet met or built is listed in `signoff/pending`, which CI prints. The cells do not yet carry dummy gates at the ends of their rows, which come with the layout checker.
+Everything not yet met or built is listed in `signoff/pending`, which CI prints.
 
 ## Repository
 
 | path | holds |
 |---|---|
-| `dryphase/` | `kit.py` (kit paths, layers, rules and limits), `magic.py` (the generator runs), `draw.py` (wires, vias, pins), `primitives/` |
+| `dryphase/` | `kit.py` (kit paths, layers, rules and limits), `magic.py` (the generator runs), `draw.py` (wires, vias, pins), `primitives/`, `check/` (the layout checker) |
 | `xschem/` | schematics and symbols |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | the configuration, copies of the locked limits, and `pending` |
 | `doc/` | the design review table and design notes |
-| `tests/` | pytest, with `cases/` for inputs we write |
+| `tests/` | pytest, with `cases/` for inputs we write and `faults/` for the planted faults |
