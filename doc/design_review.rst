@@ -47,7 +47,7 @@ First review
      - C_d is about 15 pF per pair, and C_unit and N_fixed come from the switch-level model at
        all three corners.
      - cmim_array is the bank with C_unit of 0.9006 pF and N_fixed of 13. Its ``bank`` bench
-       gives 0.9043 pF a unit at tt on the extracted layout, and
+       gives 0.9035 pF a unit at tt on the extracted layout, and
        ``tests/test_cmim_array.py`` holds each group to its units times the hand figure within
        2%. The final C_unit and N_fixed come from the switch-level study of release 0.2. The
        calibration and the envelope_delay row at fast_cold with the bank_unit_halved fault
@@ -107,8 +107,8 @@ First review
      - medium
      - A ring of full cmim dummies around the bank took the area to 0.11 to 0.13 mm².
      - One shared array with narrow dummy strips, and the smaller C_d of R3.
-     - cmim_array has a ring of 2 µm dummy strips and takes 17198 µm² in ``signoff run
-       signoff/primitives.toml``, so the I and Q banks come to 0.034 mm². The layout checker
+     - cmim_array has a ring of 2 µm dummy strips and takes 16123 µm² in ``signoff run
+       signoff/primitives.toml``, so the I and Q banks come to 0.032 mm². The layout checker
        reports an array without its strips in
        ``tests/test_check.py::test_mim_array_with_strips_on_three_sides_is_reported`` and
        ``test_mim_array_of_full_units_only_is_reported``, and finds nothing on the built array in

@@ -1,5 +1,6 @@
 """One cmim unit in a shared array, units grouped onto top-plate pins, ringed by narrow dummy strips."""
 
+import math
 from pathlib import Path
 
 import klayout.db as db
@@ -18,7 +19,6 @@ SIGNED_OFF = {"groups": (13, 1, 2, 4), "unit_size": 24.45, "columns": 5}
 UNIT_LIMITS = (2.0, 30.0)
 
 # Layout constants in um
-GAP = 2.0
 STRIP_WIDTH = 2.0
 STRAP_WIDTH = 4.0
 TIE_SPACE = 0.6
@@ -69,6 +69,18 @@ class Unit:
             raise DrawError(f"generated {DEVICE} has Vmim at a pitch of {self.via_pitch} um (log: {log_path})")
 
 
+def unit_gap(canvas, unit):
+    """Space between MIM edges, units and strips alike.
+
+    The plates share one Metal5, so MIM.c holds only at the array's edge. TopMetal1 sits inside
+    each MIM by the generator's inset, so TM1.b sets the gap unless MIM.b is larger.
+    """
+    kit = canvas.kit
+    needed = max(kit.rule("Mim_b"), kit.rule("TM1_b") - 2 * unit.plate_inset)
+    grid = kit.rule("grid")
+    return round(math.ceil(needed / grid - 1e-6) * grid, 6)
+
+
 def placement(groups, columns):
     """(row, column, group) of each unit, filled in snake order so that each group is a chain of neighbours."""
     slots = []
@@ -88,7 +100,8 @@ def draw(canvas, build_folder, groups=SIGNED_OFF["groups"], unit_size=SIGNED_OFF
     check_parameters(canvas.kit, groups, unit_size, columns)
     top = canvas.layout.create_cell(name)
     unit = Unit(canvas, build_folder, unit_size)
-    pitch = unit_size + GAP
+    gap = unit_gap(canvas, unit)
+    pitch = unit_size + gap
     units = placement(groups, columns)
 
     # units, origin at the lower left MIM corner
@@ -119,14 +132,14 @@ def draw(canvas, build_folder, groups=SIGNED_OFF["groups"], unit_size=SIGNED_OFF
     # dummy strips
     rows = max(row for row, _, _ in units) + 1
     used_columns = min(columns, len(units))
-    width = used_columns * pitch - GAP
-    height = rows * pitch - GAP
-    outer = GAP + STRIP_WIDTH
+    width = used_columns * pitch - gap
+    height = rows * pitch - gap
+    outer = gap + STRIP_WIDTH
     strips = {
-        "bottom": (-outer, -outer, width + outer, -GAP),
-        "top": (-outer, height + GAP, width + outer, height + outer),
-        "left": (-outer, 0.0, -GAP, height),
-        "right": (width + GAP, 0.0, width + outer, height),
+        "bottom": (-outer, -outer, width + outer, -gap),
+        "top": (-outer, height + gap, width + outer, height + outer),
+        "left": (-outer, 0.0, -gap, height),
+        "right": (width + gap, 0.0, width + outer, height),
     }
     margin = TIE_SPACE + 3 * canvas.kit.rule("TV1_a")
     for side, box in strips.items():

@@ -77,7 +77,7 @@ A unit is 1.5 fF/µm² × 24.45² µm² plus 0.04 fF/µm of edge, 900.6 fF in th
 
 Each device comes from the kit's Magic generator (`magic::gencell sg13g2::sg13_lv_nmos`), run in batch in its own folder under `build/magic`. We turn off the generator's Metal2 via stubs (viasrc, viadrn and viagate), because on a lone device they break M2.d and M1.b. The device labels are dropped, and klayout.db adds the wiring: a Metal2 band and Via1 on the lower part of one terminal's strips and the upper part of the other's, Metal2 risers to 2 µm Metal3 buses below and above the row, and a Metal1 bar over the gate contacts of each gate net. Each device has a dummy gate of its own length on both sides, a GatPoly stripe just outside its Activ, so that the outer fingers of every switch see the same poly neighbours as the inner ones. A lone device already fails LU.b, so every cell has a ptap guard ring.
 
-cmim_array takes one 24.45 µm unit from `magic::gencell sg13g2::cap_cmim` and places it in rows of five at a 26.45 µm pitch, filled in snake order so that the units of each group are neighbours. TopMetal1 straps join each group's plates. Around the units runs a ring of 2 µm MIM strips at the same 2 µm gap, with the unit's Vmim pattern. Their top plates are tied to the bottom plate through TopVia1, so they are shorted dummies that LVS drops. A ring of full dummy units would have taken the delay element's area over its 0.1 mm² stretch row (design review R10).
+cmim_array takes one 24.45 µm unit from `magic::gencell sg13g2::cap_cmim` and places it in rows of five at a 25.69 µm pitch, filled in snake order so that the units of each group are neighbours. TopMetal1 straps join each group's plates. The 1.24 µm gap between units is TM1.b less the generator's 0.2 µm inset of TopMetal1 on each side, since the shared Metal5 plate leaves MIM.c only at the array's edge. Around the units runs a ring of 2 µm MIM strips at the same gap, with the unit's Vmim pattern. Their top plates are tied to the bottom plate through TopVia1, so they are shorted dummies that LVS drops. A ring of full dummy units would have taken the delay element's area over its 0.1 mm² stretch row (design review R10).
 
 `python -m dryphase check GDS...` reads each GDS and reports every device group without a closed guard ring and every array without its dummies. Each line names the cell, the group and its box in µm, and the command exits non-zero on any finding or on a file that it cannot judge. `make test` runs it on every cell.
 
@@ -113,13 +113,13 @@ Capacitance of each group of cmim_array to the bottom plate on the extracted lay
 
 | corner | top0, 13 units | top1, 1 unit | top2, 2 units | top3, 4 units |
 |---|---|---|---|---|
-| tt | 11.773 pF | 0.9043 pF | 1.8131 pF | 3.6251 pF |
-| slow_hot (cmim wcs) | 12.942 pF | 0.9942 pF | 1.9929 pF | 3.9847 pF |
-| fast_cold (cmim bcs) | 10.605 pF | 0.8144 pF | 1.6334 pF | 3.2657 pF |
+| tt | 11.767 pF | 0.9035 pF | 1.8131 pF | 3.6243 pF |
+| slow_hot (cmim wcs) | 12.935 pF | 0.9934 pF | 1.9928 pF | 3.9838 pF |
+| fast_cold (cmim bcs) | 10.599 pF | 0.8137 pF | 1.6333 pF | 3.2648 pF |
 
-At tt each group is 0.4 to 0.7% above its units times the hand figure of 900.6 fF, which is the wiring of the straps and plates. `python3 -m pytest tests/test_cmim_array.py` holds the bench to the hand figure within 2%. Our own stretch row bank_unit_capacitance asks for 0.8 to 1.0 pF a unit at every corner.
+At tt each group is 0.3 to 0.7% above its units times the hand figure of 900.6 fF, which is the wiring of the straps and plates. `python3 -m pytest tests/test_cmim_array.py` holds the bench to the hand figure within 2%. Our own stretch row bank_unit_capacitance asks for 0.8 to 1.0 pF a unit at every corner.
 
-Cell areas from `signoff run signoff/primitives.toml`: switch_quad 556.4 µm², sign_cell 1064.1 µm², cmim_array 17198 µm². The Metal3 buses are 2 µm wide with their pins at the middle. With BUS_WIDTH set to 1 µm in `dryphase/primitives/switches.py` the cells were 20% smaller, but `signoff run signoff/primitives.toml` then gave 15.15 Ω at tt instead of 13.92 Ω. That run was made before the dummy gates were added, and the dummy gates left the on-resistance figures above unchanged to the digit.
+Cell areas from `signoff run signoff/primitives.toml`: switch_quad 556.4 µm², sign_cell 1064.1 µm², cmim_array 16123 µm². The Metal3 buses are 2 µm wide with their pins at the middle. With BUS_WIDTH set to 1 µm in `dryphase/primitives/switches.py` the cells were 20% smaller, but `signoff run signoff/primitives.toml` then gave 15.15 Ω at tt instead of 13.92 Ω. That run was made before the dummy gates were added, and the dummy gates left the on-resistance figures above unchanged to the digit.
 
 ## What is still open
 
