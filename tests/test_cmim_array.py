@@ -88,3 +88,11 @@ def test_bad_parameters_are_refused_before_magic(kit, tmp_path, options, message
 def test_limits_of_the_unit_are_accepted(kit):
     cmim_array.check_parameters(kit, (1,), 2.0, 1)
     cmim_array.check_parameters(kit, (1,), 30.0, 1)
+
+
+@pytest.mark.parametrize("inset, gap", [(0.2, 1.24), (0.0, 1.64), (0.1999, 1.245), (0.6, 0.6)])
+def test_gap_follows_topmetal_space_or_mim_space(kit, inset, gap):
+    class Stub:
+        plate_inset = inset
+
+    assert cmim_array.unit_gap(Canvas(kit), Stub()) == gap
