@@ -3,22 +3,21 @@ import pytest
 
 from dryphase.check import check_file
 from dryphase.draw import Canvas
-from dryphase.primitives import cmim_array, guard_ring, sign_cell, switch_quad
+from dryphase.primitives import cmim_array, sign_cell, switch_quad
 
-# Each cell's generator, ports and the layer that marks its devices
 CELLS = {
-    "switch_quad": (switch_quad.draw, switch_quad.PORTS, "GatPoly"),
-    "sign_cell": (sign_cell.draw, sign_cell.ports(sign_cell.SIGNED_OFF["segments"]), "GatPoly"),
-    "cmim_array": (cmim_array.draw, cmim_array.ports(cmim_array.SIGNED_OFF["groups"]), "MIM"),
+    "switch_quad": (switch_quad.draw, switch_quad.PORTS),
+    "sign_cell": (sign_cell.draw, sign_cell.ports(sign_cell.SIGNED_OFF["segments"])),
+    "cmim_array": (cmim_array.draw, cmim_array.ports(cmim_array.SIGNED_OFF["groups"])),
 }
 
 
 @pytest.fixture(scope="module", params=sorted(CELLS))
 def built(request, kit, tmp_path_factory):
-    draw, ports, device_layer = CELLS[request.param]
+    draw, ports = CELLS[request.param]
     canvas = Canvas(kit)
     cell = draw(canvas, tmp_path_factory.mktemp(request.param))
-    return canvas, cell, ports, device_layer
+    return canvas, cell, ports
 
 
 def labels(canvas, cell):
@@ -30,19 +29,12 @@ def labels(canvas, cell):
 
 
 def test_every_port_is_labelled_once(built):
-    canvas, cell, ports, _ = built
+    canvas, cell, ports = built
     assert labels(canvas, cell) == set(ports)
 
 
-def test_devices_sit_inside_a_closed_ring(built, kit):
-    canvas, cell, _, device_layer = built
-    devices = db.Region(cell.begin_shapes_rec(canvas.layer(device_layer))).bbox().to_dtype(canvas.layout.dbu)
-    box = (devices.left, devices.bottom, devices.right, devices.top)
-    assert guard_ring.is_closed(kit, canvas.layout, cell, box, kind="p")
-
-
 def test_checker_finds_rings_and_dummies(built, kit, tmp_path):
-    canvas, cell, _, _ = built
+    canvas, cell, _ = built
     path = tmp_path / f"{cell.name}.gds"
     canvas.write(cell, path)
     assert [str(finding) for finding in check_file(path, kit)] == []

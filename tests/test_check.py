@@ -124,6 +124,24 @@ def test_ring_defect_is_reported(kit, tmp_path, layer, bottom, top, message):
     assert len(found) == 1 and found[0].startswith(f"MOS row 1: {message}")
 
 
+@pytest.mark.parametrize("kind, layer", [("p", "pSD"), ("n", "NWell")])
+def test_one_grid_gap_in_the_tap_implant_is_reported(kit, tmp_path, kind, layer):
+    canvas, cell = new(kit)
+    row = mos_row(canvas, cell)
+    ring(canvas, cell, row, kind=kind)
+    cut(canvas, cell, layer, row[2] - 1.0, 0.5, row[2] + 3.0, 0.505)
+    found = messages(check(canvas, cell, tmp_path))
+    assert "MOS row 1: guard ring is neither ptap nor ntap" in found
+
+
+def test_pmos_row_in_an_ntap_ring_passes(kit, tmp_path):
+    canvas, cell = new(kit)
+    row = mos_row(canvas, cell)
+    box(canvas, cell, "NWell", row[0] - 0.5, row[1] - 0.5, row[2] + 0.5, row[3] + 0.5)
+    ring(canvas, cell, row, kind="n")
+    assert check(canvas, cell, tmp_path) == []
+
+
 def test_ring_that_holds_a_gate_is_no_guard_ring(kit, tmp_path):
     canvas, cell = new(kit)
     row = mos_row(canvas, cell)

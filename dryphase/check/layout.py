@@ -5,8 +5,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-from dryphase.primitives.guard_ring import encloses
-
 # Reaches in um
 ROW_GAP = 2.0
 DUMMY_REACH = 1.0
@@ -394,6 +392,16 @@ def _ring_test(polygon, group, shapes, dbu):
         if needed != ("ptap" if ptap else "ntap"):
             return message
     return None
+
+
+def encloses(region, box):
+    """True when some merged polygon of region has a hole that holds box."""
+    for polygon in region.merged().each():
+        for hole in range(polygon.holes()):
+            hole_polygon = db.Polygon(list(polygon.each_point_hole(hole)))
+            if (db.Region(box) - db.Region(hole_polygon)).is_empty():
+                return True
+    return False
 
 
 # Geometry in database units

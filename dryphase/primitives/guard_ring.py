@@ -1,6 +1,5 @@
 """Closed substrate (ptap) or well (ntap) ring with Metal1 around a box."""
 
-import klayout.db as db
 
 from dryphase.draw import DrawError
 
@@ -64,30 +63,3 @@ def draw(canvas, cell, box, kind="p", width=None, net=None):
 def _grow(box, amount):
     left, bottom, right, top = box
     return (left - amount, bottom - amount, right + amount, top + amount)
-
-
-def encloses(region, box):
-    """True when some merged polygon of region has a hole that holds box (a klayout.db.Box)."""
-    for polygon in region.merged().each():
-        for hole in range(polygon.holes()):
-            hole_polygon = db.Polygon(list(polygon.each_point_hole(hole)))
-            if (db.Region(box) - db.Region(hole_polygon)).is_empty():
-                return True
-    return False
-
-
-def is_closed(kit, layout, cell, box, kind="p"):
-    """Whether cell carries a closed ring of Activ, Metal1 and the tap's implant or well around box (um)."""
-    if kind not in DEFAULT_WIDTH:
-        raise DrawError(f"guard ring kind must be 'p' or 'n', not {kind!r}")
-
-    # the implant and the well reach inwards past the ring's Activ
-    tap_layer, reach = ("pSD", IMPLANT_ENCLOSURE) if kind == "p" else ("NWell", NWELL_ENCLOSURE)
-    for layer_name, margin in (("Activ", 0.0), ("Metal1", 0.0), (tap_layer, reach)):
-        layer_index = layout.find_layer(*kit.layer(layer_name))
-        if layer_index is None:
-            return False
-        inner = db.DBox(*box).enlarged(-margin, -margin).to_itype(layout.dbu)
-        if not encloses(db.Region(cell.begin_shapes_rec(layer_index)), inner):
-            return False
-    return True
