@@ -1,6 +1,5 @@
 """Closed substrate (ptap) or well (ntap) ring with Metal1 around a box."""
 
-
 from dryphase.draw import DrawError
 
 # Ring widths in um. An ntap is kept 1 um wide for NBL.a.
