@@ -5,6 +5,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from dryphase import check
 from dryphase import kit as kit_module
 from dryphase.draw import Canvas, DrawError
 from dryphase.magic import MagicError
@@ -76,8 +77,6 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     if arguments.command == "check":
-        from dryphase import check
-
         return check.run(arguments.files, arguments.kit)
 
     try:
