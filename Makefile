@@ -1,7 +1,7 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 KIT := ihp-sg13g2
-CELLS := switch_quad sign_cell cmim_array
+CELLS := switch_quad sign_cell cmim_array nmos_mirror pmos_mirror hbt_pair
 
 export PDK_ROOT
 

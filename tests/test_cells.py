@@ -3,12 +3,14 @@ import pytest
 
 from dryphase.check import check_file
 from dryphase.draw import Canvas
-from dryphase.primitives import cmim_array, sign_cell, switch_quad
+from dryphase.primitives import cmim_array, mirror, sign_cell, switch_quad
 
 CELLS = {
     "switch_quad": (switch_quad.draw, switch_quad.PORTS),
     "sign_cell": (sign_cell.draw, sign_cell.ports(sign_cell.SIGNED_OFF["segments"])),
     "cmim_array": (cmim_array.draw, cmim_array.ports(cmim_array.SIGNED_OFF["groups"])),
+    "nmos_mirror": (mirror.draw_nmos, mirror.PORTS["nmos_mirror"]),
+    "pmos_mirror": (mirror.draw_pmos, mirror.PORTS["pmos_mirror"]),
 }
 
 
@@ -49,6 +51,22 @@ def test_switch_quad_without_its_outer_dummy_is_reported(kit, tmp_path):
     path = tmp_path / "switch_quad.gds"
     canvas.write(cell, path)
     assert [finding.message for finding in check_file(path, kit)] == ["no dummy gate at its left end"]
+
+
+@pytest.mark.parametrize("cell_name", ["nmos_mirror", "pmos_mirror"])
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_mirror_without_a_dummy_at_one_end_is_reported(kit, tmp_path, cell_name, end):
+    canvas = Canvas(kit)
+    cell = CELLS[cell_name][0](canvas, tmp_path / "magic")
+    poly = cell.shapes(canvas.layer("GatPoly"))
+    if end == "left":
+        outer = min(poly.each(), key=lambda shape: shape.bbox().left)
+    else:
+        outer = max(poly.each(), key=lambda shape: shape.bbox().right)
+    poly.erase(outer)
+    path = tmp_path / f"{cell_name}.gds"
+    canvas.write(cell, path)
+    assert [finding.message for finding in check_file(path, kit)] == [f"no dummy gate at its {end} end"]
 
 
 def test_switch_quad_has_four_devices_of_the_signed_off_size(kit, tmp_path):

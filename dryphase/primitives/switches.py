@@ -1,6 +1,6 @@
-"""A row of NMOS switches with Metal3 buses, the layout behind switch_quad and sign_cell.
+"""A row of MOS devices with Metal3 buses, the layout behind switch_quad, sign_cell and the mirrors.
 
-Each switch has its even source/drain strips on net a and its odd strips on net b. Net a leaves
+Each device has its even source/drain strips on net a and its odd strips on net b. Net a leaves
 downwards in Metal2 to a Metal3 bus below the row, net b upwards to a bus above it. Gates are
 contacted at the top and joined on Metal1 across neighbours that share the gate net.
 """
@@ -14,7 +14,11 @@ from dryphase import magic
 from dryphase.draw import DrawError
 from dryphase.primitives import guard_ring
 
-DEVICE = "sg13_lv_nmos"
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+
+# Guard ring kind and cell name prefix of each device
+DEVICES = {NMOS: ("p", "nmos"), PMOS: ("n", "pmos")}
 
 # Layout constants in um
 DEVICE_GAP = 1.0
@@ -24,6 +28,7 @@ BUS_SPACE = 0.6
 BUS_CLEARANCE = 0.8
 RING_CLEARANCE = 1.0
 BAND_SHARE = 0.4
+TIE_WIDTH = 0.6
 
 
 @dataclass(frozen=True)
@@ -44,19 +49,21 @@ class DeviceShape:
     gates: list
 
 
-def check_size(kit, finger_width, length, fingers):
+def check_size(kit, finger_width, length, fingers, kind=NMOS):
     """Refuse a size past the kit's limits before Magic runs."""
-    limits = kit.mos_limits(DEVICE)
+    if kind not in DEVICES:
+        raise DrawError(f"device {kind!r} is not one of {', '.join(DEVICES)}")
+    limits = kit.mos_limits(kind)
     if not limits.min_width <= finger_width <= limits.max_width:
         raise DrawError(
-            f"{DEVICE} finger width {finger_width} um is outside the kit's {limits.min_width} to {limits.max_width} um"
+            f"{kind} finger width {finger_width} um is outside the kit's {limits.min_width} to {limits.max_width} um"
         )
     if not limits.min_length <= length <= limits.max_length:
         raise DrawError(
-            f"{DEVICE} length {length} um is outside the kit's {limits.min_length} to {limits.max_length} um"
+            f"{kind} length {length} um is outside the kit's {limits.min_length} to {limits.max_length} um"
         )
     if not isinstance(fingers, int) or not 1 <= fingers <= limits.max_fingers:
-        raise DrawError(f"{DEVICE} finger count {fingers!r} is outside the kit's 1 to {limits.max_fingers}")
+        raise DrawError(f"{kind} finger count {fingers!r} is outside the kit's 1 to {limits.max_fingers}")
     if fingers % 2:
         raise DrawError(f"finger count {fingers} is odd; a switch row needs even counts so both ends are net a")
     for value in (finger_width, length):
@@ -64,13 +71,13 @@ def check_size(kit, finger_width, length, fingers):
             raise DrawError(f"{value} um is off the kit's {kit.rule('grid')} um grid")
 
 
-def device(canvas, cache, build_folder, finger_width, length, fingers):
+def device(canvas, cache, build_folder, finger_width, length, fingers, kind=NMOS):
     """The generated device cell with its strips and gate pads, from Magic once per size."""
-    key = (finger_width, length, fingers)
+    key = (kind, finger_width, length, fingers)
     if key in cache:
         return cache[key]
-    check_size(canvas.kit, finger_width, length, fingers)
-    name = f"nmos_w{finger_width:g}_l{length:g}_nf{fingers}".replace(".", "p")
+    check_size(canvas.kit, finger_width, length, fingers, kind)
+    name = f"{DEVICES[kind][1]}_w{finger_width:g}_l{length:g}_nf{fingers}".replace(".", "p")
     parameters = {
         "w": finger_width,
         "l": length,
@@ -82,7 +89,7 @@ def device(canvas, cache, build_folder, finger_width, length, fingers):
         "viagate": 0,
         "guard": 0,
     }
-    gds_path, log_path = magic.generate(canvas.kit, DEVICE, parameters, Path(build_folder) / name)
+    gds_path, log_path = magic.generate(canvas.kit, kind, parameters, Path(build_folder) / name)
     cell = magic.read_device(canvas.layout, gds_path, name, log_path)
     cache[key] = _measure(canvas, cell, finger_width, log_path)
     return cache[key]
@@ -107,21 +114,30 @@ def _measure(canvas, cell, finger_width, log_path):
     return DeviceShape(cell=cell, activ=activ, strips=strips, pads=pads, gates=gates)
 
 
-def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="vss"):
-    """Draw a row of switches in a new top cell. Returns the cell."""
+def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="vss", kind=NMOS, gate_ties=()):
+    """Draw a row of devices in a new top cell. Returns the cell.
+
+    gate_ties holds (gate net, b net) pairs: that gate bar is strapped to that bus beside every
+    device whose b net it is, as in a mirror's diode. A bus on ring_net is tied to the ring.
+    """
     top = canvas.layout.create_cell(name)
     cache = {}
-    shapes = [device(canvas, cache, build_folder, finger_width, length, s.fingers) for s in switches]
+    shapes = [device(canvas, cache, build_folder, finger_width, length, s.fingers, kind) for s in switches]
     _check_gate_groups(switches)
 
-    # place left to right
+    # Place left to right. Neighbours keep room for both dummy gates and the poly space between them.
+    dummy_room = 2 * (canvas.kit.rule("Gat_d") + length) + canvas.kit.rule("Gat_b")
     x = 0.0
+    activ_right = None
     placed = []
     for switch, shape in zip(switches, shapes):
         offset = canvas.grid(x - shape.cell.dbbox().left)
+        if activ_right is not None:
+            offset = max(offset, canvas.grid(activ_right + dummy_room - shape.activ.left))
         top.insert(db.DCellInstArray(shape.cell.cell_index(), db.DTrans(offset, 0.0)))
         placed.append((switch, shape, offset))
         x = offset + shape.cell.dbbox().right + DEVICE_GAP
+        activ_right = offset + shape.activ.right
     # Dummy gates on both sides of every device, so that each switch sees the same poly neighbours
     dummies = [box for _, shape, offset in placed for box in _dummy_gates(canvas, shape, offset)]
     for box in dummies:
@@ -150,6 +166,7 @@ def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="v
 
     # gate bars on Metal1
     extent_bottom, extent_top = strip_bottom, strip_top
+    bars = {}
     for group in _gate_groups(placed):
         left = min(offset + shape.pads[0].left for _, shape, offset in group)
         right = max(offset + shape.pads[-1].right for _, shape, offset in group)
@@ -158,6 +175,7 @@ def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="v
         extent_top = max(extent_top, bar[3])
         canvas.box(top, "Metal1", *bar)
         canvas.pin(top, "Metal1", group[0][0].gate, *bar)
+        bars[group[0][0].gate] = bar
 
     # buses on Metal3, net a below and net b above
     a_nets = _in_order(switch.a for switch in switches)
@@ -186,17 +204,54 @@ def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="v
         canvas.box(top, "Metal2", left, strip_top - band, right, bus[3])
         canvas.cuts(top, "Via2", left, bus[1], right, bus[3])
 
-    # substrate ring
+    # gate straps to their buses
+    for gate, net in gate_ties:
+        if gate not in bars or ("b", net) not in buses:
+            raise DrawError(f"cannot tie gate {gate} to {net}: the row has no such gate bar or upper bus")
+        for index, (switch, shape, offset) in enumerate(placed):
+            if switch.b != net or switch.gate != gate:
+                continue
+            for neighbour in (index - 1, index + 1):
+                if 0 <= neighbour < len(placed):
+                    _gate_tie(canvas, top, placed[index], placed[neighbour], bars[gate], buses[("b", net)])
+
+    # guard ring, substrate or well
     lowest = min(bus[1] for bus in buses.values())
     highest = max(bus[3] for bus in buses.values())
-    guard_ring.draw(
-        canvas,
-        top,
-        (row_left - RING_CLEARANCE, lowest - RING_CLEARANCE, row_right + RING_CLEARANCE, highest + RING_CLEARANCE),
-        kind="p",
-        net=ring_net,
-    )
+    ring_kind = DEVICES[kind][0]
+    inner = (row_left - RING_CLEARANCE, lowest - RING_CLEARANCE, row_right + RING_CLEARANCE, highest + RING_CLEARANCE)
+    outer = guard_ring.draw(canvas, top, inner, kind=ring_kind, net=ring_net)
+    if ring_kind == "n":
+        well = guard_ring.NWELL_ENCLOSURE
+        canvas.box(top, "NWell", outer[0] - well, outer[1] - well, outer[2] + well, outer[3] + well)
+
+    # A bus on the ring's net is joined to the ring's lower side, which it must be next to.
+    # The Metal2 slab merges with the bus's own risers, whose Via2 already reach the bus.
+    if ("a", ring_net) in buses:
+        if a_nets[-1] != ring_net:
+            raise DrawError(f"bus {ring_net} is tied to the ring, so it must be the lowest bus, not {a_nets}")
+        bus = buses[("a", ring_net)]
+        canvas.box(top, "Metal2", row_left, outer[1], row_right, bus[3])
+        canvas.cuts(top, "Via1", row_left, outer[1], row_right, inner[1])
     return top
+
+
+def _gate_tie(canvas, top, item, neighbour, bar, bus):
+    """A Metal2 strap from the gate bar up to the bus, in the gap between two devices."""
+    _, shape, offset = item
+    _, other, other_offset = neighbour
+    if other_offset > offset:
+        gap = (offset + shape.strips[-1].right, other_offset + other.strips[0].left)
+    else:
+        gap = (other_offset + other.strips[-1].right, offset + shape.strips[0].left)
+    space = canvas.kit.rule("Mn_e")
+    centre = canvas.grid((gap[0] + gap[1]) / 2)
+    left, right = centre - TIE_WIDTH / 2, centre + TIE_WIDTH / 2
+    if gap[1] - gap[0] < TIE_WIDTH + 2 * space:
+        raise DrawError(f"the gap of {gap[1] - gap[0]:.3f} um between devices is too narrow for a gate strap")
+    canvas.box(top, "Metal2", left, bar[1], right, bus[3])
+    canvas.cuts(top, "Via1", left, bar[1], right, bar[3])
+    canvas.cuts(top, "Via2", left, bus[1], right, bus[3])
 
 
 def _dummy_gates(canvas, shape, offset):

@@ -1,0 +1,44 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {nmos_mirror: 1:4 current mirror, units of 12 um / 4 um in 2 fingers} -420 -260 0 0 0.4 0.4 {}
+T {Dummy gates are poly on field in the layout, so they have no device here.} -420 -220 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 -140 0 0 {name=p1 lab=ref}
+C {devices/iopin.sym} -400 -100 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -400 -60 0 0 {name=p3 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mref
+l=4u
+w=12u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 20 -30 20 -70 {lab=ref}
+C {devices/lab_pin.sym} 20 -70 2 0 {name=l_ref_d sig_type=std_logic lab=ref}
+N -20 0 -60 0 {lab=ref}
+C {devices/lab_pin.sym} -60 0 0 0 {name=l_ref_g sig_type=std_logic lab=ref}
+N 20 30 20 70 {lab=vss}
+C {devices/lab_pin.sym} 20 70 2 0 {name=l_ref_s sig_type=std_logic lab=vss}
+N 20 0 60 0 {lab=vss}
+C {devices/lab_pin.sym} 60 0 2 0 {name=l_ref_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=Mout[3:0]
+l=4u
+w=12u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 260 -30 260 -70 {lab=out}
+C {devices/lab_pin.sym} 260 -70 2 0 {name=l_out_d sig_type=std_logic lab=out}
+N 220 0 180 0 {lab=ref}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l_out_g sig_type=std_logic lab=ref}
+N 260 30 260 70 {lab=vss}
+C {devices/lab_pin.sym} 260 70 2 0 {name=l_out_s sig_type=std_logic lab=vss}
+N 260 0 300 0 {lab=vss}
+C {devices/lab_pin.sym} 300 0 2 0 {name=l_out_b sig_type=std_logic lab=vss}
