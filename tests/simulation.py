@@ -3,9 +3,13 @@ import os
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|simulation\(s\) aborted|no simulations run", re.I | re.M)
+
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 class SimulationError(Exception):
@@ -35,3 +39,23 @@ def simulate(folder, deck, kit):
     if done.returncode != 0 or FAILURE.search(output):
         raise SimulationError(f"ngspice failed on {deck} with exit code {done.returncode}:\n{output[-2000:]}")
     return done.stdout
+
+
+def signoff_sim(folder, *options):
+    """The bench as signoff runs it. A missed row makes signoff exit 1, so we judge the logs instead."""
+    signoff = shutil.which("signoff")
+    if signoff is None:
+        raise SimulationError("signoff is not on PATH")
+    command = [signoff, "sim", "signoff/primitives.toml", *options, "--schematic", "-j", "1", "--out", str(folder)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    return done.stdout + done.stderr
+
+
+def run_log(run, output):
+    log = run / "run.log"
+    if not log.is_file():
+        raise SimulationError(f"signoff left no {log}:\n{output[-1500:]}")
+    text = log.read_text()
+    if FAILURE.search(text):
+        raise SimulationError(f"ngspice failed in {run}:\n{text[-1500:]}")
+    return text
