@@ -3,8 +3,9 @@ Design review
 
 This document carries every case of the design review of the first architecture (R1 to R12)
 and of a second review of the revised plan (N1 to N6), each with its fix and the test or run
-that covers it. Only the primitives switch_quad, sign_cell and cmim_array are built so far, so
-most cases name the part that will carry their test, which has not run.
+that covers it, and the cases found while the primitives were built (P1 to P5). Only the
+primitives are built so far, so most cases of the reviews name the part that will carry their
+test, which has not run.
 
 First review
 ------------
@@ -214,3 +215,61 @@ brackets.
      - ``python3 studies/review/clock_rate.py``: on the supply budget the 12 mA row passes a
        stopped divider and any LO rate up to 3.16 GHz. The supply bench of release 0.2 will
        carry it.
+
+Mirrors and HBT pair
+--------------------
+
+These cases came up while the mirrors, the HBT pair and their benches were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 30 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - The switch row placed devices 1 µm apart and gave each a dummy gate of its own length on
+       both sides. With the mirrors' 2 and 4 µm gates, a dummy would reach into the next device's
+       Activ and form a transistor.
+     - Neighbours are spaced by two dummy gates, their Gat.d space to Activ and the poly space
+       between them. The switch cells keep their old spacing, which is wider.
+     - ``signoff run signoff/primitives.toml``: DRC is clean and LVS matches 5 devices in each
+       mirror. The switch cells were rebuilt and compared shape by shape with the previous
+       build, with no difference. That comparison is not a test.
+   * - P2
+     - high
+     - The mirror's systematic error comes from channel-length modulation, because the
+       reference drain sits at its gate voltage and the output at vdd/2. NMOS units with a W/L
+       of 10, whose gate sits well below 0.6 V, gave 5.8 to 6.1% at fast_cold in
+       ``python3 studies/mirror/unit_sizes.py``.
+     - Units of 12 µm / 4 µm (NMOS) and 40 µm / 2 µm (PMOS), with the NMOS gate near 0.6 V.
+       The same study gives -1.50 to 0.98% for the NMOS unit over the four corners.
+     - The nmos_mirror_ratio and pmos_mirror_ratio rows at all four corners, worst -1.549% at
+       slow_hot after extraction, and the crossings in ``doc/crossings.md``, worst -1.965% with
+       mismatch at slow_cold.
+   * - P3
+     - medium
+     - With a plain linear nulling loop, Newton settled at one slow_hot sample of the pair bench
+       on a wrong solution, with base_p lifting a saturated collector, and printed 2221 mV.
+     - The loop is clamped to ±50 mV of input.
+     - The pair bench at all four corners and 40 samples each on the schematic, with no
+       railed point, and ``tests/test_pair_bench.py``, where the loop and an open-loop sweep
+       agree within 0.1 mV.
+   * - P4
+     - medium
+     - The kit's DRC deck knows an npn13G2 by its labels on the TEXT layer. With the labels
+       stripped, as for the Magic devices, it reported 24 nSDB.e errors.
+     - The kit cell keeps its labels.
+     - DRC of hbt_pair in ``signoff run signoff/primitives.toml``.
+   * - P5
+     - low
+     - The architecture's guard_ring_removed fault leaves the ring out of the HBT pair, but the
+       fault of the first release took it from the switch row.
+     - guard_ring_removed now patches hbt_pair, and switch_guard_ring_removed keeps the switch
+       row's case.
+     - Both faults in ``signoff run signoff/primitives.toml``, each caught with "no closed
+       guard ring".

@@ -2,7 +2,7 @@
 
 dryphase is a Python library of layout primitives for the IHP SG13G2 process and the RF blocks we build from them. Its reference block is a true time delay element at 2.4 to 2.5 GHz for full-duplex cancellers, after "Multi-band RF Time Delay Element Based on Frequency Translation". Passive 25% mixers move the signal to baseband, an RC low-pass with a 3-bit cmim bank delays it, sign cells set the carrier phase in 45° steps, and an npn13G2 CML divider makes the clock.
 
-This release holds the first signal-path cells, switch_quad and sign_cell, the delay bank's cmim_array, the guard ring generator, and a layout checker for guard rings and dummies.
+This release holds the first signal-path cells, switch_quad and sign_cell, the delay bank's cmim_array, the bias mirrors nmos_mirror and pmos_mirror, the divider's hbt_pair, the guard ring generator, and a layout checker for guard rings and dummies.
 
 ## Running it
 
@@ -38,6 +38,9 @@ Every tool that the plan names is used as named. None is replaced.
 | switch_quad | four sg13_lv_nmos switches of one width, two gate nets | 54 µm each at 0.13 µm, 10 fingers of 5.4 µm (the up-conversion set) |
 | sign_cell | straight switches on A, crossed switches on B, each in two segments with their own enables | segment 0 is 2 fingers and segment 1 is 18 fingers of 5.4 µm, 108 µm per switch in all |
 | cmim_array | one cmim unit in a shared array, the units grouped onto top-plate pins over one bottom plate, inside a ring of narrow dummy strips | the bank, groups of 13, 1, 2 and 4 units of 24.45 µm, so C_d = (13 + k) × 0.9006 pF |
+| nmos_mirror | sg13_lv_nmos reference and output of one unit, interdigitated about a common centroid | 1:4, units of 12 µm / 4 µm in 2 fingers, the divider tail bias |
+| pmos_mirror | the same in sg13_lv_pmos, in an ntap ring | 1:4, units of 40 µm / 2 µm in 4 fingers |
+| hbt_pair | a common-centroid differential pair of npn13G2 units inside a ring of dummy units | 4 + 4 units, one switching pair of a divider latch |
 | guard_ring | closed ptap or ntap ring with Metal1 around a box | used by every cell |
 
 switch_quad is the double-balanced quad of the mixers.
@@ -71,6 +74,24 @@ cmim_array holds the baseband capacitance of one I or Q pair of the delay elemen
 
 A unit is 1.5 fF/µm² × 24.45² µm² plus 0.04 fF/µm of edge, 900.6 fF in the kit's cmim model. The top plates are on TopMetal1, with the group pins on the plate of each group's first unit.
 
+The mirrors take a reference current at ref and deliver ratio times it at out. The generator takes the ratio, the unit's width and length, and its fingers.
+
+| port | nmos_mirror | pmos_mirror |
+|---|---|---|
+| ref | reference current in, drain and gates | reference current out, drain and gates |
+| out | output current in | output current out |
+| vss | sources and substrate ring | |
+| vdd | | sources, well and ntap ring |
+
+hbt_pair is one switching pair of a CML latch in the divider. At the signed-off 400 µA tail each unit carries 50 µA.
+
+| port | connects |
+|---|---|
+| collector_p, collector_n | collectors of the A units and of the B units |
+| base_p, base_n | bases of the A units and of the B units |
+| emitter | emitters of all live units, to the tail |
+| vss | substrate ring, and every terminal of the dummy units |
+
 ## How a layout is made
 
 `python -m dryphase build CELL` draws a cell into `build/gds/CELL.gds`. A generator parameter can be changed with `--set`, for example `--set width=40 --set fingers=8 --set name=quad_40`. Sizes past the kit's limits are refused before Magic runs.
@@ -78,6 +99,12 @@ A unit is 1.5 fF/µm² × 24.45² µm² plus 0.04 fF/µm of edge, 900.6 fF in th
 Each device comes from the kit's Magic generator (`magic::gencell sg13g2::sg13_lv_nmos`), run in batch in its own folder under `build/magic`. We turn off the generator's Metal2 via stubs (viasrc, viadrn and viagate), because on a lone device they break M2.d and M1.b. The device labels are dropped, and klayout.db adds the wiring: a Metal2 band and Via1 on the lower part of one terminal's strips and the upper part of the other's, Metal2 risers to 2 µm Metal3 buses below and above the row, and a Metal1 bar over the gate contacts of each gate net. Each device has a dummy gate of its own length on both sides, a GatPoly stripe just outside its Activ, so that the outer fingers of every switch see the same poly neighbours as the inner ones. A lone device already fails LU.b, so every cell has a ptap guard ring.
 
 cmim_array takes one 24.45 µm unit from `magic::gencell sg13g2::cap_cmim` and places it in rows of five at a 25.69 µm pitch, filled in snake order so that the units of each group are neighbours. TopMetal1 straps join each group's plates. The 1.24 µm gap between units is TM1.b less the generator's 0.2 µm inset of TopMetal1 on each side, since the shared Metal5 plate leaves MIM.c only at the array's edge. Around the units runs a ring of 2 µm MIM strips at the same gap, with the unit's Vmim pattern. Their top plates are tied to the bottom plate through TopVia1, so they are shorted dummies that LVS drops. A ring of full dummy units would have taken the delay element's area over its 0.1 mm² stretch row (design review R10).
+
+hbt_pair is built from the kit's own npn13G2 cell. Magic reads it from the kit's GDS library after `gds readonly true` and writes it out again, because the kit's Magic npn generators give GDS that the kit's DRC deck refuses. The library holds one size, an emitter of 0.07 × 0.9 µm, so the generator takes only the units per side, which must be even. The cell keeps its labels on the TEXT layer, since the deck knows the device by them.
+
+The live units fill two core rows in the pattern A B B A over B A A B, so each column holds one unit of each side and both sides share the core's centre. A ring of dummy units surrounds the core. The upper two rows are mirrored top to bottom, so the core rows face each other with their collectors, and every A unit has a B unit mirrored across the middle line. A Metal2 bar joins the emitter pads of each core row, the bars meet at the centre, and the emitter tap leaves along the middle line. Both sides therefore see the same emitter resistance. Bases and collectors run on Metal3 tracks beside each core row, each net on the inner track in one row and on the outer track in the other. Metal2 straps over the right dummy column join the rows and carry the pins. A dummy has its emitter strapped to its base strip and its base joined to its collector on Metal1, with a lead into the ptap ring.
+
+The mirrors use the same row as the switches, with one device a unit and every gate on one bar. The row is mirror-symmetric, for example out, out, ref, out, out for 1:4, so that reference and output share a centroid. Where a ratio would leave half a unit on each side, every unit is split into two devices of half its fingers. Metal2 straps on both sides of each reference device join the gate bar to the ref bus. The source bus is tied to the ring's lower side. Devices are spaced so that the dummy gates of two neighbours, each of the gate's length, keep the poly space between them. pmos_mirror has one NWell over the whole ring.
 
 `python -m dryphase check GDS...` reads each GDS and reports every device group without a closed guard ring and every array without its dummies. Each line names the cell, the group and its box in µm, and the command exits non-zero on any finding or on a file that it cannot judge. `make test` runs it on every cell.
 
@@ -119,7 +146,36 @@ Capacitance of each group of cmim_array to the bottom plate on the extracted lay
 
 At tt each group is 0.3 to 0.7% above its units times the hand figure of 900.6 fF, which is the wiring of the straps and plates. `python3 -m pytest tests/test_cmim_array.py` holds the bench to the hand figure within 2%. Our own stretch row bank_unit_capacitance asks for 0.8 to 1.0 pF a unit at every corner.
 
-Cell areas from `signoff run signoff/primitives.toml`: switch_quad 556.4 µm², sign_cell 1064.1 µm², cmim_array 16123 µm². The Metal3 buses are 2 µm wide with their pins at the middle. With BUS_WIDTH set to 1 µm in `dryphase/primitives/switches.py` the cells were 20% smaller, but `signoff run signoff/primitives.toml` then gave 15.15 Ω at tt instead of 13.92 Ω. That run was made before the dummy gates were added, and the dummy gates left the on-resistance figures above unchanged to the digit.
+Mirror ratio error, output over four times the 100 µA reference minus one, with the output held at vdd/2. The nominal figures are printed by `signoff sim signoff/primitives.toml mirror --samples 0`, and the mismatch figures, mean minus and plus 3 sigma over 40 samples at tt, by `signoff run signoff/primitives.toml`:
+
+| corner | nmos_mirror | pmos_mirror |
+|---|---|---|
+| tt | -0.444% | -0.424% |
+| slow_hot | -1.549% | -0.703% |
+| slow_cold | -0.877% | -0.715% |
+| fast_cold | 0.906% | -0.094% |
+| tt, 40 samples | -1.345 to 0.591% | -0.938 to 0.112% |
+
+Every figure is inside the specification's ±3%. The mismatch spread, 0.97 and 0.53 percentage points at 3 sigma, is close to the hand figures of 0.89 and 0.47 under "Mirror sizes" below. Sigma estimated from 40 samples has a spread of about 11%, which covers the difference. `python3 -m pytest tests/test_mirror_bench.py` compares the bench's figure at tt on the schematic with one worked from the drain currents of the same operating point, within 0.01 percentage points.
+
+The pair bench drives the pair from a 400 µA ideal tail into 1 kΩ loads, with the bases 0.2 V below vdd as in a latch. A high-gain loop from the collector difference sets the differential input, so one operating point gives the input that balances the collector currents. The loop is clamped to ±50 mV, because without the clamp Newton once settled on a slow_hot sample where a saturated collector turns the loop's sign. Over 40 samples at tt, `signoff run signoff/primitives.toml` gives -5.750 to 5.404 mV for mean minus and plus 3 sigma, against the specification's ±8 mV. By hand, each unit's area varies by 10% in the kit's model, so one side of four units varies by 5% and the difference by 7.1%, which is about 1.8 mV of offset at 27 °C and 5.5 mV at 3 sigma. `python3 -m pytest tests/test_pair_bench.py` opens the loop on one sample, sweeps the input, and finds the same balance point within 0.1 mV.
+
+Both benches were also run at the corner crossings outside CI (`doc/crossings.md`). Every row holds there.
+
+The kit's npn13G2 model prints "The temperature limiting function received NaN" on every pair run. In a plain ngspice deck a unit with every terminal at 0 V prints it, and a biased unit alone does not, so it comes from the dummies, which carry no current.
+
+Cell areas from `signoff run signoff/primitives.toml`: switch_quad 556.4 µm², sign_cell 1064.1 µm², cmim_array 16123 µm², nmos_mirror 1600.8 µm², pmos_mirror 1757.5 µm², hbt_pair 1401.6 µm². The mirrors are wide because each unit keeps a dummy gate of its own 2 or 4 µm length on both sides. The Metal3 buses are 2 µm wide with their pins at the middle. With BUS_WIDTH set to 1 µm in `dryphase/primitives/switches.py` the cells were 20% smaller, but `signoff run signoff/primitives.toml` then gave 15.15 Ω at tt instead of 13.92 Ω. That run was made before the dummy gates were added, and the dummy gates left the on-resistance figures above unchanged to the digit.
+
+### Mirror sizes
+
+In the kit's mismatch models each device instance draws its own threshold shift and mobility factor, with standard deviations of 3.9 mV·µm and 0.5%·µm (NMOS) or 2.2 mV·µm and 0.33%·µm (PMOS) over the square root of its gate area. A unit's current then varies by σ_I = sqrt((g_m/I_D · σ_Vt)² + σ_β²). The reference is one unit and the output averages four, so the ratio error has σ = σ_I · sqrt(1 + 1/4).
+
+| mirror | unit | gate area | g_m/I_D at 100 µA, tt | σ_Vt | σ of the ratio | 3σ |
+|---|---|---|---|---|---|---|
+| nmos_mirror | 12 µm / 4 µm | 48 µm² | 4.52 V⁻¹ | 0.56 mV | 0.30% | 0.89% |
+| pmos_mirror | 40 µm / 2 µm | 80 µm² | 5.46 V⁻¹ | 0.25 mV | 0.16% | 0.47% |
+
+`python3 studies/mirror/unit_sizes.py` prints this table. It reads the mismatch parameters from the kit and g_m/I_D from an ngspice operating point of one unit at tt. The rest of the ±3% window is kept for the systematic error, which comes from channel-length modulation because the reference's drain sits at its gate voltage and the output's at vdd/2. The same script prints that error for a few candidate units at the four corners. NMOS units with a W/L of 10 reach 5.8 to 6.1% at fast_cold, while the 12 µm / 4 µm unit puts its gate near 0.6 V and stays within -1.50 to 0.98%.
 
 ## What is still open
 
