@@ -1,6 +1,8 @@
+import klayout.db as db
 import pytest
 
 from dryphase import magic
+from dryphase.check import check_file
 from dryphase.draw import Canvas, DrawError
 from dryphase.primitives import mirror
 
@@ -64,3 +66,13 @@ def test_width_off_grid_is_refused_before_magic(kit, tmp_path, no_magic):
 def test_length_past_the_limit_is_refused_before_magic(kit, tmp_path, no_magic):
     with pytest.raises(DrawError, match="length 10.5 um is outside"):
         mirror.draw_pmos(Canvas(kit), tmp_path, length=10.5)
+
+
+def test_split_units_build_clean(kit, tmp_path):
+    canvas = Canvas(kit)
+    cell = mirror.draw_nmos(canvas, tmp_path / "magic", ratio=3, fingers=4, name="nmos_mirror_3")
+    gates = db.Region(cell.begin_shapes_rec(canvas.layer("GatPoly"))) & db.Region(cell.begin_shapes_rec(canvas.layer("Activ")))
+    assert gates.merged().count() == 8 * 2
+    path = tmp_path / "nmos_mirror_3.gds"
+    canvas.write(cell, path)
+    assert [str(finding) for finding in check_file(path, kit)] == []
