@@ -185,9 +185,10 @@ Everything not yet met or built is listed in `signoff/pending`, which CI prints.
 
 | path | holds |
 |---|---|
-| `dryphase/` | `kit.py` (kit paths, layers, rules and limits), `magic.py` (the generator runs), `draw.py` (wires, vias, pins), `primitives/`, `check/` (the layout checker) |
+| `dryphase/` | `kit.py` (kit paths, layers, rules and limits), `magic.py` (the generator runs and the kit's own cells), `draw.py` (wires, vias, pins), `measure.py` (figures read from simulated curves), `primitives/`, `check/` (the layout checker) |
 | `xschem/` | schematics and symbols |
 | `benches/` | ngspice decks that signoff runs |
-| `signoff/` | the configuration, copies of the locked limits, and `pending` |
-| `doc/` | the design review table and design notes |
+| `signoff/` | the configuration, the crossing corners, copies of the locked limits, and `pending` |
+| `doc/` | the design review table, design notes and the corner crossings |
+| `studies/` | study scripts outside CI, each printing its figures when run from the top of the clone |
 | `tests/` | pytest, with `cases/` for inputs we write and `faults/` for the planted faults |
