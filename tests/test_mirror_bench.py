@@ -33,10 +33,6 @@ def units(cells, cell):
     return references[0], outputs
 
 
-def plain(name):
-    return re.sub(r"[\[\]]", "_", name)
-
-
 def test_ratio_figures_agree_with_drain_currents(tmp_path, kit):
     output = signoff_sim(tmp_path, "mirror", "--corner", "tt", "--samples", "0")
     run = tmp_path / "spec" / "mirror" / "tt"
@@ -44,17 +40,13 @@ def test_ratio_figures_agree_with_drain_currents(tmp_path, kit):
     cells = (run / "cells.spice").read_text()
 
     # Drain currents from the same operating point
-    # ngspice can't probe a device whose name holds brackets, as xschem names a bus of units,
-    # so the copy of the cells renames them.
     probes = []
     for cell, (_, instance, device) in MIRRORS.items():
         reference, outputs = units(cells, cell)
         for role, name in [("reference", reference)] + [(f"output{index}", name) for index, name in enumerate(outputs)]:
-            cells = re.sub(rf"(?m)^{re.escape(name)}\s", plain(name) + " ", cells)
-            probes.append(f"let {cell}_{role} = @n.{instance}.{plain(name)}.{device}[ids]".lower())
+            probes.append(f"let {cell}_{role} = @n.{instance}.{name}.{device}[ids]".lower())
             probes.append(f"print {cell}_{role}".lower())
-    (run / "cells_plain.spice").write_text(cells)
-    deck = (run / "run.sp").read_text().replace(".include cells.spice", ".include cells_plain.spice")
+    deck = (run / "run.sp").read_text()
     deck = deck.replace("\n.endc", "\n" + "\n".join(probes) + "\n.endc")
     (run / "currents.sp").write_text(deck)
     shutil.copy(kit.spiceinit, run)
@@ -72,14 +64,14 @@ def test_ratio_figures_agree_with_drain_currents(tmp_path, kit):
 def test_units_are_found_by_their_drains():
     cells = """.subckt nmos_mirror ref out vss
 XMMref ref ref vss vss sg13_lv_nmos w=12u l=4u ng=2 m=1
-XMMout[3] out ref vss vss sg13_lv_nmos w=12u l=4u ng=2 m=1
-XMout[2] out ref vss vss sg13_lv_nmos w=12u l=4u ng=2 m=1
-XMout[1] out ref vss vss sg13_lv_nmos w=12u l=4u ng=2 m=1
-XMout[0] out ref vss vss sg13_lv_nmos w=12u l=4u ng=2 m=1
+XMMout0 out ref vss vss sg13_lv_nmos w=12u l=4u ng=2 m=1
+XMMout1 out ref vss vss sg13_lv_nmos w=12u l=4u ng=2 m=1
+XMMout2 out ref vss vss sg13_lv_nmos w=12u l=4u ng=2 m=1
+XMMout3 out ref vss vss sg13_lv_nmos w=12u l=4u ng=2 m=1
 XMdummy vss vss vss vss sg13_lv_nmos w=12u l=4u ng=2 m=1
 .ends nmos_mirror
 """
-    assert units(cells, "nmos_mirror") == ("XMMref", ["XMMout[3]", "XMout[2]", "XMout[1]", "XMout[0]"])
+    assert units(cells, "nmos_mirror") == ("XMMref", ["XMMout0", "XMMout1", "XMMout2", "XMMout3"])
 
 
 def test_missing_output_unit_fails():

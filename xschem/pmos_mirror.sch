@@ -26,7 +26,7 @@ N 20 30 20 70 {lab=ref}
 C {devices/lab_pin.sym} 20 70 2 0 {name=l_ref_d sig_type=std_logic lab=ref}
 N 20 0 60 0 {lab=vdd}
 C {devices/lab_pin.sym} 60 0 2 0 {name=l_ref_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 0 0 {name=Mout[3:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 0 0 {name=Mout0
 l=2u
 w=40u
 ng=4
@@ -35,10 +35,58 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 260 -30 260 -70 {lab=vdd}
-C {devices/lab_pin.sym} 260 -70 2 0 {name=l_out_s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 260 -70 2 0 {name=l_out0_s sig_type=std_logic lab=vdd}
 N 220 0 180 0 {lab=ref}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l_out_g sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l_out0_g sig_type=std_logic lab=ref}
 N 260 30 260 70 {lab=out}
-C {devices/lab_pin.sym} 260 70 2 0 {name=l_out_d sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 260 70 2 0 {name=l_out0_d sig_type=std_logic lab=out}
 N 260 0 300 0 {lab=vdd}
-C {devices/lab_pin.sym} 300 0 2 0 {name=l_out_b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 0 2 0 {name=l_out0_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=Mout1
+l=2u
+w=40u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 500 -30 500 -70 {lab=vdd}
+C {devices/lab_pin.sym} 500 -70 2 0 {name=l_out1_s sig_type=std_logic lab=vdd}
+N 460 0 420 0 {lab=ref}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l_out1_g sig_type=std_logic lab=ref}
+N 500 30 500 70 {lab=out}
+C {devices/lab_pin.sym} 500 70 2 0 {name=l_out1_d sig_type=std_logic lab=out}
+N 500 0 540 0 {lab=vdd}
+C {devices/lab_pin.sym} 540 0 2 0 {name=l_out1_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=Mout2
+l=2u
+w=40u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 740 -30 740 -70 {lab=vdd}
+C {devices/lab_pin.sym} 740 -70 2 0 {name=l_out2_s sig_type=std_logic lab=vdd}
+N 700 0 660 0 {lab=ref}
+C {devices/lab_pin.sym} 660 0 0 0 {name=l_out2_g sig_type=std_logic lab=ref}
+N 740 30 740 70 {lab=out}
+C {devices/lab_pin.sym} 740 70 2 0 {name=l_out2_d sig_type=std_logic lab=out}
+N 740 0 780 0 {lab=vdd}
+C {devices/lab_pin.sym} 780 0 2 0 {name=l_out2_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=Mout3
+l=2u
+w=40u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 980 -30 980 -70 {lab=vdd}
+C {devices/lab_pin.sym} 980 -70 2 0 {name=l_out3_s sig_type=std_logic lab=vdd}
+N 940 0 900 0 {lab=ref}
+C {devices/lab_pin.sym} 900 0 0 0 {name=l_out3_g sig_type=std_logic lab=ref}
+N 980 30 980 70 {lab=out}
+C {devices/lab_pin.sym} 980 70 2 0 {name=l_out3_d sig_type=std_logic lab=out}
+N 980 0 1020 0 {lab=vdd}
+C {devices/lab_pin.sym} 1020 0 2 0 {name=l_out3_b sig_type=std_logic lab=vdd}
