@@ -5,8 +5,423 @@ The delay element moves its RF input current down to baseband with a four-phase 
 mixer, delays it in an RC low-pass on the I and Q pairs, and moves it back up through four
 mixers whose signs come from the sign cells, as in "Multi-band RF Time Delay Element Based on
 Frequency Translation", sections II and III. Its sizes, ports and benches are planned in the
-dryphase architecture. This note holds only the rules that the block's cells and benches must
-follow beyond that plan. Each rule names the case of the design review that it came from.
+dryphase architecture. This note holds the design point that the switch-level study fixed, and
+the rules that the block's cells and benches must follow beyond that plan. Each rule names the
+case of the design review that it came from.
+
+Design point
+------------
+
+The plan's first cut does not meet the third-harmonic row, and its odd codes cannot be
+calibrated to 2.5 ns at every corner. The switch-level study in ``studies/signal_path/`` fixed
+the sizes and clock timing below. It runs ``dryphase.model.SignalPath``, the switch-level model
+of the whole path. Every switch takes the extracted on-resistance of switch_quad from the README,
+per µm of width at each corner, and the bank's unit capacitance comes from the ``bank`` bench. Two properties
+of the kit's switch go in as well. It conducts only from a fraction of the supply upwards, 0.406
+of 1.2 V at tt, 0.447 of 1.14 V at slow_hot and 0.360 of 1.26 V at fast_cold
+(``python3 studies/signal_path/gate_threshold.py``). It also hangs 0.65 fF/µm on its nodes when
+off and 1.09 fF/µm on each side when on (``python3 studies/signal_path/node_capacitance.py``),
+which at the design point puts 41, 188, 167 and 331 fF on each side of the RF, baseband, path
+and output nodes.
+
+Each point was judged against targets that keep a margin on the specification at tt, slow_hot
+and fast_cold. Code 0 gain must be -15 dB or better and the third-harmonic rejection of every
+code 11 dB or better. At the best bank code for each corner and parity, codes 0 and 1 must lie
+within ±4% of 2.5 ns, also with cmim 10% above and below nominal. The bank's step must be at
+most 6% and the flatness of codes 0 and 1 at most 4%.
+
+.. list-table:: Sizes
+   :header-rows: 1
+
+   * - Part
+     - Plan's first cut
+     - Design point
+   * - up-conversion switch
+     - 54 µm
+     - 54 µm
+   * - down-conversion switch
+     - 14 µm
+     - 14 µm
+   * - sign cell, segment 1 (even codes)
+     - 97.2 µm
+     - 32.4 µm in series with 50 Ω of rppd
+   * - sign cell, segment 0 (odd codes)
+     - 10.8 µm
+     - 32.4 µm in series with 205.3 Ω of rppd
+   * - C_unit
+     - 0.9006 pF, 24.45 µm square
+     - 0.3462 pF, 15.14 µm square
+   * - N_fixed
+     - 13
+     - 17, so C_d is 5.89 to 8.31 pF at tt
+   * - output capacitor
+     - none
+     - none
+
+All switches are sg13_lv_nmos at 0.13 µm. The rppd values are at tt and move with the kit's
+sheet resistance. On an even code the decoder enables segment 1 and on an odd code segment 0, so
+each resistor is in series with its own segment's switches only.
+
+The clock path must deliver these phases at the switch gates. The windows are measured between
+the gate's 50% points and the edges from 0 to 100% of the swing. For these linear ramps the
+20 to 80% edges are 12 ps for the up-conversion and 9 ps for the down-conversion phases.
+
+.. list-table:: Clock at the switch gates
+   :header-rows: 1
+
+   * - Phases
+     - Window
+     - Edges
+     - Gap
+   * - up-conversion, LO0 to LO270
+     - 27% of the period, 110.2 ps ± 3 ps, so neighbours overlap
+     - 20 ps
+     - none
+   * - down-conversion, LO0 to LO270
+     - 86.0 ps
+     - 15 ps
+     - 16 ps at 50%, 8.1 to 8.9 ps with both gates below 0.3 V
+
+The up-conversion window has the tightest tolerance. In the model the worst third harmonic falls
+by about 0.2 dB and slow_hot's delay grows by about 1% for each picosecond that the window is
+short, with the bank codes held. 8 ps short, which is plain 25% phases, leaves 10.24 dB and puts
+code 0 at 2.777 ns at slow_hot, past the envelope_delay row (``design_point.py``, design review
+D2).
+
+The switch gates draw 3.77 mA at tt, as in the plan, scaled from its 71 fF of gate charge per
+54 µm. The sign cells carry no clock.
+
+Figures at the design point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Printed by ``python3 studies/signal_path/design_point.py``. Delays and flatness are read through
+``dryphase.measure`` from the model's response at the delay bench's four tones. The bank code is
+the one nearest 2.5 ns for the corner and parity.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 gain
+     - Worst third harmonic
+     - Bank code, even / odd
+     - Delay, code 0 / 1
+     - Flatness, code 0 / 1
+     - Largest step
+     - Gain spread
+   * - tt
+     - -14.57 dB
+     - 11.83 dB, code 2
+     - 3 / 3
+     - 2.468 / 2.467 ns
+     - 3.00 / 2.44%
+     - 5.68%
+     - 4.17 dB
+   * - slow_hot
+     - -14.62 dB
+     - 11.76 dB, code 2
+     - 0 / 0
+     - 2.580 / 2.527 ns
+     - 3.30 / 2.74%
+     - 5.65%
+     - 4.04 dB
+   * - fast_cold
+     - -14.56 dB
+     - 11.95 dB, code 2
+     - 7 / 7
+     - 2.420 / 2.435 ns
+     - 2.91 / 2.36%
+     - 5.69%
+     - 4.27 dB
+
+Every target holds at every corner. The smallest margins are 0.38 dB of gain, 0.76 dB of
+third-harmonic rejection and 0.70 percentage points of flatness, all at slow_hot, 0.73 points
+of delay at fast_cold and 0.31 points of step at fast_cold. With cmim 10% below or above
+nominal the calibrated delays stay within 2.418 to 2.581 ns at all three corners' resistances.
+The phase error in the model is at most 3.16°, and every code lags by about 13° more than its
+step, much as the reference reports for its own parasitics.
+
+The bank has little room. slow_hot needs code 0 and fast_cold code 7, because the resistance
+that the baseband sees and cmim both move by about 10% the same way between those corners, and
+a bank with steps of at most 6% spans only 24/17. A fourth bank bit or a finer unit would buy
+that room back. The design review's D1 lists the moves that use the room up.
+
+Levers tried
+~~~~~~~~~~~~
+
+Printed by ``python3 studies/signal_path/levers.py``. Each row starts from the first cut with
+the clock timing of the design point at 25% up-conversion phases and N_fixed of 17, except the
+first, which keeps N_fixed of 13. Before it is judged, rppd in series with the odd segment is
+set so that code 1's delay equals code 0's at tt, where the segment alone is faster, and C_unit
+is centred so that the bank reaches 2.5 ns at all three corners as nearly as it can. The figures
+are the worst of the three corners, and the last column names the targets that any corner
+misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Code 0 gain
+     - Third harmonic
+     - Delay off 2.5 ns
+     - Flatness
+     - Largest step
+     - Targets missed
+   * - first cut, N_fixed 13
+     - -13.50 dB
+     - 8.79 dB
+     - 2.79%
+     - 3.69%
+     - 7.46%
+     - third harmonic, step
+   * - N_fixed 17
+     - -13.50 dB
+     - 8.79 dB
+     - 6.19%
+     - 3.55%
+     - 5.71%
+     - delay, third harmonic
+   * - up-conversion 27%
+     - -14.24 dB
+     - 9.85 dB
+     - 7.65%
+     - 3.94%
+     - 5.73%
+     - delay, third harmonic
+   * - up-conversion 30%
+     - -15.74 dB
+     - 11.41 dB
+     - 11.40%
+     - 4.24%
+     - 5.76%
+     - delay, flatness, gain
+   * - up-conversion a third
+     - -17.18 dB
+     - 14.51 dB
+     - 14.79%
+     - 4.03%
+     - 5.78%
+     - delay, flatness, gain
+   * - up-conversion edges 60 ps
+     - -13.64 dB
+     - 7.45 dB
+     - 9.20%
+     - 3.57%
+     - 5.71%
+     - delay, third harmonic
+   * - output 0.5 pF
+     - -14.75 dB
+     - 10.57 dB
+     - 10.48%
+     - 7.82%
+     - 5.67%
+     - delay, flatness, third harmonic
+   * - output 0.9 pF, 100 Ω paths
+     - -16.50 dB
+     - 13.78 dB
+     - 2.19%
+     - 5.34%
+     - 5.49%
+     - flatness, gain
+   * - even paths with 50 Ω rppd
+     - -13.96 dB
+     - 9.78 dB
+     - 2.41%
+     - 3.36%
+     - 5.57%
+     - third harmonic
+   * - 27% and 50 Ω rppd
+     - -14.57 dB
+     - 11.46 dB
+     - 3.04%
+     - 3.24%
+     - 5.62%
+     - none
+   * - as above, odd segment 108 µm with rppd
+     - -14.74 dB
+     - 10.59 dB
+     - 2.70%
+     - 3.11%
+     - 5.46%
+     - third harmonic
+   * - sign segments 32.4 µm
+     - -13.66 dB
+     - 9.13 dB
+     - 5.23%
+     - 3.57%
+     - 5.78%
+     - delay, third harmonic
+   * - down-conversion 28 µm
+     - -13.22 dB
+     - 8.79 dB
+     - 5.89%
+     - 4.12%
+     - 5.70%
+     - delay, flatness, third harmonic
+   * - down-conversion gap 12 ps at 50%
+     - -13.39 dB
+     - 8.79 dB
+     - 6.17%
+     - 3.58%
+     - 5.71%
+     - delay, third harmonic
+   * - up-conversion 72 µm
+     - -13.61 dB
+     - 9.05 dB
+     - 7.28%
+     - 4.17%
+     - 5.71%
+     - delay, flatness, third harmonic
+   * - design point
+     - -14.62 dB
+     - 11.76 dB
+     - 3.27%
+     - 3.30%
+     - 5.69%
+     - none
+
+Three things decided the point. Plain 25% phases stay near the staircase limit, and with real
+edges they fall below it, 8.79 dB at the worst corner, because a switch conducts only once its
+gate passes about 0.4 of the supply and the conducting window shrinks. Up-conversion phases
+stretched to 27 or 30% put I and Q on the output together and lift the rejection, but the
+overlap shorts the two pairs through the output node and costs gain, -15.74 dB at 30%.
+Resistance in the paths keeps the pairs apart. With 50 Ω of rppd in each even path, 27% phases
+give 11.46 dB at -14.57 dB, where either lever alone misses. An output capacitor also buys
+rejection, but it tilts the group delay, 7.8% of flatness at 0.5 pF.
+
+Node capacitance decided the sizes. The switches' own capacitance on the path and output nodes
+acts like a small output capacitor, which helps the third harmonic and costs gain and flatness.
+Narrower sign-cell segments take capacitance off the baseband and path nodes. 32.4 µm segments
+alone give 0.34 dB more rejection than the first cut's wide ones for 0.16 dB of gain, and with
+rppd in series they keep the pairs apart as well. A 28 µm down-conversion switch buys 0.28 dB of
+gain, but its capacitance on the RF node takes flatness past 4%, and a 72 µm up-conversion
+switch loses gain.
+
+The odd codes decided the rest. A narrow odd segment is almost all switch, so its delay moves
+more over the corners than the even path's, 1.295 against 1.196 from fast_cold to slow_hot at
+equal C_d for the first cut. With rppd in series the two move alike, 1.194 for the odd path and
+1.226 for the even path at the design point, and both parities reach 2.5 ns at the same ends of
+the bank.
+
+Ramped up-conversion edges cost rejection in the kit's switch rather than buying it. The
+architecture's table assumed that conductance follows the gate ramp from 0 V. The kit's device
+starts at about 0.4 of the supply, and a 60 ps edge then narrows the conducting window more
+than it smooths it. The down-conversion gap costs gain, 0.11 dB when it widens from 12 to 16 ps
+at 50%. We take 16 ps, which leaves 8 ps below 0.3 V for the down_phase_gap row and its skew
+(design review D3).
+
+Transistor-level check
+~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 studies/signal_path/transistor_level.py`` builds the signal path from the kit's
+sg13_lv_nmos switches at the design point's sizes, cap_cmim units for C_d, resistors of the
+rppd values scaled by the kit's rppd sheet resistance at each corner, and ideal PWL clock phases
+with the design point's windows, gap and edges. It runs codes 0 and 1 at tt, slow_hot and
+fast_cold at the model's bank codes, reads every figure through ``dryphase.measure``, and prints
+the switch-level model beside it, fed with the deck's own switch resistances. With
+``--first-cut`` it runs the plan's first cut instead.
+
+.. list-table:: Design point, transistor level and the deck less the model
+   :header-rows: 1
+
+   * - Corner, code
+     - Gain
+     - Third harmonic
+     - Envelope delay
+     - Lag
+   * - tt, 0
+     - -14.464 dB, +0.029 dB
+     - 13.057 dB, +1.167 dB
+     - 2.269 ns, -2.44%
+     - 14.46°
+   * - tt, 1
+     - -18.393 dB, +0.159 dB
+     - 13.714 dB, -0.730 dB
+     - 2.313 ns, -3.66%
+     - 53.35°
+   * - slow_hot, 0
+     - -14.539 dB, -0.005 dB
+     - 12.795 dB, +0.997 dB
+     - 2.384 ns, -2.66%
+     - 14.57°
+   * - slow_hot, 1
+     - -18.344 dB, +0.141 dB
+     - 12.788 dB, -0.660 dB
+     - 2.370 ns, -3.91%
+     - 53.43°
+   * - fast_cold, 0
+     - -14.419 dB, +0.063 dB
+     - 13.263 dB, +1.207 dB
+     - 2.218 ns, -2.06%
+     - 14.43°
+   * - fast_cold, 1
+     - -18.453 dB, +0.150 dB
+     - 14.509 dB, -0.756 dB
+     - 2.285 ns, -3.27%
+     - 53.51°
+
+The deck holds codes 0 and 1 at -14.54 dB or better and at 12.79 dB of third-harmonic
+rejection or better. The delays are shorter than in the tables above because the deck's switches
+are the schematic's, without the extracted wiring, at the same bank codes. Gain agrees with the
+model within 0.16 dB and delay within 3.9%. The third harmonic of code 1 agrees within 0.76 dB,
+but code 0 sits 1.0 to 1.2 dB above the model, so tt and fast_cold miss the 1 dB agreement by
+0.17 and 0.21 dB. The miss is on the safe side of the third-harmonic row for code 0.
+
+On the plan's first cut the same deck agrees within 0.26 dB of gain, 0.50 dB of third harmonic
+and 3.3% of delay at all six points, and its lag, 12.3 to 13.7° at code 0, matches the model's
+within 0.25°. That agreement needed the node capacitance. In a scratch run without it, the
+model put code 0 at 0.1° of lag and the third harmonic 0.6 to 1.5 dB below the deck.
+
+We did not find what leaves code 0 of the design point 1 dB apart. These changes to the model,
+tried in a scratch copy, each moved codes 0 and 1 the same way and did not close the gap: the
+switches' channel capacitance switched with the clock and its charge kept across each edge,
+the kit's conductance curve in place of the straight line from the threshold, the threshold
+moved by the -40 mV at which the deck's signal nodes settle, and node capacitances 30% up or
+down. The case stays a listed miss in this note and in the design review (D12).
+
+The deck needs 200 carrier periods, 81.6 ns, before its windows. The operating point at t = 0
+has no clock edges, so the signal nodes start tens of mV away from the level that the edges pump
+them to, and they settle through the 5 kΩ bleed resistors with a time constant of about 10 ns.
+The script reads the phase runs at 40.8, 61.2 and 81.6 ns and stops if the tail left is 1e-3 of
+W1 or more. At half the time step the figures at tt, code 0, moved by 0.015 dB or less and the
+delay by 0.02%. The deck cannot measure image rejection, which reads 120 to 130 dB, the
+simulator's floor for a path without mismatch.
+
+One run at a time on one thread, the deck simulated at 0.73 to 0.99 s per simulated ns,
+0.876 s for the phase runs and 0.988 s for the delay runs at the design point. Each study ran
+four at once, and the two studies shared the eight cores. This is the first measured point of the CI budget, which the plan put at
+1.1 to 1.5 s for the merged extraction of the whole block. The study took 1477 s of wall time.
+
+Gain spread
+~~~~~~~~~~~
+
+Odd codes sit 4.0 to 4.3 dB below even codes at the design point.
+``python3 studies/signal_path/gain_spread.py`` searched the levers that are left. The odd
+segment's rppd already sits near the value that lifts the odd codes most, and any other value
+would need parity-switched fixed capacitance to keep their delay. An even-code attenuation from
+the decoder may take the even codes down only 0.38 dB before code 0 reaches -15 dB at slow_hot.
+Even with that attenuation taken as ideal, the least spread is 3.89 dB against the stretch row's
+1 dB, so neither lever is part of the point and the row stays a listed miss in signoff/pending.
+(N5)
+
+Models
+~~~~~~
+
+``dryphase.model`` holds two models. ``equation5`` is equation (5) of the reference with a
+first-order baseband low-pass, and gives the lag of each code and the envelope delay at any
+offset. With the time constant taken as the mean resistance that a pair sees
+(``looking_in_resistance``) times C_d, it reproduces the reference's operating point. With the
+review's ideal switches, 13 Ω up-conversion switches, 15 pF and plain 25% phases it gives
+2.527 and 2.632 ns on codes 0 and 1, where the switch-level model gives 2.506 and 2.580 ns, 0.8
+and 2.0% less. At the design point it gives 2.633 to 2.746 ns on even codes and 3.046 to 3.179 ns on
+odd codes, 6.4 to 8.8% and 25.1 to 25.8% above the switch-level model, because the overlapping phases
+couple I and Q and the node capacitance shifts the poles. The model_delay row should therefore
+hold the benches to the switch-level model.
+
+``SignalPath`` is the switch-level model. It is linear between clock edges and solves each
+interval exactly in its modes, so all eight codes at one corner, with their carrier terms and
+the four delay tones, take about 0.2 s. The model has no feedthrough, because nothing but the input
+drives it, and a balanced path gives it no image.
 
 Common mode
 -----------
@@ -39,12 +454,11 @@ gain and delay instead of hiding behind the bench's ground. (N2)
 Odd codes and gain spread
 -------------------------
 
-On an odd code each baseband current splits between two paths through the higher odd-code
-segment resistance, and odd codes come out 5.5 to 5.7 dB below even codes. The block has no
-amplitude trim. Attenuating the even codes to within 1 dB of the odd ones would take code 0
-below the -16 dB gain row, and a higher odd-code resistance buys little gain for much longer
-odd-code delay. The phase bench reports gain_spread_db for the block as built, with no trim in
-its post script, and that stretch row stays a known miss. (N5)
+On an odd code each baseband current splits between two paths, and odd codes come out 4.0 to
+4.3 dB below even codes at the design point. The block has no amplitude trim, and the study
+under "Gain spread" above found no lever that brings the spread near 1 dB with code 0 held. The
+phase bench reports gain_spread_db for the block as built, with no trim in its post script, and
+that stretch row stays a known miss. (N5)
 
 Phase bench
 -----------

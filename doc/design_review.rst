@@ -3,9 +3,9 @@ Design review
 
 This document carries every case of the design review of the first architecture (R1 to R12)
 and of a second review of the revised plan (N1 to N6), each with its fix and the test or run
-that covers it, and the cases found while the primitives were built (P1 to P5). Only the
-primitives are built so far, so most cases of the reviews name the part that will carry their
-test, which has not run.
+that covers it, the cases found while the primitives were built (P1 to P5), and a review of the
+delay element's design point (D1 to D12). Only the primitives and the models are built so far,
+so most cases of the reviews name the part that will carry their test, which has not run.
 
 First review
 ------------
@@ -36,22 +36,27 @@ First review
      - Odd codes use only the small segment of each sign cell, about 60 Ω. Calibration picks a
        bank code per corner and per code parity, the envelope row is judged on codes 0 and 1,
        and the model carries both loadings.
-     - sign_cell is drawn with segments of 10.8 and 97.2 µm on their own enables and passes LVS
-       in ``signoff run signoff/primitives.toml``. Its ``sign`` bench gives 66.1 Ω with segment 0
-       alone and 7.80 Ω with both at tt after extraction. The envelope_delay row of the delay bench and the calibration will carry
-       it and do not exist yet. The study deck gives 2.53 ns at code 0 and 2.61 ns at code 1
-       with 60 Ω segments, and 0.85 ns at code 1 with 6 Ω.
+     - ``tests/test_model.py::test_review_deck_figures`` holds the switch-level model, which
+       carries both loadings, to the review deck's -12.60 and -18.08 dB. In the switch-level
+       study a 10.8 µm odd segment is almost all switch, so at equal C_d code 1's delay moved by
+       1.295 times from fast_cold to slow_hot against 1.196 for code 0
+       (``python3 studies/signal_path/levers.py``). The design point gives both segments 32.4 µm
+       in series with rppd, 205.3 Ω on segment 0 and 50 Ω on segment 1, and
+       ``python3 studies/signal_path/design_point.py`` then puts code 1 within 2.1% of code 0 at
+       the calibrated codes of all three corners. The envelope_delay row of the delay bench and the
+       calibration will carry it and do not exist yet.
    * - R3
      - high
      - The bank could not reach 2.5 ns at fast_cold, because the output network and the gap
        shorten τ by 10 to 15%, and its first step was 7.7%.
      - C_d is about 15 pF per pair, and C_unit and N_fixed come from the switch-level model at
        all three corners.
-     - cmim_array is the bank with C_unit of 0.9006 pF and N_fixed of 13. Its ``bank`` bench
-       gives 0.9035 pF a unit at tt on the extracted layout, and
-       ``tests/test_cmim_array.py`` holds each group to its units times the hand figure within
-       2%. The final C_unit and N_fixed come from the switch-level study of release 0.2. The
-       calibration and the envelope_delay row at fast_cold with the bank_unit_halved fault
+     - ``python3 studies/signal_path/design_point.py`` sets C_unit to 0.3462 pF, a 15.14 µm
+       square, and N_fixed to 17. Codes 0 and 1 then reach 2.420 to 2.580 ns at the calibrated
+       codes of tt, slow_hot and fast_cold, with steps of at most 5.69%, and 2.418 to 2.581 ns
+       with cmim 10% either side of nominal. slow_hot uses code 0 and fast_cold code 7, so the bank has no room to
+       spare. cmim_array is still built with the first cut's 0.9006 pF unit and N_fixed of 13.
+       The calibration and the envelope_delay row at fast_cold with the bank_unit_halved fault
        have not run.
    * - R4
      - high
@@ -60,8 +65,13 @@ First review
      - Only the down-conversion phases keep a gap. The switch-level study of release 0.2 sizes
        gain, flatness and the third harmonic together at every corner and must find a point
        with margin before layout.
-     - The third_harmonic row of the phase bench, read as in N1, not built. The study deck
-       gives 9.54 dB at code 0 and 9.29 dB at codes 3 and 7 with plain 25% phases.
+     - ``python3 studies/signal_path/levers.py`` compares the levers at three corners. Plain
+       25% phases with real edges give 8.83 dB at the worst corner. The design point stretches
+       the up-conversion phases to 27% and puts 50 Ω of rppd in each even path, and
+       ``design_point.py`` gives 11.76 dB worst at slow_hot with code 0 at -14.62 dB.
+       ``python3 studies/signal_path/transistor_level.py`` gives 12.79 dB or better on codes 0
+       and 1 with the kit's switches (D12). The third_harmonic row of the phase bench is not
+       built.
    * - R5
      - high
      - Plain AND gates overlap at 0.6 V, and 10 ps of overlap cut the code-0 delay by 11% and
@@ -92,8 +102,13 @@ First review
      - φ_k is the lag, stated once for benches and model. Model agreement counts codes more
        than 22.5° off once the offset is removed, plus the sign of the mean step. Tests put a
        code 0.1° either side of a boundary.
-     - The measurement tests and the model_phase row. Not written. The study deck steps by 45°
-       of lag per code and is 0.7° off at codes 2 and 6.
+     - ``tests/test_measure.py::test_codes_either_side_of_agreement`` puts two codes 0.1° either
+       side of the boundary, ``test_step_of_other_sign_counts_every_code`` and
+       ``test_eight_codes_stepping_back`` count a design that steps the wrong way, and
+       ``tests/test_model.py::test_codes_step_by_45_degrees_of_lag`` finds no disagreement
+       between the two models. A lone code needs about 25.7° to count, because the common
+       offset takes up an eighth of its deviation. ``test_lone_code_past_agreement`` keeps that
+       as a listed miss. The model_phase row is not built.
    * - R9
      - high
      - CI time came to 145 minutes on 8 cores with a finger-by-finger extraction, and to 49
@@ -158,8 +173,11 @@ brackets.
        in place of one mixer (Phase bench).
      - ``python3 studies/review/signal_path.py``: at code 0 \|W3\| / \|W1\| is below 1e-15
        and \|M3\| / \|W1\| is 0.333, so the old reading exceeds 300 dB where the figure is
-       9.54 dB. One mixer gives W1 = M1 and W3 = M3. The phase bench of release 0.2 will carry
-       it.
+       9.54 dB. ``tests/test_model.py::test_four_phase_path_reads_the_staircase_limit`` reads
+       9.542 dB through ``dryphase.measure`` on the model's four-phase path, and
+       ``test_single_mixer_image_and_third_harmonic_by_hand`` gives W1 = M1, W3 = M3 and 1/3 on
+       one mixer. ``tests/test_measure.py::test_balanced_staircase_third_harmonic`` holds the
+       measurement to 20 log10 3. The phase bench will carry it.
    * - N2
      - high
      - Nothing sets the 0 V common mode that the switches rely on. Floating signal nodes charge
@@ -183,8 +201,10 @@ brackets.
        across it to 1e-19 s. The new tones read the tilt exactly, but their three points alone
        read 4.70% for 5.33% with the pole 5 MHz off the carrier, and the parabola reads 5.24%.
        The window holds whole cycles of every tone. ``signal_path.py`` gives 2.50% true, 1.26%
-       by the old tones and 2.49% by the new at code 0. The delay bench of release 0.2 will
-       carry it.
+       by the old tones and 2.49% by the new at code 0.
+       ``tests/test_measure.py::test_parabola_off_the_carrier`` reads the true flatness of a
+       parabola with its vertex 5 MHz off the carrier through ``dryphase.measure``. The delay
+       bench will carry it.
    * - N4
      - medium
      - The crossings run only the supply bench, which has no RF input, and slow_cold is not a
@@ -203,9 +223,11 @@ brackets.
        -17.3 dB, below the binding gain row, so the bench reports the spread as built and the
        stretch row stays a known miss (Odd codes and gain spread).
      - ``python3 studies/review/signal_path.py``: even codes at -12.60 dB, codes 1 and 5 at
-       -18.08 dB, codes 3 and 7 at -18.29 dB. A 200 Ω odd-code segment lifts them only to
-       -17.1 dB and stretches code 1 delay to 6.3 ns. The phase bench of release 0.2 will carry
-       it.
+       -18.08 dB, codes 3 and 7 at -18.29 dB. At the design point odd codes sit 4.0 to 4.3 dB
+       below even codes. ``python3 studies/signal_path/gain_spread.py`` finds 3.80 dB at best,
+       with an ideal even-code attenuation that leaves code 0 at -15 dB, so the row stays a
+       listed miss (dryphase:study:gain_spread in signoff/pending).
+       The phase bench will carry it.
    * - N6
      - medium
      - The clock port accepts 0.3 to 0.6 V peak differential, but no bench states its clock
@@ -273,3 +295,123 @@ These cases came up while the mirrors, the HBT pair and their benches were built
        row's case.
      - Both faults in ``signoff run signoff/primitives.toml``, each caught with "no closed
        guard ring".
+
+Design point
+------------
+
+The design point of the switch-level study changes the plan: stretched up-conversion phases,
+rppd in series with the sign-cell segments, exclusive segments, a smaller unit and more fixed
+units. A review given only the specification, the plan and the design note's section "Design
+point" reran the figures and worked these cases in the switch-level model. It ran no transistor
+level and read nothing else of the project. It worked on the point before its down-conversion
+gap went from 12 to 16 ps, and reran every figure of the section as it then stood. D12 came
+from the transistor-level check that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 30 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - high
+     - The bank has no room at the corners. slow_hot calibrates to code 0 and fast_cold to
+       code 7, so any further shift of delay goes straight to the output. Up-conversion window
+       ±4 ps, 30 ps edges, threshold ±0.05 of the supply, rppd ±10%, or node capacitance ±30%
+       each take a calibrated delay past ±4%, and some pairs of them past the envelope_delay
+       row.
+     - None in this issue. The 3-bit code and the 6% step fix the span at 24/17, and the point
+       is centred in it. The clock path's tolerance (D2) and an extracted node capacitance are
+       the next levers, and a fourth bank bit is a question for the plan. Calibration should
+       report a code of 0 or 7 as the end of the range.
+     - ``python3 studies/signal_path/design_point.py`` prints the bank's ends at each corner.
+       The calibration and the envelope_delay row will carry it.
+   * - D2
+     - high
+     - The up-conversion window has no tolerance and no bench observes it. The worst third
+       harmonic falls by about 0.2 dB for each picosecond that the window is short, and 8 ps
+       short, which is plain 25% phases, fails the third-harmonic row.
+     - The design note now gives the window as 110.2 ps ± 3 ps for the clock path. The supply
+       bench should print the up-conversion window and overlap, which is for the clock path's
+       issue.
+     - ``design_point.py`` prints the window 8 and 4 ps short and 4 ps long: 10.24, 11.08 and
+       12.56 dB against 11.76 dB, and 2.777 ns at slow_hot when 8 ps short.
+   * - D3
+     - high
+     - With 12 ps at 50% and 15 ps edges the down_phase_gap row had 4.1 to 4.9 ps of margin,
+       which a few picoseconds of skew would use up.
+     - The gap is now 16 ps at 50%, 8.1 to 8.9 ps below 0.3 V, for 0.11 dB of gain.
+     - ``design_point.py`` and the gap row of ``levers.py``.
+   * - D4
+     - medium
+     - mixer_switch_quarter_image is no longer caught. A quarter-width up-conversion switch,
+       modelled as its differential pair at 2.5 times the resistance, left 35.5 dB of image
+       rejection at slow_hot, and 30.35 dB at four times. The odd-segment rppd dilutes the
+       imbalance.
+     - The design is not made worse. The fault stays in signoff/pending as an expected miss,
+       as mixer_switch_quarter already is for the gain row.
+     - The reviewer's model run. The fault runs with the phase bench.
+   * - D5
+     - medium
+     - The plan has even codes keep segment 0 on. Built that way, the even path falls from 76
+       to 57.5 Ω at tt and fast_cold code 0 reaches only 2.113 ns at code 7.
+     - The design note makes the segments exclusive by parity, and the transistor-level deck
+       drives them so. The sign cell's rppd, its schematic and a decoder test that one segment
+       is on come with the delay element's schematic.
+     - ``studies/signal_path/transistor_level.py`` with exclusive_segments at 1. The decoder
+       test is not written.
+   * - D6
+     - medium
+     - The plan calls equation (5) the model of the model_delay row. At the point it runs 6 to 9%
+       long on even codes and 25 to 26% on odd codes, so the row would fail on code 1.
+     - The model_delay row's pending reason now says that its bench compares with the
+       switch-level model.
+     - ``design_point.py`` prints both models. The model_delay row will carry it.
+   * - D7
+     - medium
+     - The two 32.4 µm segments were scaled from different extracted figures, 842 and 714 Ω·µm.
+       With segment 1 at segment 0's figure, fast_cold code 0 fell to 2.354 ns, 5.8% short.
+     - Every switch now takes switch_quad's extracted 752 Ω·µm, and the point was balanced
+       again. A 32.4 µm segment with its rppd needs its own extraction when the sign cell is
+       rebuilt.
+     - ``studies/signal_path/evaluate.py``. The sign bench of the rebuilt cell will carry it.
+   * - D8
+     - medium
+     - The 50 and 205 Ω resistors can drift apart in ratio, because end resistance does not
+       scale with sheet resistance. Odd rppd 10% low against even, with node capacitance 30%
+       high, put fast_cold code 1 at 2.214 ns.
+     - Both resistors are to be built from one rppd unit shape, so that their ratio holds.
+       That is for the sign cell's layout.
+     - The reviewer's model run. Not built.
+   * - D9
+     - low
+     - The plan's third-harmonic table came from a model with zero threshold and contradicts
+       the levers table, for ramped edges in particular.
+     - The design note's levers table replaces it. The plan is not ours to edit.
+     - ``python3 studies/signal_path/levers.py``.
+   * - D10
+     - low
+     - The plan's budgets speak of up-conversion phases driven apart and 2 × 18 pF of bank,
+       and edges given from 0 to 100% cannot be measured on a real waveform.
+     - The design note gives the edges also as 20 to 80%. The clock path's issue redoes the
+       driver budget for overlapping phases. The bank is now at most 2 × 8.31 pF.
+     - The design note's clock table.
+   * - D11
+     - low
+     - Small slips: the first cut's even path in the levers was 97.2 µm alone, where the plan
+       uses both segments, and two figures were rounded wrongly.
+     - Mended. The first cut's even path is 108 µm.
+     - ``levers.py``.
+   * - D12
+     - medium
+     - At transistor level the design point's code 0 third harmonic sits 1.0 to 1.2 dB above the
+       switch-level model, past the 1 dB agreement at tt and fast_cold, while code 1 sits 0.66
+       to 0.76 dB below it. On the plan's first cut both codes agree within 0.5 dB.
+     - None found. Channel capacitance switched with the clock, the kit's conductance curve, a
+       threshold moved by the nodes' -40 mV and node capacitance 30% either way each moved both
+       codes the same way. The model errs low on code 0, the safe side of the
+       third-harmonic row, and the case stays a listed miss.
+     - ``python3 studies/signal_path/transistor_level.py``, and with ``--first-cut``.

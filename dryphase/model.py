@@ -25,7 +25,7 @@ CODES = range(8)
 # offsets of the finite difference for group delay, in Hz
 GROUP_DELAY_STEP = 10e3
 
-# 1 TOhm from each path node to vss, far below any switch
+# 1 TOhm from each path node to vss, so that a path node with every switch open keeps its row
 LEAK_SIEMENS = 1e-12
 
 # differential nodes, RF and output first

@@ -1,0 +1,119 @@
+"""Figures of the chosen design point at tt, slow_hot and fast_cold in the switch-level model."""
+
+import math
+import time
+
+from evaluate import CORNERS, Design, figures, gate_current, margins, node_farads, signal_path
+from dryphase.model import SignalPath, equation5_group_delay, looking_in_resistance
+
+# Found by levers.py's balance(): rppd of the odd segment and C_unit are the values it returned
+CHOSEN = Design(
+    up_width=54.0,
+    down_width=14.0,
+    even_width=32.4,
+    odd_width=32.4,
+    odd_poly_ohm=205.3,
+    even_poly_ohm=50.0,
+    output_farad=0.0,
+    fixed_units=17,
+    unit_scale=0.3832,
+    up_duty=0.27,
+    up_edge=20e-12,
+    down_gap=16e-12,
+    down_edge=15e-12,
+)
+
+# kit cmim, per um^2 and per um of edge
+CMIM_AREA = 1.5e-15
+CMIM_EDGE = 0.04e-15
+
+
+def unit_side(farad):
+    """Side in um of the square cmim unit of a capacitance, from the kit's area and edge figures."""
+    area, edge = CMIM_AREA, 4 * CMIM_EDGE
+    return (-edge + math.sqrt(edge ** 2 + 4 * area * farad)) / (2 * area)
+
+
+def main():
+    design = CHOSEN
+    period = 1 / 2.45e9
+
+    # sizes and clock
+    unit = design.unit_scale * CORNERS["tt"].unit_farad
+    print(f"C_unit {unit * 1e12:.4f} pF at tt, a square of {unit_side(unit):.2f} um, N_fixed {design.fixed_units}, "
+          f"C_d {design.fixed_units * unit * 1e12:.2f} to {(design.fixed_units + 7) * unit * 1e12:.2f} pF")
+    print(f"switches: up-conversion {design.up_width} um, down-conversion {design.down_width} um, sign segment 1 "
+          f"{design.even_width} um with {design.even_poly_ohm:.1f} ohm rppd, segment 0 {design.odd_width} um with "
+          f"{design.odd_poly_ohm:.1f} ohm rppd, output capacitor {design.output_farad * 1e12:.2f} pF")
+    nodes = node_farads(design, CORNERS["tt"])
+    print("switch capacitance on each side at tt: " + ", ".join(f"{name} {farad * 1e15:.0f} fF"
+                                                                for name, farad in nodes.items()))
+    for corner, supply in (("tt", 1.2), ("slow_hot", 1.14), ("fast_cold", 1.26)):
+        gap = design.down_gap - 2 * (0.5 - 0.3 / supply) * design.down_edge
+        print(f"clock at {corner}: up-conversion {design.up_duty * period * 1e12:.1f} ps between 50% points, "
+              f"edges {design.up_edge * 1e12:.0f} ps; down-conversion {(period / 4 - design.down_gap) * 1e12:.1f} ps, "
+              f"edges {design.down_edge * 1e12:.0f} ps, gap {design.down_gap * 1e12:.0f} ps at 50% and "
+              f"{gap * 1e12:.1f} ps below 0.3 V; switch gates {gate_current(design, supply) * 1e3:.2f} mA")
+
+    # codes at each corner
+    print()
+    print(f"{'corner':9} {'code':>4} {'gain dB':>8} {'lag deg':>8} {'h3 dB':>6}")
+    results = {}
+    for corner in CORNERS:
+        results[corner] = figures(design, corner)
+        path = signal_path(design, corner)
+        for code in range(8):
+            terms = path.figures(code)
+            print(f"{corner:9} {code:4d} {terms['gain_db']:8.2f} {terms['lag_deg']:8.2f} "
+                  f"{terms['h3_rejection_db']:6.2f}")
+
+    # calibrated delay and margins
+    print()
+    print(f"{'corner':9} {'parity':>6} {'bank':>4} {'delay ns':>8} {'flat %':>6} {'step %':>6} "
+          f"{'bank 0 to 7 ns':>14} {'cmim -10% ns':>12} {'cmim +10% ns':>12} {'equation (5) ns':>15}")
+    for corner, result in results.items():
+        for parity in (0, 1):
+            row = result[parity]
+            path = signal_path(design, corner, bank_code=row["bank"])
+            hand = equation5_group_delay(looking_in_resistance(path, parity) * path.baseband_farad, 0.0)
+            print(f"{corner:9} {parity:6d} {row['bank']:4d} {row['delay'] * 1e9:8.3f} {row['flatness'] * 100:6.2f} "
+                  f"{row['step'] * 100:6.2f} {row['span'][0] * 1e9:6.3f} {row['span'][1] * 1e9:6.3f} "
+                  f"{row['covers'][0] * 1e9:12.3f} {row['covers'][1] * 1e9:12.3f} {hand * 1e9:15.3f}")
+    print()
+    print(f"{'corner':9} {'gain0 dB':>8} {'h3 dB':>6} {'code':>4} {'spread dB':>9} {'phase error':>11}  margins")
+    for corner, result in results.items():
+        margin = margins(result)
+        print(f"{corner:9} {result['gain0']:8.2f} {result['h3']:6.2f} {result['h3_code']:4d} {result['spread']:9.2f} "
+              f"{result['phase_error']:11.2f}  " + ", ".join(f"{name} {value:.2f}" for name, value in margin.items()))
+
+    # up-conversion window off its value, banks held at their codes
+    print()
+    period = 1 / 2.45e9
+    for shift in (-8e-12, -4e-12, 0.0, 4e-12):
+        moved = design.replace(up_duty=design.up_duty + shift / period)
+        worst = min(figures(moved, corner)["h3"] for corner in CORNERS)
+        delay = signal_path(moved, "slow_hot", bank_code=results["slow_hot"][0]["bank"]).figures(0)["envelope_s"]
+        print(f"up-conversion window {shift * 1e12:+.0f} ps: worst third harmonic {worst:.2f} dB, "
+              f"slow_hot code 0 at its bank code {delay * 1e9:.3f} ns")
+
+    # equation (5) at the reference's operating point, the review's ideal switches
+    print()
+    reference = SignalPath(down_ohm=50.0, up_ohm=13.0, sign_even_ohm=6.0, sign_odd_ohm=60.0, unit_farad=1e-12,
+                           fixed_units=15, bank_code=0, down_gap=0.0)
+    for code in (0, 1):
+        hand = looking_in_resistance(reference, code) * reference.baseband_farad
+        print(f"reference point, code {code}: equation (5) {hand * 1e9:.3f} ns, switch-level "
+              f"{reference.figures(code)['envelope_s'] * 1e9:.3f} ns")
+
+    # model speed, all eight codes at one corner with the network cache empty
+    SignalPath.network.cache_clear()
+    start = time.perf_counter()
+    path = signal_path(design, "tt")
+    for code in range(8):
+        path.figures(code)
+    print()
+    print(f"eight codes at tt, carrier terms and the four delay tones: {time.perf_counter() - start:.3f} s")
+
+
+if __name__ == "__main__":
+    main()

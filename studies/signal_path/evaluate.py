@@ -1,0 +1,229 @@
+"""Corner data and the figures of one design point in the switch-level model."""
+
+import dataclasses
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from dryphase import measure  # noqa: E402
+from dryphase.model import SignalPath  # noqa: E402
+
+TARGET_DELAY = 2.5e-9
+DELAY_WINDOW = 0.04
+STEP_LIMIT = 0.06
+FLATNESS_LIMIT = 0.04
+GAIN_FLOOR = -15.0
+HARMONIC_FLOOR = 11.0
+CMIM_SPREAD = (0.9, 1.1)
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    """Signed-off cell figures at one corner, as ohm times um of switch width.
+
+    The switch figure is the README's extracted one for 54 um of switch_quad (signoff sim of the
+    switch bench). The sign cell's extracted figures, 10.8 um for segment 0 and 108 um for both
+    segments, differ by 18% per um in their wiring, and a segment of another width would have
+    wiring of its own, so we take switch_quad's figure for every switch. The unit capacitance is cmim_array's bank bench per 24.45 um unit, the gate
+    threshold comes from gate_threshold.py, the switch capacitances per um from
+    node_capacitance.py, and rppd follows the kit's sheet resistance.
+    """
+
+    name: str
+    switch: float
+    unit_farad: float
+    threshold: float
+    rppd: float
+    off_farad: float
+    on_farad: float
+
+
+CORNERS = {
+    "tt": Corner("tt", 13.92 * 54, 0.9035e-12, 0.406, 1.0, 0.647e-15, 1.087e-15),
+    "slow_hot": Corner("slow_hot", 16.95 * 54, 0.9934e-12, 0.447, 286 / 260, 0.657e-15, 1.075e-15),
+    "fast_cold": Corner("fast_cold", 12.14 * 54, 0.8137e-12, 0.360, 234 / 260, 0.644e-15, 1.106e-15),
+}
+NOMINAL_UNIT = CORNERS["tt"].unit_farad
+
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    """Sizes and clock timing of the signal path.
+
+    Widths are in um at 0.13 um length. Segment 0 of the sign cell carries odd codes and segment 1 even codes,
+    each in series with an rppd resistor of odd_poly_ohm or even_poly_ohm at tt. unit_scale is C_unit over
+    the 24.45 um unit. Timings follow the model: phase windows between the gate's 50% points,
+    edges 0 to 100%.
+    """
+
+    up_width: float = 54.0
+    down_width: float = 14.0
+    even_width: float = 97.2
+    odd_width: float = 10.8
+    odd_poly_ohm: float = 0.0
+    even_poly_ohm: float = 0.0
+    output_farad: float = 0.0
+    fixed_units: int = 13
+    unit_scale: float = 1.0
+    up_duty: float = 0.25
+    up_edge: float = 0.0
+    down_gap: float = 10e-12
+    down_edge: float = 0.0
+
+    def replace(self, **changes):
+        return dataclasses.replace(self, **changes)
+
+
+def node_farads(design, corner):
+    """Capacitance to vss on one side of the RF, baseband, path and output nodes, from the switches on them.
+
+    A clocked switch counts as on for its share of the period. The sign cells count as off, which
+    leaves out 0.44 fF/um of each live segment, 14 fF at the design point against 189 fF on the
+    baseband node.
+    """
+    def switch(width, share):
+        return width * (share * corner.on_farad + (1 - share) * corner.off_farad)
+
+    period = 1 / measure.CARRIER
+    down = switch(design.down_width, (period / 4 - design.down_gap) / period)
+    up = switch(design.up_width, design.up_duty)
+    sign = switch(design.even_width + design.odd_width, 0.0)
+    return {"rf": 4 * down, "baseband": 2 * down + 4 * sign, "path": 2 * sign + 2 * up, "output": 8 * up}
+
+
+def signal_path(design, corner, cmim=None, bank_code=3):
+    """The model of a design at a corner. cmim scales the nominal unit, by default as the corner does."""
+    corner = CORNERS[corner] if isinstance(corner, str) else corner
+    unit = corner.unit_farad if cmim is None else NOMINAL_UNIT * cmim
+    nodes = node_farads(design, corner)
+    return SignalPath(
+        rf_node_farad=nodes["rf"],
+        baseband_node_farad=nodes["baseband"],
+        path_node_farad=nodes["path"],
+        output_node_farad=nodes["output"],
+        up_ohm=corner.switch / design.up_width,
+        down_ohm=corner.switch / design.down_width,
+        sign_even_ohm=corner.switch / design.even_width + design.even_poly_ohm * corner.rppd,
+        sign_odd_ohm=corner.switch / design.odd_width + design.odd_poly_ohm * corner.rppd,
+        unit_farad=unit * design.unit_scale,
+        fixed_units=design.fixed_units,
+        bank_code=bank_code,
+        output_farad=design.output_farad,
+        up_duty=design.up_duty,
+        up_edge=design.up_edge,
+        down_gap=design.down_gap,
+        down_edge=design.down_edge,
+        threshold=corner.threshold,
+    )
+
+
+def envelope(path, code):
+    tones = dict(zip(measure.TONES, path.wanted(code, measure.TONES)))
+    return measure.envelope_delay(tones)
+
+
+def calibrate(design, corner, parity, cmim=None):
+    """Bank code nearest the target delay for one parity, with its delay, flatness and the bank's largest step."""
+    delays = [envelope(signal_path(design, corner, cmim, bank), parity) for bank in range(8)]
+    best = min(range(8), key=lambda bank: abs(delays[bank][0] - TARGET_DELAY))
+    step = max(abs(later[0] / earlier[0] - 1) for earlier, later in zip(delays, delays[1:]))
+    return {"bank": best, "delay": delays[best][0], "flatness": delays[best][1], "step": step,
+            "span": (delays[0][0], delays[-1][0])}
+
+
+def figures(design, corner):
+    """Gain, third harmonic and calibrated delay of a design at one corner."""
+    path = signal_path(design, corner)
+    codes = {code: path.carrier_terms(code) for code in range(8)}
+    gains = {code: measure.transducer_gain_db(terms["W1"]) for code, terms in codes.items()}
+    worst_code, harmonic = measure.worst_third_harmonic(
+        {code: (terms["W1"], terms["W3"], terms["M3"]) for code, terms in codes.items()})
+    error, _, _ = measure.phase_error(measure.phase_lags({code: terms["W1"] for code, terms in codes.items()}))
+    result = {"gain0": gains[0], "spread": measure.gain_spread_db(gains), "h3": harmonic, "h3_code": worst_code,
+              "phase_error": error, "gains": gains}
+    for parity in (0, 1):
+        result[parity] = calibrate(design, corner, parity)
+        result[parity]["covers"] = [calibrate(design, corner, parity, cmim)["delay"] for cmim in CMIM_SPREAD]
+    return result
+
+
+def margins(result):
+    """Each target's margin at one corner, positive where the target holds."""
+    delays = [result[parity]["delay"] for parity in (0, 1)] + result[0]["covers"] + result[1]["covers"]
+    return {
+        "gain": result["gain0"] - GAIN_FLOOR,
+        "h3": result["h3"] - HARMONIC_FLOOR,
+        "delay": 100 * (DELAY_WINDOW - max(abs(delay / TARGET_DELAY - 1) for delay in delays)),
+        "flatness": 100 * (FLATNESS_LIMIT - max(result[parity]["flatness"] for parity in (0, 1))),
+        "step": 100 * (STEP_LIMIT - max(result[parity]["step"] for parity in (0, 1))),
+    }
+
+
+def bank_delays(design):
+    """Envelope delay of both parities at every bank code and corner."""
+    return {(corner, parity): [envelope(signal_path(design, corner, bank_code=bank), parity)[0] for bank in range(8)]
+            for corner in CORNERS for parity in (0, 1)}
+
+
+def centred_scale(delays):
+    """The unit scale, as a factor on the present one, that leaves the worst calibrated delay nearest the target.
+
+    Delay is close to proportional to C_d, so we scale the delays rather than rerun the model.
+    """
+    best = None
+    for factor in np.geomspace(0.25, 4.0, 4001):
+        worst = max(min(abs(delay * factor / TARGET_DELAY - 1) for delay in row) for row in delays.values())
+        if best is None or worst < best[1]:
+            best = (factor, worst)
+    return best
+
+
+def balance(design):
+    """Odd-code rppd that matches code 1's delay to code 0's at tt, then C_unit centred on the corners.
+
+    The unit is centred on the even codes first. Then we bisect on the rppd resistor and search a little
+    around it with the unit centred again, because the two parities spread differently over the
+    corners.
+    """
+    def mismatch(ohm):
+        path = signal_path(design.replace(odd_poly_ohm=ohm), "tt")
+        return np.log(envelope(path, 1)[0] / envelope(path, 0)[0])
+
+    # unit roughly centred on the even codes
+    even = {key: row for key, row in bank_delays(design).items() if key[1] == 0}
+    scale, _ = centred_scale(even)
+    design = design.replace(unit_scale=design.unit_scale * scale)
+
+    # rppd for equal delays at tt, none if the segment alone is already slower
+    low, high = 0.0, 400.0
+    if mismatch(low) >= 0:
+        ohm = 0.0
+    elif mismatch(high) <= 0:
+        raise ValueError(f"{high:g} ohm of rppd leaves code 1 faster than code 0")
+    else:
+        for _ in range(16):
+            middle = (low + high) / 2
+            low, high = (middle, high) if mismatch(middle) < 0 else (low, middle)
+        ohm = (low + high) / 2
+
+    # around it, with the unit centred
+    best = None
+    for factor in (0.94, 0.97, 1.0, 1.03, 1.06) if ohm else (1.0,):
+        candidate = design.replace(odd_poly_ohm=ohm * factor)
+
+        # twice, since delay is only close to proportional to C_d
+        for _ in range(2):
+            scale, worst = centred_scale(bank_delays(candidate))
+            candidate = candidate.replace(unit_scale=candidate.unit_scale * scale)
+        if best is None or worst < best[1]:
+            best = (candidate, worst)
+    return best[0]
+
+
+def gate_current(design, supply=1.2):
+    """Current of the switch gates at the carrier, scaled from 71 fF per 54 um of up-conversion switch."""
+    charge = 71e-15 / 54 * (16 * design.up_width + 8 * design.down_width) * supply
+    return charge * measure.CARRIER

@@ -2,7 +2,7 @@
 
 dryphase is a Python library of layout primitives for the IHP SG13G2 process and the RF blocks we build from them. Its reference block is a true time delay element at 2.4 to 2.5 GHz for full-duplex cancellers, after "Multi-band RF Time Delay Element Based on Frequency Translation". Passive 25% mixers move the signal to baseband, an RC low-pass with a 3-bit cmim bank delays it, sign cells set the carrier phase in 45° steps, and an npn13G2 CML divider makes the clock.
 
-This release holds the first signal-path cells, switch_quad and sign_cell, the delay bank's cmim_array, the bias mirrors nmos_mirror and pmos_mirror, the divider's hbt_pair, the guard ring generator, and a layout checker for guard rings and dummies.
+This release holds the first signal-path cells, switch_quad and sign_cell, the delay bank's cmim_array, the bias mirrors nmos_mirror and pmos_mirror, the divider's hbt_pair, the guard ring generator, and a layout checker for guard rings and dummies. It also holds the models of the delay element's signal path, the measurement code that its benches will use, and the design point that the switch-level study fixed for it (design note "Delay element", section "Design point").
 
 ## Running it
 
@@ -177,6 +177,12 @@ In the kit's mismatch models each device instance draws its own threshold shift 
 
 `python3 studies/mirror/unit_sizes.py` prints this table. It reads the mismatch parameters from the kit and g_m/I_D from an ngspice operating point of one unit at tt. The rest of the ±3% window is kept for the systematic error, which comes from channel-length modulation because the reference's drain sits at its gate voltage and the output's at vdd/2. The same script prints that error for a few candidate units at the four corners. NMOS units with a W/L of 10 reach 5.8 to 6.1% at fast_cold, while the 12 µm / 4 µm unit puts its gate near 0.6 V and stays within -1.50 to 0.98%.
 
+## Signal-path model
+
+`dryphase.model` holds equation (5) of the reference with a first-order baseband low-pass, and `SignalPath`, a switch-level model of the whole signal path. Its arguments are resistances, capacitances and clock timings, so each corner is one call, and it gives W, M and F at the carrier and its third harmonic, gain, lag and rejections for each code, and the group delay at any offset. All eight codes at one corner take about a quarter of a second. `dryphase.measure` reads the same figures from what a bench writes, and the model's figures go through it too. `python3 -m pytest tests/test_model.py tests/test_measure.py` checks both against hand figures and planted inputs.
+
+The study in `studies/signal_path/` runs the model at tt, slow_hot and fast_cold and fixed the delay element's sizes and clock timing. `python3 studies/signal_path/transistor_level.py` checks the point with the kit's switches and cmim units, and simulated at 0.73 to 0.99 s per simulated ns on one thread a run. The design note "Delay element" gives the point, the levers tried, the transistor-level agreement and the commands behind each figure.
+
 ## What is still open
 
 Everything not yet met or built is listed in `signoff/pending`, which CI prints.
@@ -185,7 +191,7 @@ Everything not yet met or built is listed in `signoff/pending`, which CI prints.
 
 | path | holds |
 |---|---|
-| `dryphase/` | `kit.py` (kit paths, layers, rules and limits), `magic.py` (the generator runs and the kit's own cells), `draw.py` (wires, vias, pins), `measure.py` (figures read from simulated curves), `primitives/`, `check/` (the layout checker) |
+| `dryphase/` | `kit.py` (kit paths, layers, rules and limits), `magic.py` (the generator runs and the kit's own cells), `draw.py` (wires, vias, pins), `measure.py` (figures read from simulated curves and from the Fourier components that benches write), `model.py` (equation (5) and the switch-level model of the signal path), `primitives/`, `check/` (the layout checker) |
 | `xschem/` | schematics and symbols |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | the configuration, the crossing corners, copies of the locked limits, and `pending` |
