@@ -401,8 +401,10 @@ segment's rppd already sits near the value that lifts the odd codes most, and an
 would need parity-switched fixed capacitance to keep their delay. An even-code attenuation from
 the decoder may take the even codes down only 0.38 dB before code 0 reaches -15 dB at slow_hot.
 Even with that attenuation taken as ideal, the least spread is 3.89 dB against the stretch row's
-1 dB, so neither lever is part of the point and the row stays a listed miss in signoff/pending.
-(N5)
+1 dB, so neither lever is part of the point. The row stays a known miss. signoff/pending may
+not take a row of our own for it, since the locked list allows the project to add only rows of
+the tool, so this section and the design review's N5 carry it until the phase bench prints the
+figure. (N5)
 
 Models
 ~~~~~~

@@ -225,8 +225,8 @@ brackets.
      - ``python3 studies/review/signal_path.py``: even codes at -12.60 dB, codes 1 and 5 at
        -18.08 dB, codes 3 and 7 at -18.29 dB. At the design point odd codes sit 4.0 to 4.3 dB
        below even codes. ``python3 studies/signal_path/gain_spread.py`` finds 3.80 dB at best,
-       with an ideal even-code attenuation that leaves code 0 at -15 dB, so the row stays a
-       listed miss (dryphase:study:gain_spread in signoff/pending).
+       with an ideal even-code attenuation that leaves code 0 at -15 dB, so the stretch row
+       stays a known miss. The locked pending list takes no row of ours for it.
        The phase bench will carry it.
    * - N6
      - medium
