@@ -22,7 +22,8 @@ of 1.2 V at tt, 0.447 of 1.14 V at slow_hot and 0.360 of 1.26 V at fast_cold
 (``python3 studies/signal_path/gate_threshold.py``). It also hangs 0.65 fF/µm on its nodes when
 off and 1.09 fF/µm on each side when on (``python3 studies/signal_path/node_capacitance.py``),
 which at the design point puts 41, 188, 167 and 331 fF on each side of the RF, baseband, path
-and output nodes.
+and output nodes. A path whose sign cell conducts carries 49 fF more, because its live switch is
+on and sits on the path's side of its series resistor.
 
 Each point was judged against targets that keep a margin on the specification at tt, slow_hot
 and fast_cold. Code 0 gain must be -15 dB or better and the third-harmonic rejection of every
@@ -47,13 +48,13 @@ most 6% and the flatness of codes 0 and 1 at most 4%.
      - 32.4 µm in series with 50 Ω of rppd
    * - sign cell, segment 0 (odd codes)
      - 10.8 µm
-     - 32.4 µm in series with 205.3 Ω of rppd
+     - 32.4 µm in series with 213.9 Ω of rppd
    * - C_unit
      - 0.9006 pF, 24.45 µm square
-     - 0.3462 pF, 15.14 µm square
+     - 0.3515 pF, 15.25 µm square
    * - N_fixed
      - 13
-     - 17, so C_d is 5.89 to 8.31 pF at tt
+     - 17, so C_d is 5.97 to 8.44 pF at tt
    * - output capacitor
      - none
      - none
@@ -84,8 +85,8 @@ the gate's 50% points and the edges from 0 to 100% of the swing. For these linea
 
 The up-conversion window has the tightest tolerance. In the model the worst third harmonic falls
 by about 0.2 dB and slow_hot's delay grows by about 1% for each picosecond that the window is
-short, with the bank codes held. 8 ps short, which is plain 25% phases, leaves 10.24 dB and puts
-code 0 at 2.777 ns at slow_hot, past the envelope_delay row (``design_point.py``, design review
+short, with the bank codes held. 8 ps short, which is plain 25% phases, leaves 9.86 dB, past the
+third-harmonic row, and puts code 0 at 2.771 ns at slow_hot, past the envelope_delay row (``design_point.py``, design review
 D2).
 
 The switch gates draw 3.77 mA at tt, as in the plan, scaled from its 71 fF of gate charge per
@@ -110,35 +111,35 @@ the one nearest 2.5 ns for the corner and parity.
      - Largest step
      - Gain spread
    * - tt
-     - -14.57 dB
-     - 11.83 dB, code 2
+     - -14.60 dB
+     - 11.97 dB, code 6
      - 3 / 3
-     - 2.468 / 2.467 ns
-     - 3.00 / 2.44%
-     - 5.68%
-     - 4.17 dB
+     - 2.469 / 2.468 ns
+     - 2.89 / 2.37%
+     - 5.66%
+     - 4.20 dB
    * - slow_hot
-     - -14.62 dB
-     - 11.76 dB, code 2
+     - -14.63 dB
+     - 11.80 dB, code 3
      - 0 / 0
-     - 2.580 / 2.527 ns
-     - 3.30 / 2.74%
-     - 5.65%
-     - 4.04 dB
+     - 2.577 / 2.529 ns
+     - 3.21 / 2.71%
+     - 5.63%
+     - 4.03 dB
    * - fast_cold
-     - -14.56 dB
-     - 11.95 dB, code 2
+     - -14.61 dB
+     - 12.11 dB, code 6
      - 7 / 7
-     - 2.420 / 2.435 ns
-     - 2.91 / 2.36%
-     - 5.69%
-     - 4.27 dB
+     - 2.423 / 2.435 ns
+     - 2.76 / 2.45%
+     - 5.67%
+     - 4.34 dB
 
-Every target holds at every corner. The smallest margins are 0.38 dB of gain, 0.76 dB of
-third-harmonic rejection and 0.70 percentage points of flatness, all at slow_hot, 0.73 points
-of delay at fast_cold and 0.31 points of step at fast_cold. With cmim 10% below or above
-nominal the calibrated delays stay within 2.418 to 2.581 ns at all three corners' resistances.
-The phase error in the model is at most 3.16°, and every code lags by about 13° more than its
+Every target holds at every corner. The smallest margins are 0.37 dB of gain, 0.80 dB of
+third-harmonic rejection and 0.79 percentage points of flatness, all at slow_hot, 0.86 points
+of delay at fast_cold and 0.33 points of step at fast_cold. With cmim 10% below or above
+nominal the calibrated delays stay within 2.422 to 2.578 ns at all three corners' resistances.
+The phase error in the model is at most 3.34°, and every code lags by about 13° more than its
 step, much as the reference reports for its own parasitics.
 
 The bank has little room. slow_hot needs code 0 and fast_cold code 7, because the resistance
@@ -169,130 +170,130 @@ misses.
      - Targets missed
    * - first cut, N_fixed 13
      - -13.50 dB
-     - 8.79 dB
-     - 2.79%
-     - 3.69%
+     - 8.80 dB
+     - 2.89%
+     - 3.70%
      - 7.46%
      - third harmonic, step
    * - N_fixed 17
      - -13.50 dB
-     - 8.79 dB
-     - 6.19%
-     - 3.55%
+     - 8.80 dB
+     - 6.14%
+     - 3.56%
      - 5.71%
      - delay, third harmonic
    * - up-conversion 27%
      - -14.24 dB
-     - 9.85 dB
-     - 7.65%
+     - 9.86 dB
+     - 7.52%
      - 3.94%
      - 5.73%
      - delay, third harmonic
    * - up-conversion 30%
-     - -15.74 dB
-     - 11.41 dB
-     - 11.40%
-     - 4.24%
+     - -15.75 dB
+     - 11.42 dB
+     - 11.27%
+     - 4.22%
      - 5.76%
      - delay, flatness, gain
    * - up-conversion a third
      - -17.18 dB
-     - 14.51 dB
-     - 14.79%
-     - 4.03%
+     - 14.52 dB
+     - 14.69%
+     - 4.02%
      - 5.78%
      - delay, flatness, gain
    * - up-conversion edges 60 ps
      - -13.64 dB
      - 7.45 dB
-     - 9.20%
+     - 9.04%
      - 3.57%
-     - 5.71%
+     - 5.70%
      - delay, third harmonic
    * - output 0.5 pF
      - -14.75 dB
      - 10.57 dB
-     - 10.48%
+     - 10.28%
      - 7.82%
      - 5.67%
      - delay, flatness, third harmonic
    * - output 0.9 pF, 100 Ω paths
-     - -16.50 dB
-     - 13.78 dB
-     - 2.19%
-     - 5.34%
-     - 5.49%
+     - -16.44 dB
+     - 13.69 dB
+     - 2.30%
+     - 5.24%
+     - 5.50%
      - flatness, gain
    * - even paths with 50 Ω rppd
-     - -13.96 dB
-     - 9.78 dB
-     - 2.41%
-     - 3.36%
+     - -13.92 dB
+     - 9.70 dB
+     - 2.50%
+     - 3.26%
      - 5.57%
      - third harmonic
    * - 27% and 50 Ω rppd
-     - -14.57 dB
-     - 11.46 dB
-     - 3.04%
-     - 3.24%
+     - -14.65 dB
+     - 11.38 dB
+     - 3.16%
+     - 3.09%
      - 5.62%
      - none
    * - as above, odd segment 108 µm with rppd
-     - -14.74 dB
-     - 10.59 dB
-     - 2.70%
-     - 3.11%
-     - 5.46%
+     - -14.77 dB
+     - 10.02 dB
+     - 2.66%
+     - 3.04%
+     - 5.42%
      - third harmonic
    * - sign segments 32.4 µm
      - -13.66 dB
-     - 9.13 dB
-     - 5.23%
-     - 3.57%
-     - 5.78%
+     - 9.15 dB
+     - 5.06%
+     - 3.56%
+     - 5.77%
      - delay, third harmonic
    * - down-conversion 28 µm
      - -13.22 dB
-     - 8.79 dB
+     - 8.80 dB
      - 5.89%
-     - 4.12%
+     - 4.14%
      - 5.70%
      - delay, flatness, third harmonic
    * - down-conversion gap 12 ps at 50%
      - -13.39 dB
-     - 8.79 dB
-     - 6.17%
-     - 3.58%
+     - 8.80 dB
+     - 6.12%
+     - 3.59%
      - 5.71%
      - delay, third harmonic
    * - up-conversion 72 µm
      - -13.61 dB
-     - 9.05 dB
-     - 7.28%
+     - 9.06 dB
+     - 7.13%
      - 4.17%
-     - 5.71%
+     - 5.70%
      - delay, flatness, third harmonic
    * - design point
-     - -14.62 dB
-     - 11.76 dB
-     - 3.27%
-     - 3.30%
-     - 5.69%
+     - -14.63 dB
+     - 11.80 dB
+     - 3.14%
+     - 3.21%
+     - 5.67%
      - none
 
 Three things decided the point. Plain 25% phases stay near the staircase limit, and with real
-edges they fall below it, 8.79 dB at the worst corner, because a switch conducts only once its
+edges they fall below it, 8.80 dB at the worst corner, because a switch conducts only once its
 gate passes about 0.4 of the supply and the conducting window shrinks. Up-conversion phases
 stretched to 27 or 30% put I and Q on the output together and lift the rejection, but the
-overlap shorts the two pairs through the output node and costs gain, -15.74 dB at 30%.
+overlap shorts the two pairs through the output node and costs gain, -15.75 dB at 30%.
 Resistance in the paths keeps the pairs apart. With 50 Ω of rppd in each even path, 27% phases
-give 11.46 dB at -14.57 dB, where either lever alone misses. An output capacitor also buys
+give 11.38 dB at -14.65 dB, where either lever alone misses. An output capacitor also buys
 rejection, but it tilts the group delay, 7.8% of flatness at 0.5 pF.
 
 Node capacitance decided the sizes. The switches' own capacitance on the path and output nodes
 acts like a small output capacitor, which helps the third harmonic and costs gain and flatness.
 Narrower sign-cell segments take capacitance off the baseband and path nodes. 32.4 µm segments
-alone give 0.34 dB more rejection than the first cut's wide ones for 0.16 dB of gain, and with
+alone give 0.35 dB more rejection than the first cut's wide ones for 0.16 dB of gain, and with
 rppd in series they keep the pairs apart as well. A 28 µm down-conversion switch buys 0.28 dB of
 gain, but its capacitance on the RF node takes flatness past 4%, and a 72 µm up-conversion
 switch loses gain.
@@ -300,7 +301,7 @@ switch loses gain.
 The odd codes decided the rest. A narrow odd segment is almost all switch, so its delay moves
 more over the corners than the even path's, 1.295 against 1.196 from fast_cold to slow_hot at
 equal C_d for the first cut. With rppd in series the two move alike, 1.194 for the odd path and
-1.226 for the even path at the design point, and both parities reach 2.5 ns at the same ends of
+1.222 for the even path at the design point, and both parities reach 2.5 ns at the same ends of
 the bank.
 
 Ramped up-conversion edges cost rejection in the kit's switch rather than buying it. The
@@ -330,54 +331,63 @@ the switch-level model beside it, fed with the deck's own switch resistances. Wi
      - Envelope delay
      - Lag
    * - tt, 0
-     - -14.464 dB, +0.029 dB
-     - 13.057 dB, +1.167 dB
-     - 2.269 ns, -2.44%
-     - 14.46°
+     - -14.463 dB, +0.072 dB
+     - 13.057 dB, +0.997 dB
+     - 2.301 ns, -1.09%
+     - 14.45°
    * - tt, 1
-     - -18.393 dB, +0.159 dB
-     - 13.714 dB, -0.730 dB
-     - 2.313 ns, -3.66%
-     - 53.35°
+     - -18.400 dB, +0.255 dB
+     - 13.606 dB, +0.172 dB
+     - 2.399 ns, -0.09%
+     - 53.14°
    * - slow_hot, 0
-     - -14.539 dB, -0.005 dB
-     - 12.795 dB, +0.997 dB
-     - 2.384 ns, -2.66%
-     - 14.57°
+     - -14.539 dB, +0.011 dB
+     - 12.796 dB, +0.869 dB
+     - 2.417 ns, -1.20%
+     - 14.56°
    * - slow_hot, 1
-     - -18.344 dB, +0.141 dB
-     - 12.788 dB, -0.660 dB
-     - 2.370 ns, -3.91%
-     - 53.43°
+     - -18.352 dB, +0.167 dB
+     - 12.681 dB, +0.284 dB
+     - 2.456 ns, -0.49%
+     - 53.22°
    * - fast_cold, 0
-     - -14.419 dB, +0.063 dB
-     - 13.263 dB, +1.207 dB
-     - 2.218 ns, -2.06%
+     - -14.419 dB, +0.127 dB
+     - 13.263 dB, +1.025 dB
+     - 2.249 ns, -0.79%
      - 14.43°
    * - fast_cold, 1
-     - -18.453 dB, +0.150 dB
-     - 14.509 dB, -0.756 dB
-     - 2.285 ns, -3.27%
-     - 53.51°
+     - -18.457 dB, +0.312 dB
+     - 14.411 dB, +0.005 dB
+     - 2.371 ns, +0.40%
+     - 53.30°
 
-The deck holds codes 0 and 1 at -14.54 dB or better and at 12.79 dB of third-harmonic
+The deck holds codes 0 and 1 at -14.54 dB or better and at 12.68 dB of third-harmonic
 rejection or better. The delays are shorter than in the tables above because the deck's switches
 are the schematic's, without the extracted wiring, at the same bank codes. Gain agrees with the
-model within 0.16 dB and delay within 3.9%. The third harmonic of code 1 agrees within 0.76 dB,
-but code 0 sits 1.0 to 1.2 dB above the model, so tt and fast_cold miss the 1 dB agreement by
-0.17 and 0.21 dB. The miss is on the safe side of the third-harmonic row for code 0.
+model within 0.32 dB and delay within 1.2%. The third harmonic agrees within 0.29 dB on code 1
+and sits 0.87 to 1.03 dB above the model on code 0, so fast_cold code 0 misses the 1 dB
+agreement by 0.025 dB. The miss is on the safe side of the third-harmonic row.
 
-On the plan's first cut the same deck agrees within 0.26 dB of gain, 0.50 dB of third harmonic
-and 3.3% of delay at all six points, and its lag, 12.3 to 13.7° at code 0, matches the model's
-within 0.25°. That agreement needed the node capacitance. In a scratch run without it, the
-model put code 0 at 0.1° of lag and the third harmonic 0.6 to 1.5 dB below the deck.
+Two causes came out of the comparison and are in the model. The switches' own capacitance on
+the RF, baseband, path and output nodes took the model from 0.1° of lag at code 0 to within
+0.25° of the deck's 12.3 to 13.7° on the plan's first cut, and its third harmonic from 0.6 to
+1.5 dB below the deck to within 0.5 dB, in a scratch run without it. On the design point the
+rppd resistors left code 1 0.66 to 0.76 dB above the deck and its delay 3.3 to 3.9% long, until
+the live segment's on-state and its terminal behind the resistor went onto the path node, 49 fF
+a side. A scratch run of the deck's phase runs at tt, with each feature of the point taken away
+in turn, showed that the rppd and the narrower segments, not the overlap or the gap, made the
+difference.
 
-We did not find what leaves code 0 of the design point 1 dB apart. These changes to the model,
-tried in a scratch copy, each moved codes 0 and 1 the same way and did not close the gap: the
-switches' channel capacitance switched with the clock and its charge kept across each edge,
-the kit's conductance curve in place of the straight line from the threshold, the threshold
+We did not find what leaves code 0 of the design point about 1 dB above the model. These changes,
+tried in a scratch copy of the model, each moved codes 0 and 1 the same way and did not close it:
+the switches' channel capacitance switched with the clock with its charge kept across each
+edge, the kit's conductance curve in place of the straight line from the threshold, the threshold
 moved by the -40 mV at which the deck's signal nodes settle, and node capacitances 30% up or
 down. The case stays a listed miss in this note and in the design review (D12).
+
+On the plan's first cut, ``transistor_level.py --first-cut`` gives -13.35 to -13.43 dB at code 0
+and 9.24 to 9.54 dB of third-harmonic rejection there, and agrees with the model within 0.26 dB
+of gain, 0.49 dB of third harmonic and 3.4% of delay at all six points.
 
 The deck needs 200 carrier periods, 81.6 ns, before its windows. The operating point at t = 0
 has no clock edges, so the signal nodes start tens of mV away from the level that the edges pump
@@ -387,10 +397,11 @@ W1 or more. At half the time step the figures at tt, code 0, moved by 0.015 dB o
 delay by 0.02%. The deck cannot measure image rejection, which reads 120 to 130 dB, the
 simulator's floor for a path without mismatch.
 
-One run at a time on one thread, the deck simulated at 0.73 to 0.99 s per simulated ns,
-0.876 s for the phase runs and 0.988 s for the delay runs at the design point. Each study ran
-four at once, and the two studies shared the eight cores. This is the first measured point of the CI budget, which the plan put at
-1.1 to 1.5 s for the merged extraction of the whole block. The study took 1477 s of wall time.
+One run at a time on one thread, the deck simulated at 0.96 s per simulated ns for the phase
+runs and 0.98 s for the delay runs at the design point, and at 0.84 and 0.88 s on the first cut.
+Each study ran four at once, and the two studies shared the eight cores. This is the first measured point of the CI budget, which the plan put at
+1.1 to 1.5 s for the merged extraction of the whole block. The study of the design point took
+1537 s of wall time.
 
 Gain spread
 ~~~~~~~~~~~
@@ -399,12 +410,12 @@ Odd codes sit 4.0 to 4.3 dB below even codes at the design point.
 ``python3 studies/signal_path/gain_spread.py`` searched the levers that are left. The odd
 segment's rppd already sits near the value that lifts the odd codes most, and any other value
 would need parity-switched fixed capacitance to keep their delay. An even-code attenuation from
-the decoder may take the even codes down only 0.38 dB before code 0 reaches -15 dB at slow_hot.
-Even with that attenuation taken as ideal, the least spread is 3.89 dB against the stretch row's
-1 dB, so neither lever is part of the point. The row stays a known miss. signoff/pending may
-not take a row of our own for it, since the locked list allows the project to add only rows of
-the tool, so this section and the design review's N5 carry it until the phase bench prints the
-figure. (N5)
+the decoder may take the even codes down only 0.37 dB before code 0 reaches -15 dB at slow_hot.
+Even with that attenuation taken as ideal, the least spread is 3.96 dB against the stretch row's
+1 dB, so neither lever is part of the point. The row stays a known miss. signoff/pending
+cannot hold a row of ours for it, because the locked list lets the project add only rows whose
+reason starts with 'tool:', so this section and the design review's N5 carry it until the
+phase bench prints the figure. (N5)
 
 Models
 ~~~~~~
@@ -415,8 +426,8 @@ offset. With the time constant taken as the mean resistance that a pair sees
 (``looking_in_resistance``) times C_d, it reproduces the reference's operating point. With the
 review's ideal switches, 13 Ω up-conversion switches, 15 pF and plain 25% phases it gives
 2.527 and 2.632 ns on codes 0 and 1, where the switch-level model gives 2.506 and 2.580 ns, 0.8
-and 2.0% less. At the design point it gives 2.633 to 2.746 ns on even codes and 3.046 to 3.179 ns on
-odd codes, 6.4 to 8.8% and 25.1 to 25.8% above the switch-level model, because the overlapping phases
+and 2.0% less. At the design point it gives 2.673 to 2.788 ns on even codes and 3.185 to 3.321 ns on
+odd codes, 8.2 to 10.3% and 30.8 to 31.3% above the switch-level model, because the overlapping phases
 couple I and Q and the node capacitance shifts the poles. The model_delay row should therefore
 hold the benches to the switch-level model.
 

@@ -41,8 +41,8 @@ First review
        study a 10.8 µm odd segment is almost all switch, so at equal C_d code 1's delay moved by
        1.295 times from fast_cold to slow_hot against 1.196 for code 0
        (``python3 studies/signal_path/levers.py``). The design point gives both segments 32.4 µm
-       in series with rppd, 205.3 Ω on segment 0 and 50 Ω on segment 1, and
-       ``python3 studies/signal_path/design_point.py`` then puts code 1 within 2.1% of code 0 at
+       in series with rppd, 213.9 Ω on segment 0 and 50 Ω on segment 1, and
+       ``python3 studies/signal_path/design_point.py`` then puts code 1 within 1.9% of code 0 at
        the calibrated codes of all three corners. The envelope_delay row of the delay bench and the
        calibration will carry it and do not exist yet.
    * - R3
@@ -51,9 +51,9 @@ First review
        shorten τ by 10 to 15%, and its first step was 7.7%.
      - C_d is about 15 pF per pair, and C_unit and N_fixed come from the switch-level model at
        all three corners.
-     - ``python3 studies/signal_path/design_point.py`` sets C_unit to 0.3462 pF, a 15.14 µm
-       square, and N_fixed to 17. Codes 0 and 1 then reach 2.420 to 2.580 ns at the calibrated
-       codes of tt, slow_hot and fast_cold, with steps of at most 5.69%, and 2.418 to 2.581 ns
+     - ``python3 studies/signal_path/design_point.py`` sets C_unit to 0.3515 pF, a 15.25 µm
+       square, and N_fixed to 17. Codes 0 and 1 then reach 2.423 to 2.577 ns at the calibrated
+       codes of tt, slow_hot and fast_cold, with steps of at most 5.67%, and 2.422 to 2.578 ns
        with cmim 10% either side of nominal. slow_hot uses code 0 and fast_cold code 7, so the bank has no room to
        spare. cmim_array is still built with the first cut's 0.9006 pF unit and N_fixed of 13.
        The calibration and the envelope_delay row at fast_cold with the bank_unit_halved fault
@@ -68,8 +68,8 @@ First review
      - ``python3 studies/signal_path/levers.py`` compares the levers at three corners. Plain
        25% phases with real edges give 8.83 dB at the worst corner. The design point stretches
        the up-conversion phases to 27% and puts 50 Ω of rppd in each even path, and
-       ``design_point.py`` gives 11.76 dB worst at slow_hot with code 0 at -14.62 dB.
-       ``python3 studies/signal_path/transistor_level.py`` gives 12.79 dB or better on codes 0
+       ``design_point.py`` gives 11.80 dB worst at slow_hot with code 0 at -14.63 dB.
+       ``python3 studies/signal_path/transistor_level.py`` gives 12.68 dB or better on codes 0
        and 1 with the kit's switches (D12). The third_harmonic row of the phase bench is not
        built.
    * - R5
@@ -224,7 +224,7 @@ brackets.
        stretch row stays a known miss (Odd codes and gain spread).
      - ``python3 studies/review/signal_path.py``: even codes at -12.60 dB, codes 1 and 5 at
        -18.08 dB, codes 3 and 7 at -18.29 dB. At the design point odd codes sit 4.0 to 4.3 dB
-       below even codes. ``python3 studies/signal_path/gain_spread.py`` finds 3.80 dB at best,
+       below even codes. ``python3 studies/signal_path/gain_spread.py`` finds 3.96 dB at best,
        with an ideal even-code attenuation that leaves code 0 at -15 dB, so the stretch row
        stays a known miss. The locked pending list takes no row of ours for it.
        The phase bench will carry it.
@@ -337,8 +337,8 @@ from the transistor-level check that followed.
      - The design note now gives the window as 110.2 ps ± 3 ps for the clock path. The supply
        bench should print the up-conversion window and overlap, which is for the clock path's
        issue.
-     - ``design_point.py`` prints the window 8 and 4 ps short and 4 ps long: 10.24, 11.08 and
-       12.56 dB against 11.76 dB, and 2.777 ns at slow_hot when 8 ps short.
+     - ``design_point.py`` prints the window 8 and 4 ps short and 4 ps long: 9.86, 10.73 and
+       12.69 dB against 11.80 dB, and 2.771 ns at slow_hot when 8 ps short.
    * - D3
      - high
      - With 12 ps at 50% and 15 ps edges the down_phase_gap row had 4.1 to 4.9 ps of margin,
@@ -407,11 +407,15 @@ from the transistor-level check that followed.
      - ``levers.py``.
    * - D12
      - medium
-     - At transistor level the design point's code 0 third harmonic sits 1.0 to 1.2 dB above the
-       switch-level model, past the 1 dB agreement at tt and fast_cold, while code 1 sits 0.66
-       to 0.76 dB below it. On the plan's first cut both codes agree within 0.5 dB.
-     - None found. Channel capacitance switched with the clock, the kit's conductance curve, a
-       threshold moved by the nodes' -40 mV and node capacitance 30% either way each moved both
-       codes the same way. The model errs low on code 0, the safe side of the
-       third-harmonic row, and the case stays a listed miss.
-     - ``python3 studies/signal_path/transistor_level.py``, and with ``--first-cut``.
+     - At transistor level the design point's code 0 third harmonic sits 0.87 to 1.03 dB above
+       the switch-level model, past the 1 dB agreement at fast_cold by 0.025 dB. Before the
+       model carried the live segment's capacitance, code 1 also sat 0.66 to 0.76 dB below the
+       model and its delay 3.3 to 3.9% short.
+     - The live segment's on-state and its terminal behind the rppd now sit on the path node,
+       which brought code 1 within 0.29 dB and the delay within 1.2%. For code 0 none found.
+       Channel capacitance switched with the clock, the kit's conductance curve, a threshold
+       moved by the nodes' -40 mV and node capacitance 30% either way each moved both codes the
+       same way. The model errs low on code 0, the safe side of the third-harmonic row, and the
+       case stays a listed miss.
+     - ``python3 studies/signal_path/transistor_level.py``, and with ``--first-cut``, where both
+       codes agree within 0.49 dB.

@@ -101,7 +101,9 @@ class SignalPath:
     The network is balanced, so only differential quantities are kept. A switch pair of
     resistance r between two differential nodes is a conductance 1 / (2 r), a resistor across a
     pair is itself, and a resistor from each side to vss counts twice its value. Capacitances
-    across a pair count as they are and node capacitances to vss count half.
+    across a pair count as they are and node capacitances to vss count half. A path node whose
+    sign cell conducts gets even_live_farad or odd_live_farad more, for the live segment's
+    switches, which sit on the path's side of a series resistor.
 
     Every clock phase is a gate waveform centred at n x T / 4 (LO0, LO90, LO180, LO270), with
     LO0 centred on t = 0. Its window between the 50% points is T / 4 - down_gap for the
@@ -130,6 +132,8 @@ class SignalPath:
     baseband_node_farad: float = 0.0
     path_node_farad: float = 0.0
     output_node_farad: float = 0.0
+    even_live_farad: float = 0.0
+    odd_live_farad: float = 0.0
     down_gap: float = 10e-12
     down_edge: float = 0.0
     up_duty: float = 0.25
@@ -145,7 +149,7 @@ class SignalPath:
         if self.bleed_ohm is not None:
             positive("bleed_ohm", self.bleed_ohm)
         for name in ("output_farad", "rf_node_farad", "baseband_node_farad", "path_node_farad", "output_node_farad",
-                     "down_gap", "down_edge", "up_edge", "threshold"):
+                     "even_live_farad", "odd_live_farad", "down_gap", "down_edge", "up_edge", "threshold"):
             not_negative(name, getattr(self, name))
         for name, value, low, high in (("fixed_units", self.fixed_units, 1, 10**6), ("bank_code", self.bank_code, 0, 7),
                                        ("edge_steps", self.edge_steps, 1, 1000)):
@@ -222,13 +226,14 @@ class SignalPath:
 
     # network
 
-    def capacitances(self):
+    def capacitances(self, code):
         nodes = np.zeros(8)
         nodes[RF] = self.rf_node_farad / 2
         nodes[I] = nodes[Q] = self.baseband_farad + self.baseband_node_farad / 2
         nodes[OUT] = self.output_farad + self.output_node_farad / 2
-        for node in PATH_NODES.values():
-            nodes[node] = self.path_node_farad / 2
+        live = self.odd_live_farad if code % 2 else self.even_live_farad
+        for key, node in PATH_NODES.items():
+            nodes[node] = (self.path_node_farad + (live if weights(code)[key] else 0.0)) / 2
         return nodes
 
     def stamps(self, code):
@@ -281,7 +286,7 @@ class SignalPath:
                            for start, length in zip(starts, lengths)])
         fixed, phases = self.stamps(code)
         matrices = fixed[None] + np.tensordot(levels, phases, axes=1)
-        return SwitchedNetwork(self.capacitances(), starts, lengths, matrices, RF, OUT, self.carrier)
+        return SwitchedNetwork(self.capacitances(code), starts, lengths, matrices, RF, OUT, self.carrier)
 
     def harmonics(self, code, offsets, harmonics=(0,)):
         """H_k at carrier + each offset for each k in harmonics, as an array [offset, harmonic]."""

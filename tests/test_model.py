@@ -4,8 +4,8 @@ import numpy
 import pytest
 
 from dryphase import measure
-from dryphase.model import (ModelError, SignalPath, SwitchedNetwork, equation5, equation5_group_delay,
-                            equation5_lag_deg, looking_in_resistance)
+from dryphase.model import (I_COS, I_SIN, Q_COS, Q_SIN, ModelError, SignalPath, SwitchedNetwork, equation5,
+                            equation5_group_delay, equation5_lag_deg, looking_in_resistance)
 
 TAU = 2.5e-9
 PERIOD = 1 / measure.CARRIER
@@ -152,3 +152,13 @@ def test_refuses_unknown_code(code):
 def test_refuses_non_finite_offset():
     with pytest.raises(ModelError, match="offset"):
         IDEAL.group_delay(0, [math.nan])
+
+
+def test_live_segment_capacitance_on_live_paths_only():
+    path = IDEAL.replace(path_node_farad=100e-15, even_live_farad=40e-15, odd_live_farad=60e-15)
+
+    # code 0 drives I to cos and Q to sin, code 1 every path
+    even = path.capacitances(0)
+    assert even[[I_COS, Q_SIN]] == pytest.approx([70e-15, 70e-15])
+    assert even[[Q_COS, I_SIN]] == pytest.approx([50e-15, 50e-15])
+    assert path.capacitances(1)[[I_COS, Q_COS, I_SIN, Q_SIN]] == pytest.approx([80e-15] * 4)

@@ -80,9 +80,10 @@ class Design:
 def node_farads(design, corner):
     """Capacitance to vss on one side of the RF, baseband, path and output nodes, from the switches on them.
 
-    A clocked switch counts as on for its share of the period. The sign cells count as off, which
-    leaves out 0.44 fF/um of each live segment, 14 fF at the design point against 189 fF on the
-    baseband node.
+    A clocked switch counts as on for its share of the period, and the sign cells count as off.
+    A live segment adds its on-state on the path node, and with a series resistor also its other
+    terminal, which then sits on the path's side of the resistor. The baseband node keeps every
+    sign switch, which is a few percent of C_d.
     """
     def switch(width, share):
         return width * (share * corner.on_farad + (1 - share) * corner.off_farad)
@@ -91,7 +92,12 @@ def node_farads(design, corner):
     down = switch(design.down_width, (period / 4 - design.down_gap) / period)
     up = switch(design.up_width, design.up_duty)
     sign = switch(design.even_width + design.odd_width, 0.0)
-    return {"rf": 4 * down, "baseband": 2 * down + 4 * sign, "path": 2 * sign + 2 * up, "output": 8 * up}
+    def live(width, ohm):
+        return width * (corner.on_farad - corner.off_farad) + (width * corner.on_farad if ohm else 0.0)
+
+    return {"rf": 4 * down, "baseband": 2 * down + 4 * sign, "path": 2 * sign + 2 * up, "output": 8 * up,
+            "even_live": live(design.even_width, design.even_poly_ohm),
+            "odd_live": live(design.odd_width, design.odd_poly_ohm)}
 
 
 def signal_path(design, corner, cmim=None, bank_code=3):
@@ -104,6 +110,8 @@ def signal_path(design, corner, cmim=None, bank_code=3):
         baseband_node_farad=nodes["baseband"],
         path_node_farad=nodes["path"],
         output_node_farad=nodes["output"],
+        even_live_farad=nodes["even_live"],
+        odd_live_farad=nodes["odd_live"],
         up_ohm=corner.switch / design.up_width,
         down_ohm=corner.switch / design.down_width,
         sign_even_ohm=corner.switch / design.even_width + design.even_poly_ohm * corner.rppd,

@@ -12,7 +12,7 @@ from design_point import CHOSEN
 from evaluate import CORNERS, GAIN_FLOOR, signal_path
 from dryphase import measure
 
-ODD_RPPD = (0.0, 50.0, 100.0, 150.0, 205.3, 300.0, 500.0)
+ODD_RPPD = (0.0, 50.0, 100.0, 150.0, 213.9, 300.0, 500.0)
 
 
 def gains(design, corner):

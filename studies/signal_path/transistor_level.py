@@ -153,7 +153,7 @@ FIRST_CUT = Point()
 POINT = Point(
     down_width=14e-6, down_fingers=2, up_width=54e-6, up_fingers=10,
     segment0_width=32.4e-6, segment0_fingers=6, segment1_width=32.4e-6, segment1_fingers=6,
-    segment0_ohm=205.3, segment1_ohm=50.0, exclusive_segments=1, unit_side=15.14e-6, fixed_units=17,
+    segment0_ohm=213.9, segment1_ohm=50.0, exclusive_segments=1, unit_side=15.25e-6, fixed_units=17,
     banks=(("tt", 3, 3), ("slow_hot", 0, 0), ("fast_cold", 7, 7)),
     down_gap=16e-12, down_edge=15e-12, up_duty=0.27, up_edge=20e-12,
 )
@@ -519,6 +519,7 @@ def model_path(point, corner, switches, code):
         even = 1 / (1 / even + 1 / odd)
     design = Design(up_width=point.up_width * 1e6, down_width=point.down_width * 1e6,
                     even_width=point.segment1_width * 1e6, odd_width=point.segment0_width * 1e6,
+                    even_poly_ohm=point.segment1_ohm, odd_poly_ohm=point.segment0_ohm,
                     up_duty=point.up_duty, up_edge=point.up_edge, down_gap=point.down_gap, down_edge=point.down_edge)
     nodes = node_farads(design, model_corner)
     side = point.unit_side * 1e6
@@ -527,7 +528,8 @@ def model_path(point, corner, switches, code):
         down_ohm=row["down"], up_ohm=row["up"], sign_even_ohm=even, sign_odd_ohm=odd,
         unit_farad=unit, fixed_units=point.fixed_units, bank_code=point.bank(code, corner),
         output_farad=point.output_farad, rf_node_farad=nodes["rf"], baseband_node_farad=nodes["baseband"],
-        path_node_farad=nodes["path"], output_node_farad=nodes["output"],
+        path_node_farad=nodes["path"], output_node_farad=nodes["output"], even_live_farad=nodes["even_live"],
+        odd_live_farad=nodes["odd_live"],
         down_gap=point.down_gap, down_edge=point.down_edge, up_duty=point.up_duty, up_edge=point.up_edge,
         threshold=model_corner.threshold,
     )
