@@ -3,7 +3,7 @@
 import math
 import time
 
-from evaluate import CORNERS, Design, figures, gate_current, margins, node_farads, signal_path
+from evaluate import CMIM_AREA, CMIM_EDGE, CORNERS, Design, figures, gate_current, margins, node_farads, signal_path
 from dryphase.model import SignalPath, equation5_group_delay, looking_in_resistance
 
 # Found by levers.py's balance(): rppd of the odd segment and C_unit are the values it returned
@@ -22,10 +22,6 @@ CHOSEN = Design(
     down_gap=16e-12,
     down_edge=15e-12,
 )
-
-# kit cmim, per um^2 and per um of edge
-CMIM_AREA = 1.5e-15
-CMIM_EDGE = 0.04e-15
 
 
 def unit_side(farad):

@@ -19,6 +19,10 @@ GAIN_FLOOR = -15.0
 HARMONIC_FLOOR = 11.0
 CMIM_SPREAD = (0.9, 1.1)
 
+# kit cmim, per um^2 and per um of edge
+CMIM_AREA = 1.5e-15
+CMIM_EDGE = 0.04e-15
+
 
 @dataclasses.dataclass(frozen=True)
 class Corner:

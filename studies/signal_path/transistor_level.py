@@ -22,8 +22,8 @@ import numpy as np
 # the library from this clone, which need not be installed
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from dryphase import measure  # noqa: E402
-from dryphase.model import SignalPath  # noqa: E402
-from evaluate import CORNERS as MODEL_CORNERS, NOMINAL_UNIT, Design, node_farads  # noqa: E402
+from dryphase.model import SignalPath, weights  # noqa: E402
+from evaluate import CMIM_AREA, CMIM_EDGE, CORNERS as MODEL_CORNERS, NOMINAL_UNIT, Design, node_farads  # noqa: E402
 
 KIT = "ihp-sg13g2"
 CARRIER = measure.CARRIER
@@ -157,14 +157,6 @@ POINT = Point(
     banks=(("tt", 3, 3), ("slow_hot", 0, 0), ("fast_cold", 7, 7)),
     down_gap=16e-12, down_edge=15e-12, up_duty=0.27, up_edge=20e-12,
 )
-
-
-def weights(code):
-    """Sign-cell weights keyed by (baseband pair, path), with sign(0) = 0."""
-    angle = math.radians(45 * code)
-    cos_weight = int(np.sign(round(math.cos(angle), 9)))
-    sin_weight = int(np.sign(round(math.sin(angle), 9)))
-    return {("i", "cos"): cos_weight, ("q", "cos"): -sin_weight, ("i", "sin"): sin_weight, ("q", "sin"): cos_weight}
 
 
 def number(value):
@@ -499,10 +491,6 @@ def switch_resistances(point, top):
 
 # agreement that the model must reach, in dB, dB and parts of the delay
 AGREEMENT = {"gain_db": 1.0, "h3_db": 1.0, "envelope_s": 0.05}
-
-# kit cmim, per um^2 and per um of edge
-CMIM_AREA = 1.5e-15
-CMIM_EDGE = 0.04e-15
 
 
 def model_path(point, corner, switches, code):
