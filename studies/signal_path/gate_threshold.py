@@ -13,13 +13,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "review"))
 from switch_resistance import kit_folder, simulate  # noqa: E402
+from transistor_level import CORNERS  # noqa: E402
 
 ACROSS = 0.01
 FIT_FROM = 0.6
 STEP = 0.01
-
-# name, model section, temperature, supply
-CORNERS = [("tt", "mos_tt", 27, 1.2), ("slow_hot", "mos_ss", 85, 1.14), ("fast_cold", "mos_ff", -40, 1.26)]
 
 
 def deck(section, temperature, supply):
@@ -42,13 +40,12 @@ def deck(section, temperature, supply):
 
 
 def sweep(folder, corner):
-    name, section, temperature, supply = corner
-    output = simulate(folder, name, deck(section, temperature, supply))
+    output = simulate(folder, corner.name, deck(corner.mos, corner.temperature, corner.vdd))
     rows = [line.split() for line in output.splitlines()]
     rows = [(float(row[1]), float(row[2])) for row in rows if len(row) == 3 and row[0].isdigit()]
-    expected = round(supply / STEP) + 1
+    expected = round(corner.vdd / STEP) + 1
     if len(rows) != expected:
-        sys.exit(f"{name}: read {len(rows)} points of the sweep, expected {expected}")
+        sys.exit(f"{corner.name}: read {len(rows)} points of the sweep, expected {expected}")
     return np.array(rows)
 
 
@@ -60,13 +57,13 @@ def main():
         kit_folder(folder)
         for corner in CORNERS:
             points = sweep(folder, corner)
-            supply = corner[3]
+            supply = corner.vdd
             fitted = points[points[:, 0] >= FIT_FROM - 1e-9]
             slope, intercept = np.polyfit(fitted[:, 0], fitted[:, 1], 1)
             start = -intercept / slope
             on = points[-1, 1]
             middle = points[np.argmin(abs(points[:, 0] - FIT_FROM)), 1]
-            print(f"{corner[0]:10} {supply:8.2f} {on * 1e3:14.2f} {start:11.3f} {start / supply:9.3f} "
+            print(f"{corner.name:10} {supply:8.2f} {on * 1e3:14.2f} {start:11.3f} {start / supply:9.3f} "
                   f"{middle / on:14.2f}")
 
 

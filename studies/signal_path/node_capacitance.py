@@ -9,10 +9,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-from gate_threshold import CORNERS
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "review"))
 from switch_resistance import kit_folder, simulate  # noqa: E402
+from transistor_level import CORNERS  # noqa: E402
 
 WIDTH = 54.0
 FINGERS = 10
@@ -53,11 +52,11 @@ def main():
     with tempfile.TemporaryDirectory(prefix="node_capacitance_") as name:
         folder = Path(name)
         kit_folder(folder)
-        for corner, section, temperature, supply in CORNERS:
-            output = simulate(folder, corner, deck(section, temperature, supply))
+        for corner in CORNERS:
+            output = simulate(folder, corner.name, deck(corner.mos, corner.temperature, corner.vdd))
             off = read(output, "off_farad") / WIDTH
             on = read(output, "on_farad") / 2 / WIDTH
-            print(f"{corner:10} {off * 1e15:9.3f} {on * 1e15:20.3f}")
+            print(f"{corner.name:10} {off * 1e15:9.3f} {on * 1e15:20.3f}")
 
 
 if __name__ == "__main__":

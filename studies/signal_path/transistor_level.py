@@ -132,20 +132,24 @@ class Point:
 
 @dataclasses.dataclass(frozen=True)
 class Corner:
-    """A corner of the specification. rppd scales the series resistors with the kit's rppd sheet resistance."""
+    """A corner of the specification, as the kit's model sections, temperature and supply."""
 
     name: str
     mos: str
     cap: str
     temperature: float
     vdd: float
-    rppd: float
+
+    @property
+    def rppd(self):
+        """Series resistors scale with the kit's rppd sheet resistance, as the study's corner data has it."""
+        return MODEL_CORNERS[self.name].rppd
 
 
 CORNERS = (
-    Corner("tt", "mos_tt", "cap_typ", 27, 1.2, 1.0),
-    Corner("slow_hot", "mos_ss", "cap_wcs", 85, 1.14, 286 / 260),
-    Corner("fast_cold", "mos_ff", "cap_bcs", -40, 1.26, 234 / 260),
+    Corner("tt", "mos_tt", "cap_typ", 27, 1.2),
+    Corner("slow_hot", "mos_ss", "cap_wcs", 85, 1.14),
+    Corner("fast_cold", "mos_ff", "cap_bcs", -40, 1.26),
 )
 
 # plan's first cut, run first, and the design point of design_point.py
