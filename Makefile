@@ -1,4 +1,7 @@
-PYTHON ?= python3
+# The project's own Python, since the system's may refuse pip (an externally managed environment)
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 KIT := ihp-sg13g2
 CELLS := switch_quad sign_cell cmim_array nmos_mirror pmos_mirror hbt_pair
@@ -11,16 +14,25 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/xschem_home)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard dryphase/*.py dryphase/primitives/*.py)
+INSTALLED := $(VENV)/installed
 
-.PHONY: all layouts netlists check signoff test pytest clean
+.PHONY: all venv layouts netlists check signoff test pytest clean
 
 all: layouts netlists signoff
+
+venv: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e ".[test]"
+	touch $@
 
 layouts: $(GDS)
 
 netlists: $(NETLISTS)
 
-build/gds/%.gds: $(SOURCES)
+build/gds/%.gds: $(SOURCES) $(INSTALLED)
 	$(PYTHON) -m dryphase build $*
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
@@ -31,13 +43,13 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	! grep -q 'IS MISSING' $@
 
 # guard rings and dummies of every cell
-check: layouts
+check: layouts $(INSTALLED)
 	$(PYTHON) -m dryphase check $(GDS)
 
-signoff: layouts netlists
+signoff: layouts netlists $(INSTALLED)
 	signoff run signoff/primitives.toml
 
-pytest: layouts netlists
+pytest: layouts netlists $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 test: pytest check signoff
