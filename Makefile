@@ -5,6 +5,8 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 KIT := ihp-sg13g2
 CELLS := switch_quad sign_cell cmim_array nmos_mirror pmos_mirror hbt_pair
+# schematic only until the clock path's layout
+CLOCK_CELLS := clock_phases up_quad down_quad
 
 export PDK_ROOT
 
@@ -12,7 +14,7 @@ export PDK_ROOT
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/xschem_home)
 
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CLOCK_CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard dryphase/*.py dryphase/primitives/*.py)
 INSTALLED := $(VENV)/installed
 
@@ -37,10 +39,13 @@ build/gds/%.gds: $(SOURCES) $(INSTALLED)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	mkdir -p "$(XSCHEM_HOME)/.xschem" build/netlist
-	HOME="$(XSCHEM_HOME)" PDK=$(KIT) xschem -n -s -q -x --rcfile "$(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc" \
+	HOME="$(XSCHEM_HOME)" PDK=$(KIT) XSCHEM_USER_LIBRARY_PATH="$(CURDIR)/xschem" xschem -n -s -q -x --rcfile "$(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc" \
 	  --tcl 'set undo_type memory; set lvs_netlist 1' -o build/netlist -N $*.spice xschem/$*.sch
 	@# xschem exits 0 when a symbol is missing, so look for its mark
 	! grep -q 'IS MISSING' $@
+
+# the subcells that clock_phases instantiates
+build/netlist/clock_phases.spice: $(foreach cell,level_converter phase_buffer phase_driver_up phase_driver_down nmos_mirror,xschem/$(cell).sch xschem/$(cell).sym)
 
 # guard rings and dummies of every cell
 check: layouts $(INSTALLED)
@@ -48,6 +53,7 @@ check: layouts $(INSTALLED)
 
 signoff: layouts netlists $(INSTALLED)
 	signoff run signoff/primitives.toml
+	signoff run signoff/clock_path.toml
 
 pytest: layouts netlists $(INSTALLED)
 	$(PYTHON) -m pytest -q tests

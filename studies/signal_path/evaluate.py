@@ -60,7 +60,8 @@ class Design:
     Widths are in um at 0.13 um length. Segment 0 of the sign cell carries odd codes and segment 1 even codes,
     each in series with an rppd resistor of odd_poly_ohm or even_poly_ohm at tt. unit_scale is C_unit over
     the 24.45 um unit. Timings follow the model: phase windows between the gate's 50% points,
-    edges 0 to 100%.
+    edges 0 to 100%. corner_edges holds (corner, up edge, down edge) rows that take the place of
+    the two edges at those corners, since drivers are slower at slow_hot than at fast_cold.
     """
 
     up_width: float = 54.0
@@ -76,6 +77,7 @@ class Design:
     up_edge: float = 0.0
     down_gap: float = 10e-12
     down_edge: float = 0.0
+    corner_edges: tuple = ()
 
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)
@@ -109,6 +111,10 @@ def signal_path(design, corner, cmim=None, bank_code=3):
     corner = CORNERS[corner] if isinstance(corner, str) else corner
     unit = corner.unit_farad if cmim is None else NOMINAL_UNIT * cmim
     nodes = node_farads(design, corner)
+    up_edge, down_edge = design.up_edge, design.down_edge
+    for name, up, down in design.corner_edges:
+        if name == corner.name:
+            up_edge, down_edge = up, down
     return SignalPath(
         rf_node_farad=nodes["rf"],
         baseband_node_farad=nodes["baseband"],
@@ -125,9 +131,9 @@ def signal_path(design, corner, cmim=None, bank_code=3):
         bank_code=bank_code,
         output_farad=design.output_farad,
         up_duty=design.up_duty,
-        up_edge=design.up_edge,
+        up_edge=up_edge,
         down_gap=design.down_gap,
-        down_edge=design.down_edge,
+        down_edge=down_edge,
         threshold=corner.threshold,
     )
 

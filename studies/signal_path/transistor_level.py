@@ -34,6 +34,9 @@ LOAD_OHM = measure.LOAD_OHM
 BLEED_OHM = 5e3
 CODES = (0, 1)
 
+# the delay rows are judged on codes 0 and 1, so other codes run their phase runs alone
+DELAY_CODES = (0, 1)
+
 # inputs, peak amperes
 PHASE_AMPERE = 100e-6
 TONE_AMPERE = 50e-6
@@ -68,7 +71,8 @@ class Point:
     Each sign-cell switch of a segment has its own series resistor of segment0_ohm or
     segment1_ohm at tt. With exclusive_segments at 1, an even code enables segment 1 alone, as at
     the design point, and at 0 both segments, as in the plan's first cut. banks holds (corner,
-    even code, odd code) rows that take the place of the two bank codes at those corners.
+    even code, odd code) rows that take the place of the two bank codes at those corners, and
+    edges holds (corner, up edge, down edge) rows that take the place of the two edges there.
     """
 
     down_width: float = 14e-6
@@ -92,6 +96,7 @@ class Point:
     up_edge: float = 20e-12
     output_farad: float = 0.0
     banks: tuple = ()
+    edges: tuple = ()
 
     def __post_init__(self):
         for name in ("down_width", "up_width", "segment0_width", "segment1_width", "unit_side", "down_edge", "up_edge"):
@@ -110,6 +115,9 @@ class Point:
         for row in self.banks:
             if len(row) != 3 or row[0] not in [corner.name for corner in CORNERS] or not set(row[1:]) <= set(range(8)):
                 raise ValueError(f"bank row {row!r} is not (corner, even code, odd code)")
+        for row in self.edges:
+            if len(row) != 3 or row[0] not in [corner.name for corner in CORNERS] or not min(row[1:]) > 0:
+                raise ValueError(f"edge row {row!r} is not (corner, up edge, down edge) with both edges positive")
         if not 0 < self.up_duty < 0.5:
             raise ValueError(f"up_duty {self.up_duty!r} must lie between 0 and 0.5")
 
@@ -128,6 +136,13 @@ class Point:
 
     def units(self, code, corner):
         return self.fixed_units + self.bank(code, corner)
+
+    def corner_edges(self, corner):
+        """(up edge, down edge) at a corner."""
+        for name, up, down in self.edges:
+            if name == corner.name:
+                return up, down
+        return self.up_edge, self.down_edge
 
 
 @dataclasses.dataclass(frozen=True)
@@ -194,10 +209,12 @@ def gate_wave(centre, window, edge, vdd):
     return wave
 
 
-def clock_lines(point, vdd):
+def clock_lines(point, corner):
     lines = []
-    for kind, window, edge in (("down", PERIOD / 4 - point.down_gap, point.down_edge),
-                               ("up", point.up_duty * PERIOD, point.up_edge)):
+    up_edge, down_edge = point.corner_edges(corner)
+    vdd = corner.vdd
+    for kind, window, edge in (("down", PERIOD / 4 - point.down_gap, down_edge),
+                               ("up", point.up_duty * PERIOD, up_edge)):
         for n in range(4):
             points = " ".join(f"{number(moment)} {number(level)}" for moment, level in
                               gate_wave(n * PERIOD / 4, window, edge, vdd))
@@ -274,7 +291,7 @@ def signal_path(point, corner, code):
     if point.output_farad > 0:
         lines.append(f"cout out_p out_n {number(point.output_farad)}")
 
-    lines += ["", "* clock phases"] + clock_lines(point, corner.vdd)
+    lines += ["", "* clock phases"] + clock_lines(point, corner)
     return lines
 
 
@@ -514,6 +531,7 @@ def model_path(point, corner, switches, code):
                     even_poly_ohm=point.segment1_ohm, odd_poly_ohm=point.segment0_ohm,
                     up_duty=point.up_duty, up_edge=point.up_edge, down_gap=point.down_gap, down_edge=point.down_edge)
     nodes = node_farads(design, model_corner)
+    up_edge, down_edge = point.corner_edges(corner)
     side = point.unit_side * 1e6
     unit = (CMIM_AREA * side ** 2 + 4 * CMIM_EDGE * side) * model_corner.unit_farad / NOMINAL_UNIT
     return SignalPath(
@@ -522,7 +540,7 @@ def model_path(point, corner, switches, code):
         output_farad=point.output_farad, rf_node_farad=nodes["rf"], baseband_node_farad=nodes["baseband"],
         path_node_farad=nodes["path"], output_node_farad=nodes["output"], even_live_farad=nodes["even_live"],
         odd_live_farad=nodes["odd_live"],
-        down_gap=point.down_gap, down_edge=point.down_edge, up_duty=point.up_duty, up_edge=point.up_edge,
+        down_gap=point.down_gap, down_edge=down_edge, up_duty=point.up_duty, up_edge=up_edge,
         threshold=model_corner.threshold,
     )
 
@@ -533,7 +551,7 @@ def print_agreement(point, figures, switches):
           f"{'model lag':>9} {'model ns':>8} {'apart %':>7} {'model flat %':>12}")
     misses = []
     for corner in CORNERS:
-        for code in CODES:
+        for code in sorted(code for name, code in figures if name == corner.name):
             row = figures[(corner.name, code)]
             model = model_path(point, corner, switches, code).figures(code)
             model["h3_db"] = model["h3_rejection_db"]
@@ -549,9 +567,24 @@ def print_agreement(point, figures, switches):
 
 # Report
 
+def parse_codes(text):
+    """Phase codes from a list such as 0,1 or a range such as 0-7."""
+    try:
+        if "-" in text:
+            first, last = (int(word) for word in text.split("-"))
+            codes = tuple(range(first, last + 1))
+        else:
+            codes = tuple(int(word) for word in text.split(","))
+    except ValueError:
+        raise SystemExit(f"--codes {text}: expected a list such as 0,1 or a range such as 0-7") from None
+    if not codes or not set(codes) <= set(range(8)) or len(set(codes)) != len(codes):
+        raise SystemExit(f"--codes {text}: each code must be one of 0 to 7, once")
+    return codes
+
+
 def parse_point(settings, point):
     """Apply NAME=VALUE settings to a point, in the field's own type."""
-    fields = {field.name: field.type for field in dataclasses.fields(Point) if field.name != "banks"}
+    fields = {field.name: field.type for field in dataclasses.fields(Point) if field.name not in ("banks", "edges")}
     changes = {}
     for setting in settings:
         name, _, value = setting.partition("=")
@@ -584,7 +617,7 @@ def print_table(figures):
     print(f"{'corner':10} {'code':>4} {'gain dB':>8} {'h3 rej dB':>9} {'image dB':>9} {'lag deg':>8} "
           f"{'envelope ns':>11} {'flatness %':>10}")
     for corner in CORNERS:
-        for code in CODES:
+        for code in sorted(code for name, code in figures if name == corner.name):
             row = figures[(corner.name, code)]
             print(f"{corner.name:10} {code:4d} {row['gain_db']:8.3f} {row['h3_db']:9.3f} {row['image_db']:9.2f} "
                   f"{row['lag_deg']:8.2f} {row['envelope_s'] * 1e9:11.4f} {100 * row['flatness']:10.3f}")
@@ -607,7 +640,10 @@ def main(argv=None):
                         help="change one field of the design point, in metres, seconds or units")
     parser.add_argument("--keep", type=Path, help="run in this new folder and leave the decks there")
     parser.add_argument("--first-cut", action="store_true", help="start from the plan's first cut, not the design point")
+    parser.add_argument("--codes", default=",".join(map(str, CODES)),
+                        help="phase codes to run, such as 0,1 or 0-7; the delay runs take codes 0 and 1 of them")
     arguments = parser.parse_args(argv)
+    codes = parse_codes(arguments.codes)
     point = parse_point(arguments.set, FIRST_CUT if arguments.first_cut else POINT)
     begin = time.monotonic()
     print_point(point)
@@ -615,9 +651,10 @@ def main(argv=None):
     # decks, with tt code 0 again at half the step
     phase, delay = {}, {}
     for corner in CORNERS:
-        for code in CODES:
+        for code in codes:
             phase[(corner.name, code)] = phase_runs(point, corner, code)
-            delay[(corner.name, code)] = delay_runs(point, corner, code)
+            if code in DELAY_CODES:
+                delay[(corner.name, code)] = delay_runs(point, corner, code)
     halved_phase = phase_runs(point, CORNERS[0], 0, TIME_STEP / 2, 2 * SAMPLES_PER_PERIOD, "_halved")
     halved_delay = delay_runs(point, CORNERS[0], 0, TIME_STEP / 2, 2 * SAMPLES_PER_PERIOD, "_halved")
     groups = list(phase.values()) + list(delay.values()) + [halved_phase, halved_delay]
@@ -637,7 +674,8 @@ def main(argv=None):
     marks = [SETTLE_PERIODS // 2 * PERIOD, 3 * SETTLE_PERIODS // 4 * PERIOD, SETTLE_PERIODS * PERIOD]
     figures, earlier = {}, {}
     for key, group in phase.items():
-        figures[key] = phase_figures(group, results, marks[-1]) | delay_figures(delay[key], results)
+        figures[key] = phase_figures(group, results, marks[-1]) | (
+            delay_figures(delay[key], results) if key in delay else {"envelope_s": math.nan, "flatness": math.nan})
         earlier[key] = [phase_figures(group, results, mark) for mark in marks[:-1]]
     finer = phase_figures(halved_phase, results, marks[-1]) | delay_figures(halved_delay, results)
 
