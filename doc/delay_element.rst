@@ -436,6 +436,220 @@ interval exactly in its modes, so all eight codes at one corner, with their carr
 the four delay tones, take about 0.2 s. The model has no feedthrough, because nothing but the input
 drives it, and a balanced path gives it no image.
 
+Clock path
+----------
+
+The design point above asks for 20 ps edges into 54 µm up-conversion switches, and those edges
+cost more current than the block may draw. We chose the point again for a clock that 11 mA can
+buy, and drew a phase generator for it at transistor level. The generator does not reach that
+point yet. This section gives the point, the generator as it stands, and what it misses.
+
+Drivers
+~~~~~~~
+
+``python3 studies/clock_path/drivers.py`` drives four switch gates and 50 fF of wiring, our
+estimate for the layout, through three sg13_lv inverters tapered by 3, from an ideal pulse of 27%
+of the period. The current includes the gates' own charge.
+
+.. list-table:: Up-conversion drivers, 20 to 80% rise / fall and current at 1.2 V
+   :header-rows: 1
+
+   * - Switches, last NMOS
+     - tt
+     - slow_hot
+     - fast_cold
+   * - 4 × 54 µm, 60 µm
+     - 20.3 / 21.0 ps, 2.52 mA
+     - 30.6 / 32.9 ps, 2.20 mA
+     - 14.7 / 15.0 ps, 2.71 mA
+   * - 4 × 27 µm, 40 µm
+     - 21.6 / 21.8 ps, 1.70 mA
+     - 38.1 / 38.3 ps, 1.47 mA
+     - 15.7 / 15.7 ps, 1.83 mA
+   * - 4 × 27 µm, 30 µm
+     - 24.4 / 24.9 ps, 1.41 mA
+     - does not swing the gates
+     - 17.7 / 17.9 ps, 1.52 mA
+
+A pulse of 27% of the period loses 8 to 13 ps of its window in such a chain at tt and 30 to 35 ps
+at slow_hot, and chains with a last NMOS below 40 µm no longer swing the gates there. Four
+54 µm phases take 10 mA before anything else of the block, so we halved the up-conversion
+switches.
+
+Design point for the clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 studies/clock_path/point.py`` runs the switch-level model with each candidate's edges
+at their own corner, down-conversion edges of 20 ps with a 16 ps gap at 50%, and the sizes of the
+design point otherwise. It prints code 0 gain and the worst third harmonic of the eight codes.
+
+.. list-table:: Candidates, code 0 gain / worst third harmonic
+   :header-rows: 1
+
+   * - Switches, window
+     - tt
+     - slow_hot
+     - fast_cold
+   * - 27 µm, 27%
+     - -14.37 / 10.58 dB
+     - -14.47 / 9.13 dB
+     - -14.34 / 11.16 dB
+   * - 27 µm, 29%
+     - -14.80 / 12.39 dB
+     - -14.76 / 10.71 dB
+     - -14.80 / 13.11 dB
+   * - 27 µm, 30%
+     - -15.00 / 13.53 dB
+     - -14.93 / 11.63 dB
+     - -14.99 / 14.39 dB
+   * - 54 µm, 27%
+     - -14.61 / 11.65 dB
+     - -14.58 / 10.60 dB
+     - -14.65 / 12.09 dB
+
+We chose 27 µm up-conversion switches with windows of 30% of the period, 122.4 ps between 50%
+points, edges of at most 40 ps from 20 to 80%, and 14 µm down-conversion switches. The point
+holds code 0 at -15.00 dB or better and the third harmonic at 11.63 dB or better at all three
+corners. A window 4 ps short leaves 10.71 dB at slow_hot, so the window's tolerance is ±4 ps.
+
+The wider windows and slower edges lengthen slow_hot's delay. With the bank of the design point,
+slow_hot's code 0 sits at 2.966 ns, past the envelope_delay row. Balanced again as
+``levers.py`` balances, with 226.7 Ω on the odd segment and C_unit of 0.3183 pF, the calibrated
+delays are 2.517 / 2.518 ns at tt, 2.699 / 2.586 ns at slow_hot on code 0 and 2.302 / 2.331 ns
+at fast_cold on code 7 for codes 0 / 1. They are inside the specification's ±10% but not inside
+our ±4%, so the bank needs the room that the baseband cells' issue is to give it (D1).
+
+Phase generator
+~~~~~~~~~~~~~~~
+
+``clock_phases`` is drawn in xschem from sg13_lv devices of our own and the nmos_mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - What it does
+   * - level_converter, four
+     - A differential pair of 8 µm with a 4 µm PMOS mirror load and two inverters turns
+       (I_p, I_n), (Q_p, Q_n), (I_n, I_p) and (Q_n, Q_p) into rail-to-rail i, q, ib and qb. Its
+       tail is four units of the nmos_mirror's 12 µm / 4 µm device on the mirror's reference
+       gate, 200 µA.
+   * - phase_buffer, one a converter
+     - prompt is the converter's output after two inverters, and late is prompt after three more.
+   * - phase_driver_up, four
+     - NAND of prompt and the next phase's late, then three inverters of 5, 12 and 24 µm NMOS into
+       the gates. The window runs from one converter's rising output to the next one's, plus the
+       three inverters of late.
+   * - phase_driver_down, four
+     - NAND3 of the up-conversion phase of its angle and the penultimate nodes of its two
+       neighbours, then one inverter of 10 µm NMOS. It is on while neither neighbour is, so the
+       gap between down-conversion phases is the overlap of the up-conversion ones.
+   * - nmos_mirror
+     - Takes the 50 µA at ibias. Its 1:4 output is the port divider_bias for the divider.
+
+Every up-conversion window starts and ends on a rising converter output, so the converters' duty
+cycle does not reach the switches, and both edges of a window pass through the same kinds of
+stages. The window's stretch past a quarter period is three inverter delays less what the chain
+takes off a narrow pulse. Both grow at the slow corners, so we hold the window with delays that
+track each other rather than with a trim. The down-conversion gap is the up-conversion overlap,
+so break-before-make holds by construction wherever the up-conversion phases overlap.
+
+Figures
+~~~~~~~
+
+Printed by ``signoff sim signoff/clock_path.toml clock --samples 0`` on the schematic, with ideal
+sines at 0.3 V peak differential standing in for the divider and the switch gates of up_quad and
+down_quad as loads. The crossings are printed by ``signoff sim signoff/clock_path_crossings.toml
+clock``, outside CI. Windows are between 50% points and edges from 20 to 80%, rise / fall. Where
+the post script stopped at a phase that never switched, the up-conversion figures were read from
+the same run's waveforms with ``dryphase.clock``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Up window, edges
+     - Down window, edges
+     - Down gap at 0.3 V
+     - Current at 1.2 V
+   * - tt
+     - 137.6 ps, 34.3 / 30.3 ps
+     - 71.0 ps, 46.1 / 44.5 ps
+     - 7.8 ps
+     - 12.09 mA
+   * - slow_hot
+     - 120.4 ps, 44.3 / 39.4 ps
+     - peaks at 0.01 V
+     - none
+     - not printed
+   * - fast_cold
+     - 127.5 ps, 25.8 / 23.4 ps
+     - 100.5 ps, 18.6 / 17.0 ps
+     - -12.6 ps
+     - 13.12 mA
+   * - slow_cold
+     - 121.3 ps, 38.6 / 35.0 ps
+     - peaks at 0.01 V
+     - none
+     - not printed
+   * - sf
+     - 137.5 ps, 31.6 / 30.7 ps
+     - 77.1 ps, 32.5 / 31.8 ps
+     - 4.5 ps
+     - 12.16 mA
+   * - fs
+     - 150.3 ps, 37.4 / 30.1 ps
+     - peaks at 0.65 V
+     - none
+     - not printed
+
+The wcs and bcs passives against tt transistors print tt's figures to the digit, because the
+phase generator holds no resistor or capacitor. The skew of both phase sets from quadrature stays
+under 0.02 ps without mismatch, since the four paths are identical.
+
+.. list-table:: Current at tt and 1.2 V against the architecture's budget
+   :header-rows: 1
+
+   * - Part
+     - Bench
+     - Budget
+   * - converters, phase buffers and gates, on vdd
+     - 4.36 mA
+     - 1.2 mA
+   * - drivers, on vdd_drive
+     - 7.47 mA
+     - 6.8 mA for both phase sets
+   * - bias, the reference and the divider's 200 µA
+     - 0.27 mA
+     - 0.2 mA
+   * - in all
+     - 12.09 mA
+     - 8.2 mA
+
+The generator misses the point in four ways, and every row of ``signoff/clock_path.toml`` that it
+misses is listed in signoff/pending under clock_path with its figure. Its down-conversion phases
+never switch at slow_hot, slow_cold and fs. The NAND3 waits for the up-conversion phase of its own
+angle, whose output rises a stage after its neighbours' penultimate nodes, and at the slow corners
+that leaves too short a window. At fast_cold the up-conversion overlap is smaller than the
+down-conversion edges, so the gap at 0.3 V is negative. Its up-conversion windows are 120.4 to
+150.3 ps against 122.4 ± 4 ps. It draws 12.09 mA at tt and 13.12 mA at fast_cold, against the
+9.0 mA that would leave 2 mA of the 11 mA for the divider and its clock input.
+
+The converters of the first drawing, with a 100 µA tail and 2 µm loads, never switched at
+slow_hot, and that drawing drew 10.74 mA at tt. Three later drawings formed the down-conversion
+gap from one inverter delay, and each lost its down-conversion pulses at slow_hot, because every
+logic stage there takes 45 to 55 ps against a window of about 80 ps. The review below lists the
+directions that are left (K1 to K8).
+
+``python3 studies/clock_path/point.py`` also runs the model with the windows and edges that the
+bench measured. At fast_cold it gives code 0 at -14.99 dB and the third harmonic at 15.94 dB. At
+tt the model cannot take the clock, because the down-conversion edge, 75.5 ps from 0 to 100%, is
+longer than its 71.0 ps window. So the point does not hold with the measured clock.
+
+The drivers' current is checked against a hand calculation in ``tests/test_driver_current.py``:
+C × V × f over the three inverters' nodes of one up-conversion driver at tt, with each inverter's
+gate-drain overlap counted twice, because its two ends swing in opposite directions.
+
 Common mode
 -----------
 

@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "signal_path"))
 
 from dryphase import measure  # noqa: E402
+from dryphase.model import ModelError  # noqa: E402
 from evaluate import NOMINAL_UNIT, balance, figures, signal_path  # noqa: E402
 from design_point import CHOSEN  # noqa: E402
 
@@ -25,8 +26,8 @@ UP_WIDTH = 27.0
 
 # corner: up window, up edge, down window, down edge, all in ps
 MEASURED = {
-    "tt": (109.72, 27.04, 84.37, 38.17),
-    "fast_cold": (105.08, 20.66, 99.34, 25.53),
+    "tt": (137.58, 32.30, 71.02, 45.29),
+    "fast_cold": (127.49, 24.63, 100.49, 17.79),
 }
 
 
@@ -94,7 +95,10 @@ def main():
     print(f"{'corner':9} {'gain0 dB':>8} {'h3 dB':>6} {'code':>4} {'bank even/odd':>13} {'delay 0 / 1 ns':>15} "
           f"{'flatness 0 / 1 %':>16}")
     for corner in MEASURED:
-        report(corner, figures(design(corner), corner))
+        try:
+            report(corner, figures(design(corner), corner))
+        except ModelError as error:
+            print(f"{corner:9} the model cannot take this clock: {error}")
 
 
 def report(corner, result):

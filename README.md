@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` builds every layout and netlist from source and runs sign-off of the primitives. `make test` does the same, runs the tests, and prints `signoff/pending`. `.ci/run` installs the Python packages and calls `make test`.
+`make` first makes the project's own virtual environment under `build/venv` with the `python3` on PATH and installs the package and its test extra there, because the system's Python may refuse pip. Every Python step of the Makefile, the planted faults and the benches' post scripts then run with `build/venv/bin/python`. `make` builds every layout and netlist from source and runs sign-off of the primitives and of the clock path. `make test` does the same, runs the tests, and prints `signoff/pending`. `.ci/run` installs Debian's `python3-venv` where `python3` lacks venv and calls `make test`.
 
 ## What it needs
 
@@ -25,7 +25,7 @@ make test
 | xschem | schematics, netlisted as the LVS reference |
 | ngspice | benches and tests, with the kit's models |
 | IHP SG13G2 under `PDK_ROOT` | models, generators, rules (`PDK_ROOT` defaults to /opt/pdk) |
-| python3 with numpy, klayout and pytest | the library and its tests |
+| python3 with venv, and PyPI for numpy, klayout and pytest | the library and its tests, in `build/venv` |
 
 `signoff` is a tool that the project needs and does not contain. A cell is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`, and the release is not signed off.
 
@@ -42,6 +42,7 @@ Every tool that the plan names is used as named. None is replaced.
 | pmos_mirror | the same in sg13_lv_pmos, in an ntap ring | 1:4, units of 40 µm / 2 µm in 4 fingers |
 | hbt_pair | a common-centroid differential pair of npn13G2 units inside a ring of dummy units | 4 + 4 units, one switching pair of a divider latch |
 | guard_ring | closed ptap or ntap ring with Metal1 around a box | used by every cell |
+| clock_phases | the eight mixer phases from the divider's quadrature outputs, schematic only | not signed off (design note "Delay element", section "Clock path") |
 
 switch_quad is the double-balanced quad of the mixers.
 
@@ -194,7 +195,7 @@ Everything not yet met or built is listed in `signoff/pending`, which CI prints.
 | `dryphase/` | `kit.py` (kit paths, layers, rules and limits), `magic.py` (the generator runs and the kit's own cells), `draw.py` (wires, vias, pins), `measure.py` (figures read from simulated curves and from the Fourier components that benches write), `model.py` (equation (5) and the switch-level model of the signal path), `primitives/`, `check/` (the layout checker) |
 | `xschem/` | schematics and symbols |
 | `benches/` | ngspice decks that signoff runs |
-| `signoff/` | the configuration, the crossing corners, copies of the locked limits, and `pending` |
+| `signoff/` | the configurations of the primitives and of the clock path, the crossing corners, copies of the locked limits, and `pending` |
 | `doc/` | the design review table, design notes and the corner crossings |
 | `studies/` | study scripts outside CI, each printing its figures when run from the top of the clone |
 | `tests/` | pytest, with `cases/` for inputs we write and `faults/` for the planted faults |
