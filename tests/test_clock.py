@@ -221,9 +221,11 @@ def test_post_script_prints_figures(tmp_path):
     done = post(tmp_path, window_ps=108.5)
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert len(printed) == 3 * len(PHASES) + 4
+    assert len(printed) == 3 * len(PHASES) + 6
 
-    expected = {"up_window_error_ps": 1.5, "down_gap_ps": 0.1, "up_skew_ps": 2.0, "down_skew_ps": 4.9}
+    slowest = 0.6 * max(RISE, FALL) / PS
+    expected = {"up_window_error_ps": 1.5, "down_gap_ps": 0.1, "up_skew_ps": 2.0, "down_skew_ps": 4.9,
+                "up_edge_ps": slowest, "down_edge_ps": slowest}
     for phase in PHASES:
         window = UP_WINDOW if phase in UP_PHASES else DOWN_WINDOW
         expected.update({f"{phase}_window_ps": window / PS, f"{phase}_rise_ps": 0.6 * RISE / PS, f"{phase}_fall_ps": 0.6 * FALL / PS})
