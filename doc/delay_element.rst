@@ -519,6 +519,45 @@ delays are 2.517 / 2.518 ns at tt, 2.699 / 2.586 ns at slow_hot on code 0 and 2.
 at fast_cold on code 7 for codes 0 / 1. They are inside the specification's ±10% but not inside
 our ±4%, so the bank needs the room that the baseband cells' issue is to give it (D1).
 
+``python3 studies/clock_path/transistor_level.py`` runs the balanced point at transistor level
+with the signal path study's deck, ideal clock phases of 122.4 ps and each corner's driver edges,
+at codes 0 to 7 and the model's bank codes. The delay runs take codes 0 and 1 only, because the
+delay rows are judged on those.
+
+.. list-table:: Transistor level, worst of the eight codes
+   :header-rows: 1
+
+   * - Corner
+     - Even codes' gain
+     - Odd codes' gain
+     - Worst third harmonic
+     - Delay, code 0 / 1
+   * - tt
+     - -14.84 dB
+     - -18.89 dB
+     - 13.76 dB, codes 2 and 6
+     - 2.303 / 2.416 ns
+   * - slow_hot
+     - -14.94 dB
+     - -18.76 dB
+     - 12.63 dB, codes 2 and 6
+     - 2.411 / 2.433 ns
+   * - fast_cold
+     - -14.82 dB
+     - -19.14 dB
+     - 14.15 dB, codes 2 and 6
+     - 2.113 / 2.247 ns
+
+Gain and third harmonic hold the point's targets at every code and corner. Gain agrees with the
+model within 0.20 dB and delay within 4.4%. The third harmonic at codes 0 and 4 lies 1.1 dB
+above the model at tt and 2.2 dB above it at slow_hot, on the safe side, as D12 found for the
+first design point. The deck's switches are the schematic's, so its delays are shorter than the
+extracted block's, and fast_cold's code 0 at bank code 7 is already 2.113 ns, past the
+envelope_delay row. That is the room the bank lacks (D1). The settling tail was 5.3e-8 of W1, and
+half the time step moved code 0 at tt by 0.001 dB of gain and 0.014 dB of third harmonic. The 89
+runs took 3537 s of wall time with five ngspice processes, at 1.78 s per simulated ns for the
+phase runs and 1.21 s for the delay runs while other studies shared the cores.
+
 Phase generator
 ~~~~~~~~~~~~~~~
 
@@ -537,32 +576,34 @@ Phase generator
    * - phase_buffer, one a converter
      - prompt is the converter's output after two inverters, and late is prompt after three more.
    * - phase_driver_up, four
-     - NAND of prompt and the next phase's late, then three inverters of 5, 12 and 24 µm NMOS into
+     - NAND of prompt and the next phase's late, then three inverters of 6, 18 and 24 µm NMOS into
        the gates. The window runs from one converter's rising output to the next one's, plus the
-       three inverters of late.
+       three inverters of late. Its penultimate node is the port inverse.
    * - phase_driver_down, four
-     - NAND3 of the up-conversion phase of its angle and the penultimate nodes of its two
-       neighbours, then one inverter of 10 µm NMOS. It is on while neither neighbour is, so the
+     - NAND3 of the inverse nodes of the other three up-conversion phases, then one inverter of
+       10 µm NMOS. It is on while the up-conversion phase of its angle is the only one on, so the
        gap between down-conversion phases is the overlap of the up-conversion ones.
    * - nmos_mirror
      - Takes the 50 µA at ibias. Its 1:4 output is the port divider_bias for the divider.
 
 Every up-conversion window starts and ends on a rising converter output, so the converters' duty
 cycle does not reach the switches, and both edges of a window pass through the same kinds of
-stages. The window's stretch past a quarter period is three inverter delays less what the chain
-takes off a narrow pulse. Both grow at the slow corners, so we hold the window with delays that
-track each other rather than with a trim. The down-conversion gap is the up-conversion overlap,
-so break-before-make holds by construction wherever the up-conversion phases overlap.
+stages. The window's stretch past a quarter period is the delay of the three inverters of late,
+less what the driver takes off a narrow pulse. Both grow at the slow corners, so we hold the
+window with delays that track each other rather than with a trim. The stretch cannot exceed a
+quarter period, or the window would start at late rather than at prompt. The down-conversion gap
+is the up-conversion overlap, so break-before-make holds wherever the up-conversion phases
+overlap by more than the down-conversion edges.
 
 Figures
 ~~~~~~~
 
-Printed by ``signoff sim signoff/clock_path.toml clock --samples 0`` on the schematic, with ideal
-sines at 0.3 V peak differential standing in for the divider and the switch gates of up_quad and
-down_quad as loads. The crossings are printed by ``signoff sim signoff/clock_path_crossings.toml
-clock``, outside CI. Windows are between 50% points and edges from 20 to 80%, rise / fall. Where
-the post script stopped at a phase that never switched, the up-conversion figures were read from
-the same run's waveforms with ``dryphase.clock``.
+Printed by ``signoff sim signoff/clock_path.toml clock`` on the schematic, with ideal sines at
+0.3 V peak differential standing in for the divider and the switch gates of up_quad and down_quad
+as loads. The crossings are printed by ``signoff sim signoff/clock_path_crossings.toml clock``,
+outside CI. Windows are between 50% points and edges from 20 to 80%, rise / fall. At fs the post
+script stopped at a phase that never switched, and the up-conversion figures were read from the
+same run's waveforms with ``dryphase.clock``.
 
 .. list-table::
    :header-rows: 1
@@ -573,39 +614,43 @@ the same run's waveforms with ``dryphase.clock``.
      - Down gap at 0.3 V
      - Current at 1.2 V
    * - tt
-     - 137.6 ps, 34.3 / 30.3 ps
-     - 71.0 ps, 46.1 / 44.5 ps
-     - 7.8 ps
-     - 12.09 mA
+     - 134.5 ps, 30.3 / 26.3 ps
+     - 70.9 ps, 27.0 / 22.4 ps
+     - 13.0 ps
+     - 13.42 mA
    * - slow_hot
-     - 120.4 ps, 44.3 / 39.4 ps
-     - peaks at 0.01 V
-     - none
-     - not printed
+     - 112.1 ps, 41.5 / 36.1 ps
+     - 87.9 ps, 39.7 / 36.2 ps
+     - -11.3 ps
+     - 12.54 mA
    * - fast_cold
-     - 127.5 ps, 25.8 / 23.4 ps
-     - 100.5 ps, 18.6 / 17.0 ps
-     - -12.6 ps
-     - 13.12 mA
+     - 127.0 ps, 22.8 / 20.5 ps
+     - 83.7 ps, 20.2 / 16.3 ps
+     - 3.5 ps
+     - 14.16 mA
    * - slow_cold
-     - 121.3 ps, 38.6 / 35.0 ps
-     - peaks at 0.01 V
-     - none
-     - not printed
+     - 117.1 ps, 34.4 / 31.7 ps
+     - 85.1 ps, 35.0 / 28.7 ps
+     - -4.2 ps
+     - 12.82 mA
    * - sf
-     - 137.5 ps, 31.6 / 30.7 ps
-     - 77.1 ps, 32.5 / 31.8 ps
-     - 4.5 ps
-     - 12.16 mA
+     - 135.2 ps, 28.0 / 26.7 ps
+     - 74.5 ps, 24.7 / 22.1 ps
+     - 10.1 ps
+     - 13.44 mA
    * - fs
-     - 150.3 ps, 37.4 / 30.1 ps
-     - peaks at 0.65 V
+     - 145.8 ps, 33.0 / 26.3 ps
+     - peaks at 0.70 V
      - none
      - not printed
 
 The wcs and bcs passives against tt transistors print tt's figures to the digit, because the
-phase generator holds no resistor or capacitor. The skew of both phase sets from quadrature stays
-under 0.02 ps without mismatch, since the four paths are identical.
+phase generator holds no resistor or capacitor. Without mismatch the skew of both phase sets from
+quadrature stays under 0.03 ps, since the four paths are identical. On the 8 mismatch samples at
+tt (``signoff sim signoff/clock_path.toml clock --corner tt --samples 8``), samples 1, 3, 4 and 5
+lose their down-conversion pulses. The other four give up-conversion skews of 4.7 to 8.3 ps,
+down-conversion skews of 5.4 to 14.4 ps, windows 14.8 to 23.1 ps from 122.4 ps, and gaps of -6.2 to
+2.4 ps.
 
 .. list-table:: Current at tt and 1.2 V against the architecture's budget
    :header-rows: 1
@@ -614,37 +659,42 @@ under 0.02 ps without mismatch, since the four paths are identical.
      - Bench
      - Budget
    * - converters, phase buffers and gates, on vdd
-     - 4.36 mA
+     - 4.67 mA
      - 1.2 mA
    * - drivers, on vdd_drive
-     - 7.47 mA
+     - 8.48 mA
      - 6.8 mA for both phase sets
    * - bias, the reference and the divider's 200 µA
      - 0.27 mA
      - 0.2 mA
    * - in all
-     - 12.09 mA
+     - 13.42 mA
      - 8.2 mA
 
-The generator misses the point in four ways, and every row of ``signoff/clock_path.toml`` that it
-misses is listed in signoff/pending under clock_path with its figure. Its down-conversion phases
-never switch at slow_hot, slow_cold and fs. The NAND3 waits for the up-conversion phase of its own
-angle, whose output rises a stage after its neighbours' penultimate nodes, and at the slow corners
-that leaves too short a window. At fast_cold the up-conversion overlap is smaller than the
-down-conversion edges, so the gap at 0.3 V is negative. Its up-conversion windows are 120.4 to
-150.3 ps against 122.4 ± 4 ps. It draws 12.09 mA at tt and 13.12 mA at fast_cold, against the
-9.0 mA that would leave 2 mA of the 11 mA for the divider and its clock input.
-
-The converters of the first drawing, with a 100 µA tail and 2 µm loads, never switched at
-slow_hot, and that drawing drew 10.74 mA at tt. Three later drawings formed the down-conversion
-gap from one inverter delay, and each lost its down-conversion pulses at slow_hot, because every
-logic stage there takes 45 to 55 ps against a window of about 80 ps. The review below lists the
-directions that are left (K1 to K8).
+The generator misses the point, and every row of ``signoff/clock_path.toml`` that it misses is
+listed in signoff/pending under clock_path with its figure. Its down-conversion phases never
+switch at fs, and at slow_hot and slow_cold the up-conversion overlap is smaller than the
+down-conversion edges, so the gap at 0.3 V is negative. The up-conversion windows are 112.1 to
+145.8 ps against 122.4 ± 4 ps. Mismatch moves each window by the difference of two converters'
+delays, which are slow, and half of the samples at tt lose their down-conversion pulses. The
+generator draws 13.42 mA at tt and 14.16 mA at fast_cold, against the 9.0 mA that would leave
+2 mA of the 11 mA for the divider and its clock input, and the whole block would then exceed the
+specification's 12 mA.
 
 ``python3 studies/clock_path/point.py`` also runs the model with the windows and edges that the
-bench measured. At fast_cold it gives code 0 at -14.99 dB and the third harmonic at 15.94 dB. At
-tt the model cannot take the clock, because the down-conversion edge, 75.5 ps from 0 to 100%, is
-longer than its 71.0 ps window. So the point does not hold with the measured clock.
+bench measured. Code 0 comes out at -16.10 dB at tt, where the window is 134.5 ps, and slow_hot's
+third harmonic at 9.45 dB and its calibrated delay at 3.253 ns, where the window is 112.1 ps. So
+the point does not hold with the measured clock, at tt on gain and at slow_hot on third harmonic
+and delay.
+
+Earlier drawings, each simulated on the same bench, failed in other ways. The first, with a
+100 µA converter tail, 2 µm loads and a down-conversion gap of one inverter delay, drew 10.74 mA
+at tt, but its converters never switched at slow_hot and its gap was -8.3 ps at tt. Three
+drawings that formed the down-conversion window from a delayed start lost their down-conversion
+pulses at slow_hot, because every logic stage there takes 45 to 55 ps against a window of about
+80 ps. A NAND3 that waited for the up-conversion output of its own angle, with its neighbours'
+inverse nodes, cut the window at slow_hot, because that output rises a stage after the inverse
+nodes. The review below lists the directions that are left (K1 to K8).
 
 The drivers' current is checked against a hand calculation in ``tests/test_driver_current.py``:
 C × V × f over the three inverters' nodes of one up-conversion driver at tt, with each inverter's

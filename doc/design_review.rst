@@ -427,9 +427,10 @@ Clock path
 The plan's third review found C1 to C5 before the clock path was drawn. Once ``clock_phases``
 existed, a review given only the specification, the plan and the schematics worked the cases K1
 to K8 by hand calculation and its own ngspice runs. It read the first drawing, whose converters
-had a 100 µA tail and whose down-conversion gap was one inverter delay. The later drawing changed
-the converter (K1) and formed the down-conversion phases from the up-conversion ones (K3), so K1
-and K3 name what that change did.
+had a 100 µA tail and whose down-conversion gap was one inverter delay. The present drawing
+changed the converter (K1), the stretch (K2, K6) and the down-conversion phases (K3), and each
+row says what that change did, from ``signoff sim signoff/clock_path.toml clock`` and its
+crossings.
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +446,7 @@ and K3 name what that change did.
      - 20 ps edges into 54 µm switches cost more current than the block may draw.
      - The point was chosen again with 27 µm switches, 30% windows and edges of up to 40 ps. The
        model holds -15.00 dB and 11.63 dB at all three corners there.
-     - ``python3 studies/clock_path/drivers.py`` and ``point.py``. The generator draws 12.09 mA
+     - ``python3 studies/clock_path/drivers.py`` and ``point.py``. The generator draws 13.42 mA
        at tt against 9.0 mA, so the current is not met (listed under clock_path in
        signoff/pending).
    * - C5
@@ -453,68 +454,68 @@ and K3 name what that change did.
      - A window made of a rise delay less a fall delay moves at sf and fs, and slow_cold has the
        least headroom.
      - Every up-conversion window starts and ends on a rising converter output. Not met: the
-       window is 137.5 ps at sf and 150.3 ps at fs, and the down-conversion phases never switch
-       at fs and slow_cold.
+       window is 135.2 ps at sf and 145.8 ps at fs, the down-conversion phases never switch at
+       fs, and the gap is -4.2 ps at slow_cold.
      - ``signoff sim signoff/clock_path_crossings.toml clock``, outside CI.
    * - D2
      - high
      - The up-conversion window had no tolerance and no bench.
-     - The bench prints each window, and the row up_window holds it to 122.4 ± 4 ps. Not met: 120.4
-       to 150.3 ps over corners and crossings.
+     - The bench prints each window, and the row up_window holds it to 122.4 ± 4 ps. Not met:
+       112.1 to 145.8 ps over corners and crossings.
      - ``signoff run signoff/clock_path.toml``, row up_window.
    * - K1
      - high
      - At slow_hot the first converters never switched. Their 2 µm PMOS diode put the mirror
        node at 0.42 V and the input pair in triode, and the output stayed between 0 and 0.39 V.
-     - The tail is now four units, 200 µA, with an 8 µm pair and 4 µm loads, and the
-       converters switch at every corner run.
-     - ``signoff sim signoff/clock_path.toml clock``, up-conversion windows at slow_hot.
+     - The tail is now four units, 200 µA, with an 8 µm pair and 4 µm loads, and the converters
+       switch at every corner and crossing run.
+     - ``signoff sim signoff/clock_path.toml clock``.
    * - K2
      - high
      - A narrow pulse loses about 20 ps in each stage of a driver at slow_hot, so the first
        drawing's up-conversion pulses died there.
      - late is now three inverters after prompt, so the window leaves the NAND wider and the
-       chain takes it back down. The up-conversion phases reach the gates at every corner run,
-       at 120.4 ps at slow_hot. Forming the window in the last stage, which the review
-       proposed, would cost current that the block does not have.
+       driver takes it back down, and the driver's first two stages are larger. The up-conversion
+       phases reach the gates at every corner, at 112.1 ps at slow_hot. Forming the window in the
+       last stage, which the review proposed, would cost current that the block does not have.
      - The same bench.
    * - K3
      - high
      - The first drawing's down-conversion gap was one inverter delay and read -8.3 ps at tt and
        -17.6 ps at fast_cold at 0.3 V.
-     - Each down-conversion phase is now on while neither neighbouring up-conversion phase is,
-       so the gap is the up-conversion overlap. Not met: 7.8 ps at tt, -12.6 ps at fast_cold, and
-       no down-conversion pulse at slow_hot, slow_cold and fs, where the NAND3 waits for its own
-       up-conversion output.
+     - Each down-conversion phase is now on while the up-conversion phase of its angle is the
+       only one on, so the gap is the up-conversion overlap. Not met: 13.0 ps at tt and 3.5 ps at
+       fast_cold, but -11.3 ps at slow_hot, where the up-conversion windows shrink to 112.1 ps.
      - ``signoff run signoff/clock_path.toml``, row down_gap.
    * - K4
      - high
      - The first drawing drew 10.74 mA at tt, with 4.0 mA in converters, buffers and gates
        against a budget of 1.2 mA.
-     - None yet. The present drawing draws 12.09 mA at tt and 13.12 mA at fast_cold at 1.2 V.
-       The up-conversion chains take 6 mA of it, twice the switch gates' own charge.
+     - None yet. The present drawing draws 13.42 mA at tt and 14.16 mA at fast_cold at 1.2 V,
+       with 8.48 mA in the drivers.
      - ``signoff run signoff/clock_path.toml``, row current.
    * - K5
      - high
      - Three mismatch seeds of the first drawing moved the up-conversion windows from 81 to
        136 ps, because a window is the difference of two converters' delays of about 167 ps.
-     - None yet. Faster converters would shrink it. In the present drawing all 8 samples at tt
-       lose their down-conversion pulses, so no mismatch figure is printed.
+     - None yet. Faster converters would shrink it. In the present drawing 4 of the 8 samples at
+       tt lose their down-conversion pulses, and the others show skews of up to 8.3 ps and
+       14.4 ps.
      - ``signoff run signoff/clock_path.toml``, the mismatch rows.
    * - K6
      - medium
      - The window of the first drawing was 105.1 to 112.7 ps over corners and process, with a
        stretch of one inverter delay.
-     - The stretch is now three inverters less the chain's loss. It moved the windows to 120.4
-       to 150.3 ps, wider in spread than before.
+     - The stretch is now three inverters less the driver's loss, and the windows are 112.1 to
+       145.8 ps, wider in spread than before.
      - The crossings and the bench.
    * - K7
      - medium
      - The converters' duty cycle reaches the switches once it passes 75% less one inverter delay
        over the period.
-     - The present converter's output is high for 166 ps of 408 ps at slow_hot, 41%, inside
-       that limit. Its duty cycle was not read at the other corners, and no row holds it.
-     - A probe of the slow_hot run's waveforms, outside CI.
+     - A slow_hot run of a converter with the present sizes was high for 166 ps of 408 ps, 41%,
+       inside that limit. The duty cycle was not read at the other corners, and no row holds it.
+     - A probe of one slow_hot run's waveforms, outside CI.
    * - K8
      - low
      - Every tail and the divider's 1:4 output hang on the one reference gate.

@@ -53,9 +53,9 @@ C {devices/lab_pin.sym} -80 1880 0 0 {name=l_xup0_vss sig_type=std_logic lab=vss
 C {devices/lab_pin.sym} -80 1720 0 0 {name=l_xup0_vdd sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -40 1720 0 0 {name=l_xup0_vdd_drive sig_type=std_logic lab=vdd_drive}
 C {phase_driver_down.sym} 0 2200 0 0 {name=xdown0}
-C {devices/lab_pin.sym} -140 2160 0 0 {name=l_xdown0_up0 sig_type=std_logic lab=up0}
-C {devices/lab_pin.sym} -140 2200 0 0 {name=l_xdown0_up270_b sig_type=std_logic lab=up270_b}
-C {devices/lab_pin.sym} -140 2240 0 0 {name=l_xdown0_up90_b sig_type=std_logic lab=up90_b}
+C {devices/lab_pin.sym} -140 2160 0 0 {name=l_xdown0_up270_b sig_type=std_logic lab=up270_b}
+C {devices/lab_pin.sym} -140 2200 0 0 {name=l_xdown0_up90_b sig_type=std_logic lab=up90_b}
+C {devices/lab_pin.sym} -140 2240 0 0 {name=l_xdown0_up180_b sig_type=std_logic lab=up180_b}
 C {devices/lab_pin.sym} 140 2160 2 0 {name=l_xdown0_down0 sig_type=std_logic lab=down0}
 C {devices/lab_pin.sym} -80 2300 0 0 {name=l_xdown0_vss sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -80 2100 0 0 {name=l_xdown0_vdd sig_type=std_logic lab=vdd}
@@ -82,9 +82,9 @@ C {devices/lab_pin.sym} 520 1880 0 0 {name=l_xup90_vss sig_type=std_logic lab=vs
 C {devices/lab_pin.sym} 520 1720 0 0 {name=l_xup90_vdd sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 560 1720 0 0 {name=l_xup90_vdd_drive sig_type=std_logic lab=vdd_drive}
 C {phase_driver_down.sym} 600 2200 0 0 {name=xdown90}
-C {devices/lab_pin.sym} 460 2160 0 0 {name=l_xdown90_up90 sig_type=std_logic lab=up90}
-C {devices/lab_pin.sym} 460 2200 0 0 {name=l_xdown90_up0_b sig_type=std_logic lab=up0_b}
-C {devices/lab_pin.sym} 460 2240 0 0 {name=l_xdown90_up180_b sig_type=std_logic lab=up180_b}
+C {devices/lab_pin.sym} 460 2160 0 0 {name=l_xdown90_up0_b sig_type=std_logic lab=up0_b}
+C {devices/lab_pin.sym} 460 2200 0 0 {name=l_xdown90_up180_b sig_type=std_logic lab=up180_b}
+C {devices/lab_pin.sym} 460 2240 0 0 {name=l_xdown90_up270_b sig_type=std_logic lab=up270_b}
 C {devices/lab_pin.sym} 740 2160 2 0 {name=l_xdown90_down90 sig_type=std_logic lab=down90}
 C {devices/lab_pin.sym} 520 2300 0 0 {name=l_xdown90_vss sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 2100 0 0 {name=l_xdown90_vdd sig_type=std_logic lab=vdd}
@@ -111,9 +111,9 @@ C {devices/lab_pin.sym} 1120 1880 0 0 {name=l_xup180_vss sig_type=std_logic lab=
 C {devices/lab_pin.sym} 1120 1720 0 0 {name=l_xup180_vdd sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1160 1720 0 0 {name=l_xup180_vdd_drive sig_type=std_logic lab=vdd_drive}
 C {phase_driver_down.sym} 1200 2200 0 0 {name=xdown180}
-C {devices/lab_pin.sym} 1060 2160 0 0 {name=l_xdown180_up180 sig_type=std_logic lab=up180}
-C {devices/lab_pin.sym} 1060 2200 0 0 {name=l_xdown180_up90_b sig_type=std_logic lab=up90_b}
-C {devices/lab_pin.sym} 1060 2240 0 0 {name=l_xdown180_up270_b sig_type=std_logic lab=up270_b}
+C {devices/lab_pin.sym} 1060 2160 0 0 {name=l_xdown180_up90_b sig_type=std_logic lab=up90_b}
+C {devices/lab_pin.sym} 1060 2200 0 0 {name=l_xdown180_up270_b sig_type=std_logic lab=up270_b}
+C {devices/lab_pin.sym} 1060 2240 0 0 {name=l_xdown180_up0_b sig_type=std_logic lab=up0_b}
 C {devices/lab_pin.sym} 1340 2160 2 0 {name=l_xdown180_down180 sig_type=std_logic lab=down180}
 C {devices/lab_pin.sym} 1120 2300 0 0 {name=l_xdown180_vss sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 2100 0 0 {name=l_xdown180_vdd sig_type=std_logic lab=vdd}
@@ -140,9 +140,9 @@ C {devices/lab_pin.sym} 1720 1880 0 0 {name=l_xup270_vss sig_type=std_logic lab=
 C {devices/lab_pin.sym} 1720 1720 0 0 {name=l_xup270_vdd sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1760 1720 0 0 {name=l_xup270_vdd_drive sig_type=std_logic lab=vdd_drive}
 C {phase_driver_down.sym} 1800 2200 0 0 {name=xdown270}
-C {devices/lab_pin.sym} 1660 2160 0 0 {name=l_xdown270_up270 sig_type=std_logic lab=up270}
-C {devices/lab_pin.sym} 1660 2200 0 0 {name=l_xdown270_up180_b sig_type=std_logic lab=up180_b}
-C {devices/lab_pin.sym} 1660 2240 0 0 {name=l_xdown270_up0_b sig_type=std_logic lab=up0_b}
+C {devices/lab_pin.sym} 1660 2160 0 0 {name=l_xdown270_up180_b sig_type=std_logic lab=up180_b}
+C {devices/lab_pin.sym} 1660 2200 0 0 {name=l_xdown270_up0_b sig_type=std_logic lab=up0_b}
+C {devices/lab_pin.sym} 1660 2240 0 0 {name=l_xdown270_up90_b sig_type=std_logic lab=up90_b}
 C {devices/lab_pin.sym} 1940 2160 2 0 {name=l_xdown270_down270 sig_type=std_logic lab=down270}
 C {devices/lab_pin.sym} 1720 2300 0 0 {name=l_xdown270_vss sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 2100 0 0 {name=l_xdown270_vdd sig_type=std_logic lab=vdd}

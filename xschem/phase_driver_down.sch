@@ -5,13 +5,13 @@ K {}
 V {}
 S {}
 E {}
-T {phase_driver_down: the part of an up-conversion window that neither neighbour overlaps,} -420 -260 0 0 0.4 0.4 {}
-T {into two down-conversion switch gates of 14 um. centre is the up-conversion phase of the same angle, and before_b} -420 -220 0 0 0.3 0.3 {}
-T {and after_b are its neighbours inverted, so the gap between down-conversion phases is the overlap of the up-conversion ones.} -420 -190 0 0 0.3 0.3 {}
+T {phase_driver_down: on while the up-conversion phase of its angle is the only one on,} -420 -260 0 0 0.4 0.4 {}
+T {into two down-conversion switch gates of 14 um. before_b, after_b and opposite_b are the other three up-conversion} -420 -220 0 0 0.3 0.3 {}
+T {phases inverted, one stage ahead of their gates, so the gap between down-conversion phases is the overlap of the up-conversion ones.} -420 -190 0 0 0.3 0.3 {}
 T {The gate runs on vdd and the last inverter on vdd_drive, so that the bench reads their currents apart.} -420 -160 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -400 -140 0 0 {name=p1 lab=centre}
-C {devices/ipin.sym} -400 -100 0 0 {name=p2 lab=before_b}
-C {devices/ipin.sym} -400 -60 0 0 {name=p3 lab=after_b}
+C {devices/ipin.sym} -400 -140 0 0 {name=p1 lab=before_b}
+C {devices/ipin.sym} -400 -100 0 0 {name=p2 lab=after_b}
+C {devices/ipin.sym} -400 -60 0 0 {name=p3 lab=opposite_b}
 C {devices/opin.sym} -400 -20 0 0 {name=p4 lab=out}
 C {devices/iopin.sym} -400 20 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 60 0 0 {name=p6 lab=vdd_drive}
@@ -26,8 +26,8 @@ N 20 -200 120 -200 {lab=vdd}
 C {devices/lab_pin.sym} 120 -200 2 0 {name=l_mgate_pa_b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mgate_pa
 l=0.13u
-w=6u
-ng=2
+w=14u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -42,8 +42,8 @@ N 280 -200 380 -200 {lab=vdd}
 C {devices/lab_pin.sym} 380 -200 2 0 {name=l_mgate_pb_b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -200 0 0 {name=Mgate_pb
 l=0.13u
-w=6u
-ng=2
+w=14u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -52,14 +52,14 @@ N 540 -170 540 -130 {lab=window_b}
 C {devices/lab_pin.sym} 540 -130 2 0 {name=l_mgate_pc_d sig_type=std_logic lab=window_b}
 N 540 -230 540 -270 {lab=vdd}
 C {devices/lab_pin.sym} 540 -270 2 0 {name=l_mgate_pc_s sig_type=std_logic lab=vdd}
-N 500 -200 460 -200 {lab=centre}
-C {devices/lab_pin.sym} 460 -200 0 0 {name=l_mgate_pc_g sig_type=std_logic lab=centre}
+N 500 -200 460 -200 {lab=opposite_b}
+C {devices/lab_pin.sym} 460 -200 0 0 {name=l_mgate_pc_g sig_type=std_logic lab=opposite_b}
 N 540 -200 640 -200 {lab=vdd}
 C {devices/lab_pin.sym} 640 -200 2 0 {name=l_mgate_pc_b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -200 0 0 {name=Mgate_pc
 l=0.13u
-w=6u
-ng=2
+w=14u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -74,8 +74,8 @@ N 20 0 120 0 {lab=vss}
 C {devices/lab_pin.sym} 120 0 2 0 {name=l_mgate_na_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mgate_na
 l=0.13u
-w=16u
-ng=4
+w=14u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -90,8 +90,8 @@ N 20 200 120 200 {lab=vss}
 C {devices/lab_pin.sym} 120 200 2 0 {name=l_mgate_nb_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mgate_nb
 l=0.13u
-w=16u
-ng=4
+w=14u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -100,14 +100,14 @@ N 20 370 20 330 {lab=gate_lower}
 C {devices/lab_pin.sym} 20 330 2 0 {name=l_mgate_nc_d sig_type=std_logic lab=gate_lower}
 N 20 430 20 470 {lab=vss}
 C {devices/lab_pin.sym} 20 470 2 0 {name=l_mgate_nc_s sig_type=std_logic lab=vss}
-N -20 400 -60 400 {lab=centre}
-C {devices/lab_pin.sym} -60 400 0 0 {name=l_mgate_nc_g sig_type=std_logic lab=centre}
+N -20 400 -60 400 {lab=opposite_b}
+C {devices/lab_pin.sym} -60 400 0 0 {name=l_mgate_nc_g sig_type=std_logic lab=opposite_b}
 N 20 400 120 400 {lab=vss}
 C {devices/lab_pin.sym} 120 400 2 0 {name=l_mgate_nc_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mgate_nc
 l=0.13u
-w=16u
-ng=4
+w=14u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -12,15 +12,15 @@ L 4 -120 -80 120 -80 {}
 L 4 120 -80 120 80 {}
 L 4 120 80 -120 80 {}
 L 4 -120 80 -120 -80 {}
-B 5 -142.5 -42.5 -137.5 -37.5 {name=centre dir=in}
+B 5 -142.5 -42.5 -137.5 -37.5 {name=before_b dir=in}
 L 4 -140 -40 -120 -40 {}
-T {centre} -115 -46 0 0 0.2 0.2 {}
-B 5 -142.5 -2.5 -137.5 2.5 {name=before_b dir=in}
+T {before_b} -115 -46 0 0 0.2 0.2 {}
+B 5 -142.5 -2.5 -137.5 2.5 {name=after_b dir=in}
 L 4 -140 0 -120 0 {}
-T {before_b} -115 -6 0 0 0.2 0.2 {}
-B 5 -142.5 37.5 -137.5 42.5 {name=after_b dir=in}
+T {after_b} -115 -6 0 0 0.2 0.2 {}
+B 5 -142.5 37.5 -137.5 42.5 {name=opposite_b dir=in}
 L 4 -140 40 -120 40 {}
-T {after_b} -115 34 0 0 0.2 0.2 {}
+T {opposite_b} -115 34 0 0 0.2 0.2 {}
 B 5 137.5 -42.5 142.5 -37.5 {name=out dir=out}
 L 4 140 -40 120 -40 {}
 T {out} 115 -46 0 1 0.2 0.2 {}

@@ -88,8 +88,8 @@ N 820 -200 920 -200 {lab=vdd_drive}
 C {devices/lab_pin.sym} 920 -200 2 0 {name=l_mdrive0_p_b sig_type=std_logic lab=vdd_drive}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=Mdrive0_p
 l=0.13u
-w=10u
-ng=2
+w=12u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -104,8 +104,8 @@ N 820 0 920 0 {lab=vss}
 C {devices/lab_pin.sym} 920 0 2 0 {name=l_mdrive0_n_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=Mdrive0_n
 l=0.13u
-w=5u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -120,8 +120,8 @@ N 1220 -200 1320 -200 {lab=vdd_drive}
 C {devices/lab_pin.sym} 1320 -200 2 0 {name=l_mdrive1_p_b sig_type=std_logic lab=vdd_drive}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=Mdrive1_p
 l=0.13u
-w=24u
-ng=5
+w=36u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -136,8 +136,8 @@ N 1220 0 1320 0 {lab=vss}
 C {devices/lab_pin.sym} 1320 0 2 0 {name=l_mdrive1_n_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mdrive1_n
 l=0.13u
-w=12u
-ng=3
+w=18u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -2,8 +2,7 @@
 
 Run from the project's root as `python3 studies/clock_path/point.py`. The windows and 20 to 80%
 edges are those that `signoff sim signoff/clock_path.toml clock --samples 0` printed for the
-schematic of clock_phases, the mean of rise and fall. slow_hot is left out, because its
-up-conversion phases do not reach the gates as whole pulses.
+schematic of clock_phases, the mean of rise and fall.
 """
 
 import sys
@@ -26,8 +25,9 @@ UP_WIDTH = 27.0
 
 # corner: up window, up edge, down window, down edge, all in ps
 MEASURED = {
-    "tt": (137.58, 32.30, 71.02, 45.29),
-    "fast_cold": (127.49, 24.63, 100.49, 17.79),
+    "tt": (134.49, 28.30, 70.90, 24.71),
+    "slow_hot": (112.10, 38.80, 87.88, 37.93),
+    "fast_cold": (126.97, 21.67, 83.70, 18.23),
 }
 
 

@@ -178,6 +178,16 @@ In the kit's mismatch models each device instance draws its own threshold shift 
 
 `python3 studies/mirror/unit_sizes.py` prints this table. It reads the mismatch parameters from the kit and g_m/I_D from an ngspice operating point of one unit at tt. The rest of the ±3% window is kept for the systematic error, which comes from channel-length modulation because the reference's drain sits at its gate voltage and the output's at vdd/2. The same script prints that error for a few candidate units at the four corners. NMOS units with a W/L of 10 reach 5.8 to 6.1% at fast_cold, while the 12 µm / 4 µm unit puts its gate near 0.6 V and stays within -1.50 to 0.98%.
 
+### Clock path
+
+`clock_phases` makes the eight mixer phases from the divider's quadrature outputs. It is drawn at
+schematic level only, and `signoff run signoff/clock_path.toml` holds it to our own rows for the
+clock's design point, with ideal sines standing in for the divider. It does not meet them yet:
+its current is 13.42 mA at tt, its up-conversion windows move from 112.1 to 145.8 ps over corners
+and crossings against 122.4 ± 4 ps, and its down-conversion gap is negative at slow_hot. The
+design note "Delay element", section "Clock path", gives the point, the figures and their
+commands, and every unmet row is listed in `signoff/pending`.
+
 ## Signal-path model
 
 `dryphase.model` holds equation (5) of the reference with a first-order baseband low-pass, and `SignalPath`, a switch-level model of the whole signal path. Its arguments are resistances, capacitances and clock timings, so each corner is one call, and it gives W, M and F at the carrier and its third harmonic, gain, lag and rejections for each code, and the group delay at any offset. All eight codes at one corner take about a quarter of a second. `dryphase.measure` reads the same figures from what a bench writes, and the model's figures go through it too. `python3 -m pytest tests/test_model.py tests/test_measure.py` checks both against hand figures and planted inputs.
