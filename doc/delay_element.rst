@@ -544,7 +544,7 @@ delay rows are judged on those.
      - 2.411 / 2.433 ns
    * - fast_cold
      - -14.82 dB
-     - -19.14 dB
+     - -18.98 dB
      - 14.15 dB, codes 2 and 6
      - 2.113 / 2.247 ns
 
