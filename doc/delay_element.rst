@@ -696,6 +696,13 @@ pulses at slow_hot, because every logic stage there takes 45 to 55 ps against a 
 inverse nodes, cut the window at slow_hot, because that output rises a stage after the inverse
 nodes. The review below lists the directions that are left (K1 to K8).
 
+The bench simulates 4.9 ns, eight periods to settle and four to read, with a 0.5 ps step. One
+run on one thread took 51.0 s at tt, 44.0 s at slow_hot and 50.5 s at fast_cold, about 10 s per
+simulated ns for the phase generator at schematic level, against the 1.1 to 1.5 s that the plan
+allows the whole extracted block. Run again at tt with ngspice choosing its own step from 2 ps, the
+same deck took 12.2 s, and every window, edge and gap moved by at most 0.13 ps and the current by
+0.01%. The block's benches will need that step.
+
 The drivers' current is checked against a hand calculation in ``tests/test_driver_current.py``:
 C × V × f over the three inverters' nodes of one up-conversion driver at tt, with each inverter's
 gate-drain overlap counted twice, because its two ends swing in opposite directions.
