@@ -308,16 +308,19 @@ def hand_check(chain, corner, outputs):
 
     A drain hangs cdd + cjd + cgdol on its node and a gate cgg + cgsol + cgdol. The kit's PSP
     gives cgg and cdd without the overlaps and the drain without its junction, and the gate sum
-    matches an AC probe of the gate within rounding.
+    matches an AC probe of the gate within rounding. An inverter's gate and drain swing in
+    opposite directions, so its gate-drain overlap moves twice its charge and counts twice. The
+    switches' drains sit on resistors, so their overlap counts once.
     """
-    def farads(output, name, device, kind):
+    def farads(output, name, device, kind, overlap=1):
         figures = {figure: read(output, f"@n.{name}.n{device}[{figure}]") for figure in DEVICE_FIGURES}
         if kind == "drain":
-            return figures["cdd"] + figures["cjd"] + figures["cgdol"]
-        return figures["cgg"] + figures["cgsol"] + figures["cgdol"]
+            return figures["cdd"] + figures["cjd"] + overlap * figures["cgdol"]
+        return figures["cgg"] + figures["cgsol"] + overlap * figures["cgdol"]
 
     def inverter(output, stage, kind):
-        return farads(output, f"xn{stage}", "sg13_lv_nmos", kind) + farads(output, f"xp{stage}", "sg13_lv_pmos", kind)
+        return (farads(output, f"xn{stage}", "sg13_lv_nmos", kind, overlap=2)
+                + farads(output, f"xp{stage}", "sg13_lv_pmos", kind, overlap=2))
 
     nodes = {}
     for output in outputs:
