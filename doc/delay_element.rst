@@ -577,8 +577,7 @@ Phase generator
      - prompt is the converter's output after two inverters, and late is prompt after three more.
    * - phase_driver_up, four
      - NAND of prompt and the next phase's late, then three inverters of 6, 18 and 24 µm NMOS into
-       the gates. The window runs from one converter's rising output to the next one's, plus the
-       three inverters of late. Its penultimate node is the port inverse.
+       the gates. Its penultimate node is the port inverse.
    * - phase_driver_down, four
      - NAND3 of the inverse nodes of the other three up-conversion phases, then one inverter of
        10 µm NMOS. It is on while the up-conversion phase of its angle is the only one on, so the
@@ -586,14 +585,21 @@ Phase generator
    * - nmos_mirror
      - Takes the 50 µA at ibias. Its 1:4 output is the port divider_bias for the divider.
 
-Every up-conversion window starts and ends on a rising converter output, so the converters' duty
-cycle does not reach the switches, and both edges of a window pass through the same kinds of
-stages. The window's stretch past a quarter period is the delay of the three inverters of late,
-less what the driver takes off a narrow pulse. Both grow at the slow corners, so we hold the
-window with delays that track each other rather than with a trim. The stretch cannot exceed a
-quarter period, or the window would start at late rather than at prompt. The down-conversion gap
-is the up-conversion overlap, so break-before-make holds wherever the up-conversion phases
-overlap by more than the down-conversion edges.
+The up-conversion window is meant to start on one converter's rising output and end on the next
+one's, so that the converters' duty cycle does not reach the switches. That holds only while late
+is high when prompt rises and prompt is still high when late falls, which asks for a converter
+high time H between T/4 plus late's delay and 3T/4 less it. The converters' duty cycle is 61% at
+tt, 41% at slow_hot and 65% at fast_cold, and late's three inverters take about 100 ps at tt and
+147 ps at slow_hot, so neither bound holds. At tt the window starts when the next converter's
+output falls, and at slow_hot it ends when its own converter's output falls. The windows thus
+follow the converters' duty cycle less what the driver takes off a narrow pulse. We read this off
+the waveforms of the bench's runs at tt and slow_hot, probing prompt, late and the NAND's output.
+With late one inverter after prompt the bounds hold at both corners, but the window is then about
+110 ps and its overlap too small for the down-conversion gap. A latch that prompt takes from, set
+by its own converter's rising output and reset by the opposite one's, would make H half a period;
+K9 in the design review gives what one try of it did. The down-conversion gap is the up-conversion
+overlap, so break-before-make holds wherever the up-conversion phases overlap by more than the
+down-conversion edges.
 
 Figures
 ~~~~~~~
@@ -675,7 +681,7 @@ The generator misses the point, and every row of ``signoff/clock_path.toml`` tha
 listed in signoff/pending under clock_path with its figure. Its down-conversion phases never
 switch at fs, and at slow_hot and slow_cold the up-conversion overlap is smaller than the
 down-conversion edges, so the gap at 0.3 V is negative. The up-conversion windows are 112.1 to
-145.8 ps against 122.4 ± 4 ps. Mismatch moves each window by the difference of two converters'
+145.8 ps against 122.4 ± 4 ps, because they follow the converters' duty cycle. Mismatch moves each window by the difference of two converters'
 delays, which are slow, and half of the samples at tt lose their down-conversion pulses. The
 generator draws 13.42 mA at tt and 14.16 mA at fast_cold, against the 9.0 mA that would leave
 2 mA of the 11 mA for the divider and its clock input, and the whole block would then exceed the

@@ -453,9 +453,9 @@ crossings.
      - medium
      - A window made of a rise delay less a fall delay moves at sf and fs, and slow_cold has the
        least headroom.
-     - Every up-conversion window starts and ends on a rising converter output. Not met: the
-       window is 135.2 ps at sf and 145.8 ps at fs, the down-conversion phases never switch at
-       fs, and the gap is -4.2 ps at slow_cold.
+     - Not met. The windows were meant to start and end on rising converter outputs, but they
+       follow the converters' duty cycle (K7). The window is 135.2 ps at sf and 145.8 ps at fs,
+       the down-conversion phases never switch at fs, and the gap is -4.2 ps at slow_cold.
      - ``signoff sim signoff/clock_path_crossings.toml clock``, outside CI.
    * - D2
      - high
@@ -513,11 +513,26 @@ crossings.
      - medium
      - The converters' duty cycle reaches the switches once it passes 75% less one inverter delay
        over the period.
-     - A slow_hot run of a converter with the present sizes was high for 166 ps of 408 ps, 41%,
-       inside that limit. The duty cycle was not read at the other corners, and no row holds it.
-     - A probe of one slow_hot run's waveforms, outside CI.
+     - Not met. The converters run at 61% at tt, 41% at slow_hot and 65% at fast_cold, and late's
+       three inverters take about 100 ps at tt and 147 ps at slow_hot. So at tt each window
+       starts on the next converter's falling output, and at slow_hot it ends on its own
+       converter's falling output. No row holds the duty cycle.
+     - Probes of prompt, late and the NAND's output in the bench's tt, slow_hot and fast_cold runs,
+       outside CI.
    * - K8
      - low
      - Every tail and the divider's 1:4 output hang on the one reference gate.
      - None needed. The reference gate moved by under 1 mV at tt in the review's run.
      - The review's run.
+   * - K9
+     - high
+     - The converters' duty cycle reaches the windows (K7), and late cannot be both short enough
+       for slow_hot's 41% and long enough for the overlap that the down-conversion gap needs.
+     - None in this drawing. One scratch try took prompt from a NAND latch, set by a pulse on its
+       own converter's rising output and reset by the opposite converter's pulse, with late one
+       inverter after prompt. On the bench it gave windows of 126.0 ps at tt and 125.6 ps at
+       fast_cold, but gaps of only 0.4 and 2.1 ps and 15.21 and 16.96 mA. At slow_hot the latch ran
+       at 69%, because its reset reaches prompt through one NAND more than its set, and no
+       up-conversion pulse reached the gates. A latch with equal set and reset paths, sized for
+       current, is the next try.
+     - The scratch runs only. Not in the tree.

@@ -6,8 +6,8 @@ V {}
 S {}
 E {}
 T {clock_phases: the eight mixer phases from the divider's quadrature outputs} -420 -260 0 0 0.4 0.4 {}
-T {Every up-conversion window starts on the rising output of one converter and ends on the rising output of the next,} -420 -220 0 0 0.3 0.3 {}
-T {so the converters' duty cycle does not reach the switches. Each down-conversion window is the part of an} -420 -190 0 0 0.3 0.3 {}
+T {Each up-conversion window is meant to start on the rising output of one converter and end on the rising output of the next.} -420 -220 0 0 0.3 0.3 {}
+T {The converters' duty cycle still sets the start at tt and the end at slow_hot (design note, Clock path). Each down-conversion window is the part of an} -420 -190 0 0 0.3 0.3 {}
 T {up-conversion window that its neighbours leave free. ibias is the gate of the nmos_mirror's reference,} -420 -160 0 0 0.3 0.3 {}
 T {which also biases the converters' tails, and divider_bias is the mirror's 1:4 output for the divider.} -420 -130 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -140 0 0 {name=p1 lab=i_p}
