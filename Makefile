@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KIT := ihp-sg13g2
 CELLS := switch_quad sign_cell cmim_array nmos_mirror pmos_mirror hbt_pair
 # schematic only until the clock path's layout
-CLOCK_CELLS := clock_phases up_quad down_quad
+CLOCK_CELLS := clock_path clock_phases divider level_converter up_quad down_quad
 
 export PDK_ROOT
 
@@ -46,6 +46,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 # the subcells that clock_phases instantiates
 build/netlist/clock_phases.spice: $(foreach cell,level_converter phase_buffer phase_driver_up phase_driver_down nmos_mirror,xschem/$(cell).sch xschem/$(cell).sym)
+build/netlist/divider.spice: $(foreach cell,clocked_tails cml_latch hbt_pair,xschem/$(cell).sch xschem/$(cell).sym)
+build/netlist/clock_path.spice: $(foreach cell,divider clocked_tails cml_latch hbt_pair clock_phases level_converter phase_buffer phase_driver_up phase_driver_down nmos_mirror,xschem/$(cell).sch xschem/$(cell).sym)
 
 # guard rings and dummies of every cell
 check: layouts $(INSTALLED)

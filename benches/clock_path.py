@@ -1,4 +1,4 @@
-"""Post script of the clock path bench, printing the figures of the eight gate waveforms in phases.txt."""
+"""Post script of the clock path bench, printing the figures of the gate waveforms, divider outputs and supplies in phases.txt."""
 
 import argparse
 import os
@@ -9,38 +9,20 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dryphase import clock  # noqa: E402
+from dryphase import clock, divider  # noqa: E402
+from dryphase.table import read_table  # noqa: E402
 
 TABLE = "phases.txt"
-COLUMNS = ("time", "v(vdd)") + tuple(f"v({phase})" for phase in clock.PHASES)
+OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
+SUPPLIES = ("gates", "drivers", "divider", "bias")
+COLUMNS = (("time", "v(vdd)") + tuple(f"v({phase})" for phase in clock.PHASES)
+           + tuple(f"v(xdut.{output})" for output in OUTPUTS) + tuple(f"i(v{supply})" for supply in SUPPLIES))
 
+# the clock at clk_p and clk_n
+CLOCK_PERIOD = clock.PERIOD / 2
 
-def read_table(path):
-    """Column name to numbers, from a file that ngspice's wrdata wrote with wr_vecnames and wr_singlescale."""
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), start=1) if line.strip()]
-    if len(lines) < 2:
-        raise ValueError(f"{path} holds no samples")
-
-    # header
-    names = lines[0][1]
-    for name in COLUMNS:
-        if name not in names:
-            raise ValueError(f"{path} has no column {name}")
-    if len(set(names)) != len(names):
-        raise ValueError(f"{path} repeats a column name in its header")
-
-    # samples
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise ValueError(f"{path} line {number} has {len(fields)} fields where the header names {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ValueError(f"{path} line {number} does not parse: {' '.join(fields)}") from None
-    return dict(zip(names, numpy.array(rows).T))
+# Currents are averaged over this many whole periods at the end of the record
+CURRENT_PERIODS = 4
 
 
 def figures(table, up_window):
@@ -63,20 +45,79 @@ def figures(table, up_window):
     return found
 
 
+def divider_figures(table):
+    """(lock, skew) of the divider: LO0 against the clock, and I and Q from quadrature in seconds.
+
+    lock is None where LO0 rises fewer than twice in the record, which is no half-rate clock either.
+    """
+    supply = float(numpy.mean(table["v(vdd)"]))
+    outputs = [table[f"v(xdut.{output})"] for output in OUTPUTS]
+    skew, _ = divider.quadrature_skew(table["time"], *outputs, clock.PERIOD)
+    try:
+        lock = divider.half_rate(table["time"], table["v(down0)"], supply, CLOCK_PERIOD)
+    except ValueError as error:
+        print(f"clock_path: {error}", file=sys.stderr)
+        lock = None
+    return lock, abs(skew)
+
+
+def currents(table):
+    """(name, milliamperes) drawn from each supply over the last whole periods, and their total."""
+    times = table["time"]
+    start = times[-1] - CURRENT_PERIODS * clock.PERIOD
+    if start < times[0]:
+        raise ValueError(f"the record of {(times[-1] - times[0]) * 1e12:.1f} ps is shorter than the "
+                         f"{CURRENT_PERIODS} periods over which currents are averaged")
+    inside = times >= start
+    found = []
+    for supply in SUPPLIES:
+        # A source delivering current reads negative in ngspice
+        drawn = -table[f"i(v{supply})"][inside]
+        span = times[inside]
+        average = float(numpy.sum((drawn[1:] + drawn[:-1]) / 2 * numpy.diff(span)) / (span[-1] - span[0]))
+        found.append((f"{supply}_ma", average * 1e3))
+    found.append(("phases_ma", sum(value for name, value in found if name != "divider_ma")))
+    found.append(("total_ma", sum(value for name, value in found[:len(SUPPLIES)])))
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--up-window-ps", type=float, required=True, help="chosen up-conversion window between 50%% points")
     arguments = parser.parse_args()
 
-    # Every figure is worked out before the first is printed, so a failed run prints none
+    # A table that is missing or does not parse, or divider outputs that never cross, print nothing
     try:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise ValueError("SIGNOFF_DIR is not set")
-        found = figures(read_table(Path(folder) / TABLE), arguments.up_window_ps * 1e-12)
+        table = read_table(Path(folder) / TABLE, COLUMNS)
+        lock, skew = divider_figures(table)
+        supplies = currents(table)
     except (OSError, ValueError) as error:
         sys.exit(f"clock_path: {error}")
+
+    # Gates that lose a pulse leave their rows without a figure, which fails them, and the divider's and
+    # supplies' figures still print
+    try:
+        found = figures(table, arguments.up_window_ps * 1e-12)
+    except ValueError as error:
+        print(f"clock_path: no phase figures, {error}", file=sys.stderr)
+        found = []
+    found.append(("divider_skew", skew))
+    if lock:
+        found.append(("lo0_period", lock.mean_period))
     print("\n".join(f"{name}_ps = {seconds * 1e12:.4f}" for name, seconds in found))
+    print(f"half_rate = {int(bool(lock and lock.locked))}")
+
+    # A divider that runs at another rate draws another current, so none is printed
+    if lock and lock.locked:
+        print("\n".join(f"{name} = {value:.4f}" for name, value in supplies))
+    elif lock:
+        print(f"clock_path: LO0 runs at {lock.mean_period * 1e12:.1f} ps, not at twice the clock's "
+              f"{CLOCK_PERIOD * 1e12:.1f} ps, so no supply current is printed", file=sys.stderr)
+    else:
+        print("clock_path: LO0 does not run, so no supply current is printed", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,31 +1,35 @@
-Clock phases into the gates of the delay element's mixer switches
+Clock path from clk_p and clk_n into the gates of the delay element's mixer switches
 .lib cornerMOSlv.lib mos_tt
-.include ../build/netlist/clock_phases.spice
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/netlist/clock_path.spice
 .include ../build/netlist/up_quad.spice
 .include ../build/netlist/down_quad.spice
-.param vdd=1.2
+.param vdd=1.2 clock_vpk=0.3
 
 * Supplies, one a part
 vgates vdd 0 {vdd}
 vdrivers vdd_drive 0 {vdd}
+vdivider vdd_divider 0 {vdd}
 vbias vdd_bias 0 {vdd}
 
 * Bias
-* The 50 uA reference and the divider's share of the mirror both come from vdd_bias, so that
-* both count in the bias current.
 iref vdd_bias ibias 50u
 
-* Divider outputs
-* The divider is the next cell to be built. Until then ideal sines stand in for its quadrature
-* outputs, each side swinging 0.3 V below vdd, which is the rppd load times the tail current
-* that the divider is to have. A sine is the slowest edge that the divider can give at 2.45 GHz.
-* Q lags I by a quarter period.
-vi_p i_p 0 sin({vdd - 0.15} 0.15 2.45g 0 0 0)
-vi_n i_n 0 sin({vdd - 0.15} -0.15 2.45g 0 0 0)
-vq_p q_p 0 sin({vdd - 0.15} 0.15 2.45g 0 0 -90)
-vq_n q_n 0 sin({vdd - 0.15} -0.15 2.45g 0 0 -90)
+* Clock
+* clock_vpk is the peak differential amplitude at clk_p and clk_n, which the block couples
+* through its own cmim. The common level of 0.6 V is arbitrary, since nothing passes it.
+vclk_p clk_p 0 sin(0.6 {clock_vpk / 2} 4.9g 0 0 0)
+vclk_n clk_n 0 sin(0.6 {-clock_vpk / 2} 4.9g 0 0 0)
 
-xdut i_p i_n q_p q_n ibias vdd_bias up0 up90 up180 up270 down0 down90 down180 down270 0 vdd vdd_drive clock_phases
+* Start
+* A 50 ps kick of 200 uA into i_p, the master latch's output, breaks the divider's symmetry the
+* way noise would. i_p is labelled in clock_path. ngspice would hang a kick on a misspelled net
+* without a word, so the post script reads I from this same net and fails when it never crosses.
+ikick 0 xdut.i_p pulse(0 200u 0 10p 10p 50p 1)
+
+xdut clk_p clk_n ibias up0 up90 up180 up270 down0 down90 down180 down270 vdd vdd_drive vdd_divider 0 clock_path
 
 * Switch gates
 * Each up-conversion phase drives the lo_p or lo_n side of two up_quads, four 27 um gates, and
@@ -74,23 +78,15 @@ cwire_down90 down90 0 20f
 cwire_down180 down180 0 20f
 cwire_down270 down270 0 20f
 
-* Eight periods to settle, then four whole periods read
+* Seven output periods to settle and five recorded, the currents read over the last four
 .control
 set num_threads=1
 tran 0.5p 4.8980e-9 2.8571e-9
-meas tran gates avg i(vgates) from=3.2653e-9 to=4.8980e-9
-meas tran drivers avg i(vdrivers) from=3.2653e-9 to=4.8980e-9
-meas tran bias avg i(vbias) from=3.2653e-9 to=4.8980e-9
-let gates_ma = -1000 * gates
-let drivers_ma = -1000 * drivers
-let bias_ma = -1000 * bias
-let total_ma = gates_ma + drivers_ma + bias_ma
-print gates_ma drivers_ma bias_ma total_ma
-linearize v(vdd) v(up0) v(up90) v(up180) v(up270) v(down0) v(down90) v(down180) v(down270)
+linearize v(vdd) v(up0) v(up90) v(up180) v(up270) v(down0) v(down90) v(down180) v(down270) v(xdut.i_p) v(xdut.i_n) v(xdut.q_p) v(xdut.q_n) i(vgates) i(vdrivers) i(vdivider) i(vbias)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata phases.txt v(vdd) v(up0) v(up90) v(up180) v(up270) v(down0) v(down90) v(down180) v(down270)
+wrdata phases.txt v(vdd) v(up0) v(up90) v(up180) v(up270) v(down0) v(down90) v(down180) v(down270) v(xdut.i_p) v(xdut.i_n) v(xdut.q_p) v(xdut.q_n) i(vgates) i(vdrivers) i(vdivider) i(vbias)
 .endc
 
 .end

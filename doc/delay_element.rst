@@ -441,8 +441,10 @@ Clock path
 
 The design point above asks for 20 ps edges into 54 µm up-conversion switches, and those edges
 cost more current than the block may draw. We chose the point again for a clock that 11 mA can
-buy, and drew a phase generator for it at transistor level. The generator does not reach that
-point yet. This section gives the point, the generator as it stands, and what it misses.
+buy, and drew the divider and a phase generator for it at transistor level. ``clock_path`` joins
+them, from clk_p and clk_n to the eight switch gates. The divider divides at every corner, but
+the phase generator does not reach the point yet. This section gives the point, the divider and
+the generator as they stand, and what they miss.
 
 Drivers
 ~~~~~~~
@@ -558,6 +560,117 @@ half the time step moved code 0 at tt by 0.001 dB of gain and 0.014 dB of third 
 runs took 3537 s of wall time with five ngspice processes, at 1.78 s per simulated ns for the
 phase runs and 1.21 s for the delay runs while other studies shared the cores.
 
+Divider
+~~~~~~~
+
+``divider`` is the master-slave CML divide-by-2 of the plan, drawn in xschem from two
+``cml_latch`` cells, two ``clocked_tails`` cells and a bias branch. The master gives I and the
+slave gives Q, a quarter period later. Every device is the kit's, placed by us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - What it does
+   * - cml_latch, two
+     - A track pair and a cross-coupled hold pair on one level, each an hbt_pair of 4 + 4 npn13G2
+       units, share two rppd loads of 0.55 kΩ, 2 µm wide and 4 µm long.
+   * - clocked_tails, two
+     - The tails of one latch, sg13_lv_nmos of 24 µm by 0.26 µm, each with a gate of its own. Each
+       gate takes the clock through a 14 µm cmim of about 0.29 pF and its bias through 10.4 kΩ of
+       rppd from the replica. The master's track tail and the slave's hold tail take clk_p, the
+       other two clk_n.
+   * - bias branch
+     - divider_bias sinks the nmos_mirror's 200 µA through a PMOS diode of four units of 5 µm by
+       1 µm, and a fifth unit feeds 50 µA into the replica, a 4 µm by 0.26 µm sg13_lv_nmos diode.
+       Each tail is six times the replica's width.
+
+The clock moves the tails' gates around the replica's voltage, so each tail carries more current
+while its clock is high and little while it is low. A mirror unit of 12 µm by 4 µm could do
+neither at 4.9 GHz (design review C4). Because a tail's current rises faster than its gate
+voltage, the divider draws more and swings further with 0.6 V of clock than with 0.3 V.
+
+We chose the loads and tails on the clock bench, each try a run of ``signoff sim
+signoff/clock_path.toml clock`` on the edited schematic. Those drawings are not in the tree. The
+converters of the phase generator are sensitive to the swing. With loads of 0.85 kΩ the
+up-conversion windows were 141.8 ps at tt and the gap -41.1 ps at slow_hot with 0.3 V of clock,
+and with 0.44 kΩ LO0 never switched at slow_hot with 0.3 V. Tails of 12 µm by 0.13 µm moved I and Q apart by
+up to 4.1 ps on the 8 mismatch samples at tt, against 2.6 ps for the 0.26 µm tails. Narrower tails of
+6 µm by 0.26 µm with 0.68 kΩ loads drew 1.46 and 1.68 mA at tt with
+0.3 and 0.6 V of clock, but I and Q then moved apart by 3.8 ps on the same samples and the
+divider free-ran at 1.98 GHz at slow_hot, so we kept the wide tails.
+
+``python3 studies/clock_path/divider.py`` runs ``signoff sim signoff/divider.toml divider``,
+the divider alone with the four converters as its load, at each corner for clock amplitudes from
+0 to 0.6 V peak differential. With no clock it free-runs. The lowest dividing clock is the
+smallest amplitude of the list (0.01, 0.02, 0.03, 0.05, 0.07, 0.1 V and up) from which every
+larger one gives I at exactly half the clock. The current includes the bias branch, 0.25 mA of
+it. Swing is half the peak-to-peak of I.
+
+.. list-table:: Divider alone, 96 runs, 274 s of wall time with six ngspice processes
+   :header-rows: 1
+
+   * - Corner
+     - Free-running output
+     - Lowest dividing clock
+     - Current, 0.3 / 0.6 V
+     - Swing, 0.3 / 0.6 V
+     - Lowest emitter node
+   * - tt
+     - 3.232 GHz
+     - 0.03 V
+     - 1.60 / 2.38 mA
+     - 0.327 / 0.609 V
+     - 0.247 V
+   * - slow_hot
+     - 2.592 GHz
+     - 0.01 V
+     - 1.38 / 1.94 mA
+     - 0.288 / 0.487 V
+     - 0.229 V
+   * - fast_cold
+     - 4.144 GHz
+     - 0.05 V
+     - 1.77 / 2.84 mA
+     - 0.353 / 0.723 V
+     - 0.262 V
+   * - slow_cold
+     - 3.278 GHz
+     - 0.03 V
+     - 1.46 / 2.22 mA
+     - 0.313 / 0.574 V
+     - 0.149 V
+   * - sf
+     - 3.430 GHz
+     - 0.03 V
+     - 1.58 / 2.35 mA
+     - 0.323 / 0.603 V
+     - 0.248 V
+   * - fs
+     - 3.127 GHz
+     - 0.03 V
+     - 1.62 / 2.41 mA
+     - 0.333 / 0.615 V
+     - 0.246 V
+   * - tt, wcs passives
+     - 2.731 GHz
+     - 0.02 V
+     - 1.58 / 2.31 mA
+     - 0.340 / 0.598 V
+     - 0.211 V
+   * - tt, bcs passives
+     - 3.916 GHz
+     - 0.05 V
+     - 1.60 / 2.42 mA
+     - 0.304 / 0.597 V
+     - 0.280 V
+
+The free-running output lies 0.14 to 1.69 GHz above the 2.45 GHz that the clock asks for, and the
+divider follows the clock from 0.05 V at every corner, six times below the weakest clock that the
+port accepts. The master's hold-pair emitter node comes lowest at slow_cold, 0.149 V at its lowest
+instant against the review's 0.25 V for the node's level from Vbe alone, and the divider still
+divides there from 0.03 V. I and Q stay within 0.47 ps of quadrature at every corner without mismatch.
+
 Phase generator
 ~~~~~~~~~~~~~~~
 
@@ -604,110 +717,199 @@ down-conversion edges.
 Figures
 ~~~~~~~
 
-Printed by ``signoff sim signoff/clock_path.toml clock`` on the schematic, with ideal sines at
-0.3 V peak differential standing in for the divider and the switch gates of up_quad and down_quad
-as loads. The crossings are printed by ``signoff sim signoff/clock_path_crossings.toml clock``,
-outside CI. Windows are between 50% points and edges from 20 to 80%, rise / fall. At fs the post
-script stopped at a phase that never switched, and the up-conversion figures were read from the
-same run's waveforms with ``dryphase.clock``.
+Printed by ``signoff run signoff/clock_path.toml`` on the schematic of ``clock_path``, with the
+switch gates of up_quad and down_quad as loads. The bench drives clk_p and clk_n with a 4.9 GHz
+sine of 0.3 or 0.6 V peak differential and starts the divider with a 50 ps kick of 200 µA into
+i_p. The crossings are printed by ``signoff sim signoff/clock_path_crossings.toml clock
+--samples 0``, outside CI. Windows are between 50% points, the edges are the slowest from 20 to
+80%, and the current is at 1.2 V. At fs with 0.3 V of clock a down-conversion pulse stops short of
+80% of the supply, so the bench printed no phase figure there.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Up window, edges
-     - Down window, edges
+   * - Corner, clock
+     - Up window, edge
+     - Down window, edge
      - Down gap at 0.3 V
-     - Current at 1.2 V
-   * - tt
-     - 134.5 ps, 30.3 / 26.3 ps
-     - 70.9 ps, 27.0 / 22.4 ps
-     - 13.0 ps
-     - 13.42 mA
-   * - slow_hot
-     - 112.1 ps, 41.5 / 36.1 ps
-     - 87.9 ps, 39.7 / 36.2 ps
-     - -11.3 ps
-     - 12.54 mA
-   * - fast_cold
-     - 127.0 ps, 22.8 / 20.5 ps
-     - 83.7 ps, 20.2 / 16.3 ps
-     - 3.5 ps
-     - 14.16 mA
-   * - slow_cold
-     - 117.1 ps, 34.4 / 31.7 ps
-     - 85.1 ps, 35.0 / 28.7 ps
-     - -4.2 ps
-     - 12.82 mA
-   * - sf
-     - 135.2 ps, 28.0 / 26.7 ps
-     - 74.5 ps, 24.7 / 22.1 ps
-     - 10.1 ps
-     - 13.44 mA
-   * - fs
-     - 145.8 ps, 33.0 / 26.3 ps
-     - peaks at 0.70 V
-     - none
+     - Divider I/Q skew
+     - Current
+   * - tt, 0.3 V
+     - 136.2 ps, 30.3 ps
+     - 67.1 ps, 27.9 ps
+     - 15.8 ps
+     - 0.36 ps
+     - 14.76 mA
+   * - tt, 0.6 V
+     - 133.5 ps, 30.3 ps
+     - 72.1 ps, 26.8 ps
+     - 11.2 ps
+     - 0.33 ps
+     - 15.58 mA
+   * - slow_hot, 0.3 V
+     - 117.7 ps, 39.9 ps
+     - 74.1 ps, 48.9 ps
+     - 1.9 ps
+     - 0.34 ps
+     - 13.96 mA
+   * - slow_hot, 0.6 V
+     - 97.6 ps, 42.5 ps
+     - 116.6 ps, 48.3 ps
+     - -48.9 ps
+     - 0.32 ps
+     - 14.54 mA
+   * - fast_cold, 0.3 V
+     - 127.0 ps, 22.8 ps
+     - 83.4 ps, 20.2 ps
+     - 3.2 ps
+     - 0.36 ps
+     - 15.65 mA
+   * - fast_cold, 0.6 V
+     - 129.8 ps, 22.9 ps
+     - 80.4 ps, 20.1 ps
+     - 6.5 ps
+     - 0.34 ps
+     - 16.64 mA
+   * - slow_cold, 0.3 V
+     - 116.1 ps, 34.4 ps
+     - 86.6 ps, 34.4 ps
+     - -6.6 ps
+     - 0.35 ps
+     - 14.10 mA
+   * - slow_cold, 0.6 V
+     - 105.8 ps, 35.4 ps
+     - 106.8 ps, 35.3 ps
+     - -30.3 ps
+     - 0.29 ps
+     - 15.13 mA
+   * - sf, 0.3 V
+     - 136.1 ps, 28.0 ps
+     - 72.6 ps, 25.0 ps
+     - 11.3 ps
+     - 0.36 ps
+     - 14.78 mA
+   * - sf, 0.6 V
+     - 138.2 ps, 28.1 ps
+     - 69.0 ps, 25.7 ps
+     - 14.9 ps
+     - 0.33 ps
+     - 15.50 mA
+   * - fs, 0.3 V
      - not printed
+     - not printed
+     - not printed
+     - 0.36 ps
+     - 14.56 mA
+   * - fs, 0.6 V
+     - 128.1 ps, 32.7 ps
+     - 75.3 ps, 28.2 ps
+     - 7.1 ps
+     - 0.33 ps
+     - 15.65 mA
+   * - tt, wcs passives, 0.3 V
+     - 137.9 ps, 30.4 ps
+     - 63.9 ps, 29.0 ps
+     - 18.9 ps
+     - 0.35 ps
+     - 14.70 mA
+   * - tt, wcs passives, 0.6 V
+     - 139.4 ps, 30.4 ps
+     - 60.4 ps, 30.4 ps
+     - 22.1 ps
+     - 0.31 ps
+     - 15.37 mA
+   * - tt, bcs passives, 0.3 V
+     - 134.6 ps, 30.3 ps
+     - 70.0 ps, 27.2 ps
+     - 13.1 ps
+     - 0.36 ps
+     - 14.80 mA
+   * - tt, bcs passives, 0.6 V
+     - 126.6 ps, 30.1 ps
+     - 82.4 ps, 25.8 ps
+     - 1.1 ps
+     - 0.34 ps
+     - 15.69 mA
 
-The wcs and bcs passives against tt transistors print tt's figures to the digit, because the
-phase generator holds no resistor or capacitor. Without mismatch the skew of both phase sets from
-quadrature stays under 0.03 ps, since the four paths are identical. On the 8 mismatch samples at
-tt (``signoff sim signoff/clock_path.toml clock --corner tt --samples 8``), samples 1, 3, 4 and 5
-lose their down-conversion pulses. The other four give up-conversion skews of 4.7 to 8.3 ps,
-down-conversion skews of 5.4 to 14.4 ps, windows 14.8 to 23.1 ps from 122.4 ps, and gaps of -6.2 to
-2.4 ps.
+A window is the shortest of the four phases of its set. The four differ by at most 1.0 ps for
+up-conversion and 2.7 ps for down-conversion, both at slow_hot with 0.6 V of clock. LO0 runs at exactly half the clock in every run of the table, and
+without mismatch both phase sets stay within 1.4 ps of quadrature wherever they were printed. The divider's swing and common
+level follow the clock's amplitude, and the converters follow them. At slow_hot and slow_cold the
+larger swing with 0.6 V of clock shortens the up-conversion windows by 10 to 20 ps and turns the
+gap far negative. The wcs and bcs passives now move the figures, through the divider's loads and
+coupling.
+
+On the 8 mismatch samples at tt, with 0.3 V of clock, samples 3, 4, 7 and 8 lose a
+down-conversion pulse, so the bench prints no phase figure for them. The other four give
+up-conversion skews of 2.1 to 6.1 ps, down-conversion skews of 5.6 to 9.4 ps, windows 19.3 to
+23.1 ps from 122.4 ps, and gaps of -2.2 to 8.9 ps. The divider's I and Q stay within 2.61 ps of
+quadrature on all eight, and the current lies between 14.49 and 14.84 mA.
 
 .. list-table:: Current at tt and 1.2 V against the architecture's budget
    :header-rows: 1
 
    * - Part
-     - Bench
+     - 0.3 V of clock
+     - 0.6 V of clock
      - Budget
    * - converters, phase buffers and gates, on vdd
+     - 4.64 mA
      - 4.67 mA
      - 1.2 mA
    * - drivers, on vdd_drive
-     - 8.48 mA
+     - 8.47 mA
+     - 8.49 mA
      - 6.8 mA for both phase sets
-   * - bias, the reference and the divider's 200 µA
-     - 0.27 mA
+   * - divider with its bias branch, on vdd_divider
+     - 1.60 mA
+     - 2.38 mA
+     - 1.2 mA, and 0.8 mA for a clock input buffer
+   * - bias, the 50 µA reference
+     - 0.05 mA
+     - 0.05 mA
      - 0.2 mA
    * - in all
-     - 13.42 mA
-     - 8.2 mA
+     - 14.76 mA
+     - 15.58 mA
+     - 10.2 mA
 
-The generator misses the point, and every row of ``signoff/clock_path.toml`` that it misses is
-listed in signoff/pending under clock_path with its figure. Its down-conversion phases never
-switch at fs, and at slow_hot and slow_cold the up-conversion overlap is smaller than the
-down-conversion edges, so the gap at 0.3 V is negative. The up-conversion windows are 112.1 to
-145.8 ps against 122.4 ± 4 ps, because they follow the converters' duty cycle. Mismatch moves each window by the difference of two converters'
-delays, which are slow, and half of the samples at tt lose their down-conversion pulses. The
-generator draws 13.42 mA at tt and 14.16 mA at fast_cold, against the 9.0 mA that would leave
-2 mA of the 11 mA for the divider and its clock input, and the whole block would then exceed the
-specification's 12 mA.
+The divider has no clock input buffer, since the clock drives its tails through their own
+coupling, so its 0.8 mA of budget is free. Its bias branch draws 0.25 mA on its own, 200 µA of
+it the nmos_mirror output that only turns the current round. The divider draws 0.4 mA over its
+share with 0.3 V of clock and 1.2 mA over with 0.6 V. The drivers and phase gates account for
+the rest, and the path exceeds the specification's 12 mA for the whole block by 2.76 mA at tt with 0.3 V of
+clock and by up to 4.64 mA at fast_cold, before the signal path draws anything.
+
+The path misses the point, and every row of ``signoff/clock_path.toml`` that it misses is listed
+in signoff/pending under clock_path with its figure. The up-conversion windows are 97.6 to
+139.6 ps against 122.4 ± 4 ps, because they follow the converters' duty cycle, and the converters
+follow the divider's swing. The down-conversion gap is negative at slow_hot with 0.6 V of clock
+and at slow_cold, and half of the mismatch samples lose a down-conversion pulse. The divider
+meets its own rows, half_rate and divider_skew, at every corner, crossing and sample.
 
 ``python3 studies/clock_path/point.py`` also runs the model with the windows and edges that the
-bench measured. Code 0 comes out at -16.10 dB at tt, where the window is 134.5 ps, and slow_hot's
-third harmonic at 9.45 dB and its calibrated delay at 3.253 ns, where the window is 112.1 ps. So
-the point does not hold with the measured clock, at tt on gain and at slow_hot on third harmonic
-and delay.
+bench measured with ideal sines in place of the divider. Code 0 comes out at -16.10 dB at tt,
+where the window was 134.5 ps, and slow_hot's third harmonic at 9.45 dB and its calibrated delay
+at 3.253 ns, where the window was 112.1 ps. So the point does not hold with the measured clock,
+at tt on gain and at slow_hot on third harmonic and delay.
 
-Earlier drawings, each simulated on the same bench, failed in other ways. The first, with a
-100 µA converter tail, 2 µm loads and a down-conversion gap of one inverter delay, drew 10.74 mA
-at tt, but its converters never switched at slow_hot and its gap was -8.3 ps at tt. Three
-drawings that formed the down-conversion window from a delayed start lost their down-conversion
-pulses at slow_hot, because every logic stage there takes 45 to 55 ps against a window of about
-80 ps. A NAND3 that waited for the up-conversion output of its own angle, with its neighbours'
-inverse nodes, cut the window at slow_hot, because that output rises a stage after the inverse
-nodes. The review below lists the directions that are left (K1 to K8).
+Earlier drawings of the phase generator, each simulated on the bench with ideal sines, failed in
+other ways. The first, with a 100 µA converter tail, 2 µm loads and a down-conversion gap of one
+inverter delay, drew 10.74 mA at tt, but its converters never switched at slow_hot and its gap
+was -8.3 ps at tt. Three drawings that formed the down-conversion window from a delayed start
+lost their down-conversion pulses at slow_hot, because every logic stage there takes 45 to 55 ps
+against a window of about 80 ps. A NAND3 that waited for the up-conversion output of its own
+angle, with its neighbours' inverse nodes, cut the window at slow_hot, because that output rises
+a stage after the inverse nodes. The review lists the directions that are left (K1 to K9).
 
-The bench simulates 4.9 ns, eight periods to settle and four to read, with a 0.5 ps step. One
-run on one thread took 51.0 s at tt, 44.0 s at slow_hot and 50.5 s at fast_cold, about 10 s per
-simulated ns for the phase generator at schematic level, against the 1.1 to 1.5 s that the plan
-allows the whole extracted block. Run again at tt with ngspice choosing its own step from 2 ps, the
-same deck took 12.2 s, and every window, edge and gap moved by at most 0.13 ps and the current by
-0.01%. The block's benches will need that step.
+The bench simulates 4.9 ns with a 0.5 ps step, seven output periods to settle and five
+recorded, and the divider locks within its first period. Three runs at once on one thread each, on an
+otherwise idle machine, took 33.0 s at tt and 34.0 s at slow_hot with 0.3 V of clock and 32.9 s
+at fast_cold with 0.6 V, about 6.8 s per simulated ns. The whole ``signoff run
+signoff/clock_path.toml`` took 169 s of wall time on eight cores, with its 28 runs and the
+planted fault. Run at tt with ngspice choosing its own step from 2 ps, the bench with ideal sines
+took 12.2 s, and every window, edge and gap moved by at most 0.13 ps and the current by 0.01%. The
+block's benches will need that step.
 
 The drivers' current is checked against a hand calculation in ``tests/test_driver_current.py``:
 C × V × f over the three inverters' nodes of one up-conversion driver at tt, with each inverter's

@@ -4,7 +4,7 @@ Design review
 This document carries every case of the design review of the first architecture (R1 to R12)
 and of a second review of the revised plan (N1 to N6), each with its fix and the test or run
 that covers it, the cases found while the primitives were built (P1 to P5), and a review of the
-delay element's design point (D1 to D12), and the clock path's cases (C1, C5, D2 and K1 to K8).
+delay element's design point (D1 to D12), and the clock path's cases (C1, C4, C5, D2 and K1 to K9).
 Only the primitives, the models and the clock path's schematic are built so far, so most cases of
 the reviews name the part that will carry their test, which has not run.
 
@@ -236,8 +236,13 @@ brackets.
      - Phase and delay benches at 0.3 V, the supply bench at 0.3 and 0.6 V, and no supply
        figures unless LO0 has exactly half the clock's periods (Supply bench).
      - ``python3 studies/review/clock_rate.py``: on the supply budget the 12 mA row passes a
-       stopped divider and any LO rate up to 3.16 GHz. The supply bench of release 0.2 will
-       carry it.
+       stopped divider and any LO rate up to 3.16 GHz. The clock bench of
+       ``signoff/clock_path.toml`` runs at 0.3 and 0.6 V, prints half_rate, and prints no supply
+       current unless every LO0 period lies within 2% of twice the clock's and their mean within
+       0.5%. ``tests/test_divider.py`` and ``tests/test_clock.py`` plant LO0 at half the clock, at
+       a free-running 2.21 GHz and at one cycle more in the record, and the planted fault
+       divider_unclocked fails the half_rate row. The delay element's supply bench will carry
+       the same check.
 
 Mirrors and HBT pair
 --------------------
@@ -428,9 +433,10 @@ The plan's third review found C1 to C5 before the clock path was drawn. Once ``c
 existed, a review given only the specification, the plan and the schematics worked the cases K1
 to K8 by hand calculation and its own ngspice runs. It read the first drawing, whose converters
 had a 100 µA tail and whose down-conversion gap was one inverter delay. The present drawing
-changed the converter (K1), the stretch (K2, K6) and the down-conversion phases (K3), and each
-row says what that change did, from ``signoff sim signoff/clock_path.toml clock`` and its
-crossings.
+changed the converter (K1), the stretch (K2, K6) and the down-conversion phases (K3). Since the
+divider joined the phase generator in ``clock_path``, the bench starts at clk_p and clk_n, and
+each row gives what ``signoff run signoff/clock_path.toml`` and its crossings printed with the
+divider, unless it says that ideal sines stood in for it.
 
 .. list-table::
    :header-rows: 1
@@ -446,22 +452,41 @@ crossings.
      - 20 ps edges into 54 µm switches cost more current than the block may draw.
      - The point was chosen again with 27 µm switches, 30% windows and edges of up to 40 ps. The
        model holds -15.00 dB and 11.63 dB at all three corners there.
-     - ``python3 studies/clock_path/drivers.py`` and ``point.py``. The generator draws 13.42 mA
-       at tt against 9.0 mA, so the current is not met (listed under clock_path in
-       signoff/pending).
+     - ``python3 studies/clock_path/drivers.py`` and ``point.py``. The phase generator draws
+       13.16 mA at tt against 9.0 mA, and the whole clock path 14.76 mA against the block's 12 mA,
+       so neither current row is met (listed under clock_path in signoff/pending).
+   * - C4
+     - medium
+     - The plan had the clock switch the divider's tails, taken from nmos_mirror, whose 12 µm by
+       4 µm unit has its output gates tied together. Such a tail can neither follow 4.9 GHz nor
+       take two clocks in antiphase, so the latches would free-run.
+     - ``clocked_tails`` gives each latch two tails of 24 µm by 0.26 µm with gates of their own,
+       the clock through a 14 µm cmim and the bias through 10.4 kΩ of rppd from a replica of
+       their length. The nmos_mirror's 1:4 output feeds the replica through a PMOS mirror of
+       4:1. The divider follows the clock from 0.05 V at every corner and crossing, and without
+       it its outputs free-run at 2.59 to 4.14 GHz.
+     - ``signoff run signoff/clock_path.toml``, rows half_rate and divider_skew, and the planted
+       fault divider_unclocked, whose tails lose their clock and fail half_rate.
+       ``python3 studies/clock_path/divider.py`` outside CI.
    * - C5
      - medium
      - A window made of a rise delay less a fall delay moves at sf and fs, and slow_cold has the
        least headroom.
-     - Not met. The windows were meant to start and end on rising converter outputs, but they
-       follow the converters' duty cycle (K7). The window is 135.2 ps at sf and 145.8 ps at fs,
-       the down-conversion phases never switch at fs, and the gap is -4.2 ps at slow_cold.
-     - ``signoff sim signoff/clock_path_crossings.toml clock``, outside CI.
+     - The divider meets C5. It divides from 0.03 V of clock at slow_cold, where its emitter node
+       comes down to 0.149 V, and from 0.05 V or less at every corner and crossing. The phase
+       generator does not. Its windows were meant to start and end on rising converter outputs,
+       but they follow the converters' duty cycle (K7), and the converters follow the divider's
+       swing. With 0.3 and 0.6 V of clock the window is 136.1 and 138.2 ps at sf and 128.1 ps at
+       fs with 0.6 V, where with 0.3 V a down-conversion pulse stops short of 80% of the supply.
+       The gap is -6.6 and -30.3 ps at slow_cold. The wcs and bcs passives move the window by up
+       to 7 ps, through the divider's loads.
+     - ``signoff sim signoff/clock_path_crossings.toml clock --samples 0`` for the whole path and
+       ``python3 studies/clock_path/divider.py`` for the divider alone, both outside CI.
    * - D2
      - high
      - The up-conversion window had no tolerance and no bench.
      - The bench prints each window, and the row up_window holds it to 122.4 ± 4 ps. Not met:
-       112.1 to 145.8 ps over corners and crossings.
+       97.6 to 139.6 ps over corners, crossings and both clock amplitudes.
      - ``signoff run signoff/clock_path.toml``, row up_window.
    * - K1
      - high
@@ -484,37 +509,39 @@ crossings.
      - The first drawing's down-conversion gap was one inverter delay and read -8.3 ps at tt and
        -17.6 ps at fast_cold at 0.3 V.
      - Each down-conversion phase is now on while the up-conversion phase of its angle is the
-       only one on, so the gap is the up-conversion overlap. Not met: 13.0 ps at tt and 3.5 ps at
-       fast_cold, but -11.3 ps at slow_hot, where the up-conversion windows shrink to 112.1 ps.
+       only one on, so the gap is the up-conversion overlap. Not met: 15.8 ps at tt and 3.2 ps at
+       fast_cold with 0.3 V of clock, but -48.9 ps at slow_hot with 0.6 V, where the
+       up-conversion windows shrink to 97.6 ps.
      - ``signoff run signoff/clock_path.toml``, row down_gap.
    * - K4
      - high
      - The first drawing drew 10.74 mA at tt, with 4.0 mA in converters, buffers and gates
        against a budget of 1.2 mA.
-     - None yet. The present drawing draws 13.42 mA at tt and 14.16 mA at fast_cold at 1.2 V,
-       with 8.48 mA in the drivers.
-     - ``signoff run signoff/clock_path.toml``, row current.
+     - None yet. The present drawing draws 13.16 mA at tt and 13.96 mA at fast_cold at 1.2 V,
+       with 8.47 mA in the drivers at tt.
+     - ``signoff run signoff/clock_path.toml``, rows current and supply_current.
    * - K5
      - high
      - Three mismatch seeds of the first drawing moved the up-conversion windows from 81 to
        136 ps, because a window is the difference of two converters' delays of about 167 ps.
      - None yet. Faster converters would shrink it. In the present drawing 4 of the 8 samples at
-       tt lose their down-conversion pulses, and the others show skews of up to 8.3 ps and
-       14.4 ps.
+       tt lose a down-conversion pulse, and the others show skews of up to 6.1 ps and 9.4 ps. The
+       divider's own I and Q stay within 2.61 ps of quadrature on the same samples.
      - ``signoff run signoff/clock_path.toml``, the mismatch rows.
    * - K6
      - medium
      - The window of the first drawing was 105.1 to 112.7 ps over corners and process, with a
        stretch of one inverter delay.
-     - The stretch is now three inverters less the driver's loss, and the windows are 112.1 to
-       145.8 ps, wider in spread than before.
+     - The stretch is now three inverters less the driver's loss, and the windows are 97.6 to
+       139.6 ps, wider in spread than before.
      - The crossings and the bench.
    * - K7
      - medium
      - The converters' duty cycle reaches the switches once it passes 75% less one inverter delay
        over the period.
-     - Not met. The converters run at 61% at tt, 41% at slow_hot and 65% at fast_cold, and late's
-       three inverters take about 100 ps at tt and 147 ps at slow_hot. So at tt each window
+     - Not met. With ideal sines of 0.3 V in place of the divider, the converters ran at 61% at
+       tt, 41% at slow_hot and 65% at fast_cold, and late's three inverters took about 100 ps at
+       tt and 147 ps at slow_hot. So at tt each window
        starts on the next converter's falling output, and at slow_hot it ends on its own
        converter's falling output. No row holds the duty cycle.
      - Probes of prompt, late and the NAND's output in the bench's tt, slow_hot and fast_cold runs,

@@ -29,21 +29,21 @@ UNIFORM = numpy.arange(0.0, 3 * PERIOD, 0.1 * PS)
 UNEVEN = numpy.cumsum(numpy.random.default_rng(7).uniform(0.02 * PS, 0.3 * PS, 12000))
 
 
-def gate(times, centre, window, rise=RISE, fall=FALL):
-    """Trapezoids with 50% points at each centre +- window / 2, repeating every PERIOD."""
-    offset = (times - centre + PERIOD / 2) % PERIOD - PERIOD / 2
+def gate(times, centre, window, rise=RISE, fall=FALL, period=PERIOD):
+    """Trapezoids with 50% points at each centre +- window / 2, repeating every period."""
+    offset = (times - centre + period / 2) % period - period / 2
     return SUPPLY * numpy.clip(numpy.minimum((offset + window / 2) / rise, (window / 2 - offset) / fall) + 0.5, 0.0, 1.0)
 
 
-def planted(times=UNIFORM, shifts=None, windows=None):
+def planted(times=UNIFORM, shifts=None, windows=None, period=PERIOD):
     """The eight gate waveforms, with centres moved and windows changed per phase."""
     shifts = shifts or {}
     windows = windows or {}
     waveforms = {}
     for names, window in ((UP_PHASES, UP_WINDOW), (DOWN_PHASES, DOWN_WINDOW)):
         for quarter, phase in enumerate(names):
-            centre = quarter * PERIOD / 4 + shifts.get(phase, 0.0)
-            waveforms[phase] = gate(times, centre, windows.get(phase, window))
+            centre = quarter * period / 4 + shifts.get(phase, 0.0)
+            waveforms[phase] = gate(times, centre, windows.get(phase, window), period=period)
     return waveforms
 
 
@@ -198,11 +198,30 @@ def test_unfollowed_pair_fails():
 
 # Post script
 
-def write_table(folder, columns=None, garble=None):
-    times = numpy.arange(0.0, 3 * PERIOD, 1 * PS)
-    waveforms = planted(times, shifts={"down90": -4.9 * PS, "up180": 2 * PS})
+# Currents drawn from each supply, in mA, and the divider's I and Q
+CURRENTS = {"gates": 4.25, "drivers": 8.5, "divider": 1.5, "bias": 0.05}
+DIVIDER_SKEW = 1.3 * PS
+
+
+def write_table(folder, columns=None, garble=None, period=PERIOD, change=None):
+    times = numpy.arange(0.0, 5 * PERIOD, 1 * PS)
+    waveforms = planted(times, shifts={"down90": -4.9 * PS, "up180": 2 * PS}, period=period)
+    if change:
+        waveforms = change(waveforms)
     table = {"time": times, "v(vdd)": numpy.full(len(times), SUPPLY)}
     table.update({f"v({phase})": waveforms[phase] for phase in PHASES})
+
+    # CML outputs 0.2 V either side of 1 V, Q a quarter period and DIVIDER_SKEW behind I
+    for name, delay in (("i", 0.0), ("q", period / 4 + DIVIDER_SKEW)):
+        swing = 0.2 * numpy.sin(2 * numpy.pi * (times - delay) / period)
+        table[f"v(xdut.{name}_p)"] = 1.0 + swing
+        table[f"v(xdut.{name}_n)"] = 1.0 - swing
+
+    # Supply currents, square-wave in the divider so that only an average gives its figure
+    for supply, milliamperes in CURRENTS.items():
+        table[f"i(v{supply})"] = numpy.full(len(times), -milliamperes * 1e-3)
+    table["i(vdivider)"] = table["i(vdivider)"] * (1 + 0.5 * numpy.sign(numpy.sin(2 * numpy.pi * times / (PERIOD / 2))))
+
     names = columns or list(table)
     lines = [" " + " ".join(f"{name:<15}" for name in names)]
     lines += [" " + " ".join(f"{table[name][row]:.8e}" for name in names) for row in range(len(times))]
@@ -221,21 +240,61 @@ def test_post_script_prints_figures(tmp_path):
     done = post(tmp_path, window_ps=108.5)
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert len(printed) == 3 * len(PHASES) + 6
 
     slowest = 0.6 * max(RISE, FALL) / PS
     expected = {"up_window_error_ps": 1.5, "down_gap_ps": 0.1, "up_skew_ps": 2.0, "down_skew_ps": 4.9,
-                "up_edge_ps": slowest, "down_edge_ps": slowest}
+                "up_edge_ps": slowest, "down_edge_ps": slowest, "lo0_period_ps": PERIOD / PS,
+                "divider_skew_ps": DIVIDER_SKEW / PS, "half_rate": 1}
     for phase in PHASES:
         window = UP_WINDOW if phase in UP_PHASES else DOWN_WINDOW
         expected.update({f"{phase}_window_ps": window / PS, f"{phase}_rise_ps": 0.6 * RISE / PS, f"{phase}_fall_ps": 0.6 * FALL / PS})
-    assert {name: float(value) for name, value in printed.items()} == pytest.approx(expected, abs=1e-3)
+
+    # Hand sums of the planted currents
+    expected.update({f"{supply}_ma": milliamperes for supply, milliamperes in CURRENTS.items()})
+    expected["phases_ma"] = 4.25 + 8.5 + 0.05
+    expected["total_ma"] = 4.25 + 8.5 + 1.5 + 0.05
+    assert set(printed) == set(expected)
+    assert {name: float(value) for name, value in printed.items()} == pytest.approx(expected, abs=2e-3)
+
+
+# The bench records five LO periods, so one cycle more in the record is a period of 5 / 6
+@pytest.mark.parametrize("period, rate", [(1 / 2.21e9, "free-running"), (PERIOD * 5 / 6, "one cycle off")])
+def test_post_script_prints_no_current_off_half_rate(tmp_path, period, rate):
+    write_table(tmp_path, period=period)
+    done = post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert printed["half_rate"] == "0"
+    assert not [name for name in printed if name.endswith("_ma")]
+    assert "so no supply current is printed" in done.stderr
+
+
+def test_post_script_without_phase_figures(tmp_path):
+    write_table(tmp_path, change=lambda waveforms: capped(waveforms, "down180", 0.9))
+    done = post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert sorted(printed) == sorted(["divider_skew_ps", "lo0_period_ps", "half_rate"] + [f"{supply}_ma" for supply in CURRENTS]
+                                     + ["phases_ma", "total_ma"])
+    assert "no phase figures, down180 pulse rising at" in done.stderr
+
+
+def test_post_script_with_still_lo0(tmp_path):
+    write_table(tmp_path, change=lambda waveforms: dict(waveforms, down0=numpy.zeros(len(waveforms["down0"]))))
+    done = post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert printed["half_rate"] == "0"
+    assert not [name for name in printed if name.endswith("_ma")]
+    assert "LO0 does not run, so no supply current is printed" in done.stderr
 
 
 @pytest.mark.parametrize("write, message", [
     (lambda folder: None, "phases.txt is missing"),
     (lambda folder: write_table(folder, columns=["time", "v(vdd)"] + [f"v({phase})" for phase in PHASES[:-1]]),
      r"no column v\(down270\)"),
+    (lambda folder: write_table(folder, columns=["time", "v(vdd)"] + [f"v({phase})" for phase in PHASES]),
+     r"no column v\(xdut.i_p\)"),
     (lambda folder: write_table(folder, garble=40), "line 41 does not parse"),
 ])
 def test_post_script_fails_on_bad_table(tmp_path, write, message):

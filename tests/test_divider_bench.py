@@ -1,0 +1,69 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PS = 1e-12
+CLOCK_PERIOD = 1 / 4.9e9
+COLUMNS = ("time", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(xdut.master_hold)", "i(vdivider)")
+
+
+def write_table(folder, period=2 * CLOCK_PERIOD, skew=-2.2 * PS, columns=COLUMNS, garble=None):
+    times = numpy.arange(0.0, 4e-9, 0.5 * PS)
+    table = {"time": times}
+
+    # I 0.25 V either side, Q a quarter period and skew behind
+    for name, delay in (("i", 0.0), ("q", period / 4 + skew)):
+        swing = 0.125 * numpy.sin(2 * numpy.pi * (times - delay) / period)
+        table[f"v({name}_p)"] = 1.0 + swing
+        table[f"v({name}_n)"] = 1.0 - swing
+    table["v(xdut.master_hold)"] = 0.3 + 0.1 * numpy.sin(2 * numpy.pi * times / CLOCK_PERIOD)
+    table["i(vdivider)"] = numpy.full(len(times), -1.6e-3)
+
+    lines = [" " + " ".join(f"{name:<22}" for name in columns)]
+    lines += [" " + " ".join(f"{table[name][row]:.10e}" for name in columns) for row in range(len(times))]
+    if garble:
+        lines[garble] = lines[garble].replace("e", "x", 1)
+    (folder / "divider.txt").write_text("\n".join(lines) + "\n")
+
+
+def post(folder):
+    command = [sys.executable, str(ROOT / "benches" / "divider.py")]
+    done = subprocess.run(command, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    return done, {name: float(value) for name, value in printed.items()}
+
+
+def test_divided_clock(tmp_path):
+    write_table(tmp_path)
+    done, printed = post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert printed == pytest.approx({"output_period_ps": 2 * CLOCK_PERIOD / PS, "output_ghz": 2.45, "half_rate": 1,
+                                     "divider_skew_ps": 2.2, "swing_v": 0.25, "emitter_low_v": 0.2, "divider_ma": 1.6},
+                                    abs=2e-3)
+
+
+def test_free_running(tmp_path):
+    write_table(tmp_path, period=1 / 1.955e9)
+    done, printed = post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert printed["half_rate"] == 0
+    assert printed["output_ghz"] == pytest.approx(1.955, abs=1e-3)
+
+
+@pytest.mark.parametrize("write, message", [
+    (lambda folder: None, "divider.txt is missing"),
+    (lambda folder: write_table(folder, columns=COLUMNS[:-1]), r"no column i\(vdivider\)"),
+    (lambda folder: write_table(folder, garble=12), "line 13 does not parse"),
+])
+def test_bad_table_fails(tmp_path, write, message):
+    write(tmp_path)
+    done, printed = post(tmp_path)
+    assert done.returncode != 0
+    assert printed == {}
+    assert re.search(message, done.stderr), done.stderr

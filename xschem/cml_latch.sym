@@ -1,0 +1,40 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -120 -60 120 -60 {}
+L 4 120 -60 120 60 {}
+L 4 120 60 -120 60 {}
+L 4 -120 60 -120 -60 {}
+B 5 -142.5 -22.5 -137.5 -17.5 {name=data_p dir=in}
+L 4 -140 -20 -120 -20 {}
+T {data_p} -115 -26 0 0 0.2 0.2 {}
+B 5 -142.5 17.5 -137.5 22.5 {name=data_n dir=in}
+L 4 -140 20 -120 20 {}
+T {data_n} -115 14 0 0 0.2 0.2 {}
+B 5 137.5 -22.5 142.5 -17.5 {name=out_p dir=out}
+L 4 140 -20 120 -20 {}
+T {out_p} 115 -26 0 1 0.2 0.2 {}
+B 5 137.5 17.5 142.5 22.5 {name=out_n dir=out}
+L 4 140 20 120 20 {}
+T {out_n} 115 14 0 1 0.2 0.2 {}
+B 5 -82.5 -82.5 -77.5 -77.5 {name=vdd dir=inout}
+L 4 -80 -80 -80 -60 {}
+T {vdd} -85 -55 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=tail_track dir=inout}
+L 4 -80 80 -80 60 {}
+T {tail_track} -85 40 0 0 0.2 0.2 {}
+B 5 -2.5 77.5 2.5 82.5 {name=tail_hold dir=inout}
+L 4 0 80 0 60 {}
+T {tail_hold} -5 40 0 0 0.2 0.2 {}
+B 5 77.5 77.5 82.5 82.5 {name=vss dir=inout}
+L 4 80 80 80 60 {}
+T {vss} 75 40 0 0 0.2 0.2 {}
+T {@symname} -115 -85 0 0 0.3 0.3 {}
+T {@name} 115 65 0 1 0.2 0.2 {}

@@ -2,7 +2,7 @@
 
 dryphase is a Python library of layout primitives for the IHP SG13G2 process and the RF blocks we build from them. Its reference block is a true time delay element at 2.4 to 2.5 GHz for full-duplex cancellers, after "Multi-band RF Time Delay Element Based on Frequency Translation". Passive 25% mixers move the signal to baseband, an RC low-pass with a 3-bit cmim bank delays it, sign cells set the carrier phase in 45° steps, and an npn13G2 CML divider makes the clock.
 
-This release holds the first signal-path cells, switch_quad and sign_cell, the delay bank's cmim_array, the bias mirrors nmos_mirror and pmos_mirror, the divider's hbt_pair, the guard ring generator, and a layout checker for guard rings and dummies. It also holds the models of the delay element's signal path, the measurement code that its benches will use, and the design point that the switch-level study fixed for it (design note "Delay element", section "Design point").
+This release holds the first signal-path cells, switch_quad and sign_cell, the delay bank's cmim_array, the bias mirrors nmos_mirror and pmos_mirror, the divider's hbt_pair, the guard ring generator, and a layout checker for guard rings and dummies. The clock path, with the CML divider and the phase generator, is drawn at schematic level. It also holds the models of the delay element's signal path, the measurement code that its benches will use, and the design point that the switch-level study fixed for it (design note "Delay element", section "Design point").
 
 ## Running it
 
@@ -43,6 +43,8 @@ Every tool that the plan names is used as named. None is replaced.
 | hbt_pair | a common-centroid differential pair of npn13G2 units inside a ring of dummy units | 4 + 4 units, one switching pair of a divider latch |
 | guard_ring | closed ptap or ntap ring with Metal1 around a box | used by every cell |
 | clock_phases | the eight mixer phases from the divider's quadrature outputs, schematic only | not signed off (design note "Delay element", section "Clock path") |
+| divider | master-slave CML divide-by-2 on two cml_latch cells of two hbt_pairs each, with two clocked_tails cells and a replica bias, schematic only | not signed off (design note "Delay element", section "Clock path") |
+| clock_path | the divider and clock_phases, from clk_p and clk_n to the eight switch gates, schematic only | not signed off |
 
 switch_quad is the double-balanced quad of the mixers.
 
@@ -180,13 +182,7 @@ In the kit's mismatch models each device instance draws its own threshold shift 
 
 ### Clock path
 
-`clock_phases` makes the eight mixer phases from the divider's quadrature outputs. It is drawn at
-schematic level only, and `signoff run signoff/clock_path.toml` holds it to our own rows for the
-clock's design point, with ideal sines standing in for the divider. It does not meet them yet:
-its current is 13.42 mA at tt, its up-conversion windows move from 112.1 to 145.8 ps over corners
-and crossings against 122.4 ± 4 ps, and its down-conversion gap is negative at slow_hot. The
-design note "Delay element", section "Clock path", gives the point, the figures and their
-commands, and every unmet row is listed in `signoff/pending`.
+`clock_path` joins the divider and `clock_phases`, from clk_p and clk_n to the eight mixer phases. Both are drawn at schematic level only, and `signoff run signoff/clock_path.toml` drives clk_p and clk_n with 0.3 and 0.6 V peak differential and holds the path to our own rows for the clock's design point and to the specification's 12 mA. The divider divides at every corner and crossing from 0.05 V of clock, and its I and Q stay within 2.61 ps of quadrature on the 8 mismatch samples at tt. The phase generator does not meet its rows yet: the path draws 14.76 mA at tt with 0.3 V of clock, its up-conversion windows move from 97.6 to 139.6 ps over corners, crossings and amplitudes against 122.4 ± 4 ps, and its down-conversion gap is negative at slow_hot with 0.6 V of clock and at slow_cold. The design note "Delay element", section "Clock path", gives the figures and their commands, and every unmet row is listed in `signoff/pending`.
 
 ## Signal-path model
 
@@ -202,10 +198,10 @@ Everything not yet met or built is listed in `signoff/pending`, which CI prints.
 
 | path | holds |
 |---|---|
-| `dryphase/` | `kit.py` (kit paths, layers, rules and limits), `magic.py` (the generator runs and the kit's own cells), `draw.py` (wires, vias, pins), `measure.py` (figures read from simulated curves and from the Fourier components that benches write), `model.py` (equation (5) and the switch-level model of the signal path), `primitives/`, `check/` (the layout checker) |
+| `dryphase/` | `kit.py` (kit paths, layers, rules and limits), `magic.py` (the generator runs and the kit's own cells), `draw.py` (wires, vias, pins), `measure.py` (figures read from simulated curves and from the Fourier components that benches write), `clock.py` and `divider.py` (figures of the clock phases and of the divider's outputs), `table.py` (ngspice's wrdata tables), `model.py` (equation (5) and the switch-level model of the signal path), `primitives/`, `check/` (the layout checker) |
 | `xschem/` | schematics and symbols |
 | `benches/` | ngspice decks that signoff runs |
-| `signoff/` | the configurations of the primitives and of the clock path, the crossing corners, copies of the locked limits, and `pending` |
+| `signoff/` | the configurations of the primitives and of the clock path, the crossing corners, the divider's own bench for studies, copies of the locked limits, and `pending` |
 | `doc/` | the design review table, design notes and the corner crossings |
 | `studies/` | study scripts outside CI, each printing its figures when run from the top of the clone |
 | `tests/` | pytest, with `cases/` for inputs we write and `faults/` for the planted faults |
