@@ -911,6 +911,12 @@ planted fault. Run at tt with ngspice choosing its own step from 2 ps, the bench
 took 12.2 s, and every window, edge and gap moved by at most 0.13 ps and the current by 0.01%. The
 block's benches will need that step.
 
+The bench's post script averages each supply's current over the last four periods of the record.
+We added ngspice's own ``meas tran avg`` over the same span to the deck of the tt run with 0.3 V of
+clock, and it gave 4.6449, 8.4697, 1.5958 and 0.0500 mA for the gates, drivers, divider and bias
+against the post script's 4.6449, 8.4694, 1.5958 and 0.0500 mA. ``tests/test_clock.py`` checks
+the same averages on planted currents against their hand sums.
+
 The drivers' current is checked against a hand calculation in ``tests/test_driver_current.py``:
 C × V × f over the three inverters' nodes of one up-conversion driver at tt, with each inverter's
 gate-drain overlap counted twice, because its two ends swing in opposite directions.
