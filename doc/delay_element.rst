@@ -669,7 +669,9 @@ The free-running output lies 0.14 to 1.69 GHz above the 2.45 GHz that the clock 
 divider follows the clock from 0.05 V at every corner, six times below the weakest clock that the
 port accepts. The master's hold-pair emitter node comes lowest at slow_cold, 0.149 V at its lowest
 instant against the review's 0.25 V for the node's level from Vbe alone, and the divider still
-divides there from 0.03 V. I and Q stay within 0.47 ps of quadrature at every corner without mismatch.
+divides there from 0.03 V. The slow_cold crossing has typical passives. With wcs passives the design review
+found the node at 0.124 V and the divider still dividing from 0.1 V (V7). I and Q stay within
+0.47 ps of quadrature at every corner without mismatch.
 
 Phase generator
 ~~~~~~~~~~~~~~~
@@ -721,7 +723,7 @@ Printed by ``signoff run signoff/clock_path.toml`` on the schematic of ``clock_p
 switch gates of up_quad and down_quad as loads. The bench drives clk_p and clk_n with a 4.9 GHz
 sine of 0.3 or 0.6 V peak differential and starts the divider with a 50 ps kick of 200 µA into
 i_p. The crossings are printed by ``signoff sim signoff/clock_path_crossings.toml clock
---samples 0``, outside CI. Windows are between 50% points, the edges are the slowest from 20 to
+--samples 0``, outside CI. slow_cold there has typical passives. Windows are between 50% points, the edges are the slowest from 20 to
 80%, and the current is at 1.2 V. At fs with 0.3 V of clock a down-conversion pulse stops short of
 80% of the supply, so the bench printed no phase figure there.
 

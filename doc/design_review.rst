@@ -4,7 +4,8 @@ Design review
 This document carries every case of the design review of the first architecture (R1 to R12)
 and of a second review of the revised plan (N1 to N6), each with its fix and the test or run
 that covers it, the cases found while the primitives were built (P1 to P5), and a review of the
-delay element's design point (D1 to D12), and the clock path's cases (C1, C4, C5, D2 and K1 to K9).
+delay element's design point (D1 to D12), the clock path's cases (C1, C4, C5, D2 and K1 to K9),
+and a review of the divider (V1 to V7).
 Only the primitives, the models and the clock path's schematic are built so far, so most cases of
 the reviews name the part that will carry their test, which has not run.
 
@@ -563,3 +564,83 @@ divider, unless it says that ideal sines stood in for it.
        up-conversion pulse reached the gates. A latch with equal set and reset paths, sized for
        current, is the next try.
      - The scratch runs only. Not in the tree.
+
+Divider
+-------
+
+Once ``divider`` and ``clock_path`` existed, a review given only the requirements, the plan and
+the schematics worked the cases V1 to V7 with its own ngspice decks of the divider, its bias
+branch and the four converters as load, before it read the design note. Those decks are not in
+the tree. It found no case in which the divider fails to divide. It divided at exactly half the
+clock at every corner and crossing, with a 4.8 and a 5.0 GHz clock, with 100 fF more on each
+output, with no kick or a kick of the other sign, and after a 60 mV supply step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 30 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - high
+     - The tails take the clock on their gates and their current rises faster than the gate
+       voltage, so the swing and current follow the clock's amplitude. The swing goes from
+       0.327 to 0.609 V at tt and from 0.352 to 0.722 V at fast_cold between 0.3 and 0.6 V of
+       clock, and the current with the bias branch from 1.59 to 2.38 mA at tt. The converters
+       follow the swing.
+     - None in this drawing. A 7 µm cmim and a replica of 6 µm each cut the current in the
+       review's trials but left the dependence. A limiting clock input buffer, for which the
+       budget still holds 0.8 mA, would give the gates one swing at every amplitude, and is the
+       next try. The narrower tails that we tried instead are in the design note.
+     - ``signoff run signoff/clock_path.toml`` at 0.3 and 0.6 V, row supply_current, and
+       ``python3 studies/clock_path/divider.py``.
+   * - V2
+     - medium
+     - I and Q take most of the image-rejection budget under mismatch. The review's
+       sensitivities and the kit's mismatch figures put one sigma near 1 ps, about 0.9°, and
+       three sigma near 3° against about 3.6° that the 30 dB row leaves the whole path.
+     - The divider_skew_mismatch row holds I and Q to 3 ps on 8 samples at tt and is met at
+       2.61 ps. The 3 ps is our own figure and is not derived from the image-rejection row yet.
+       Loads of four times the area would halve their part.
+     - ``signoff run signoff/clock_path.toml``, row divider_skew_mismatch.
+   * - V3
+     - low
+     - Without a clock the divider free-runs with its outputs at 2.59 GHz at slow_hot and 3.23 GHz
+       at tt, with enough swing for the converters, so the block would run off the carrier
+       without a sign.
+     - None. The specification asks for no clock detector, and the block needs its clock.
+     - ``python3 studies/clock_path/divider.py``, the runs with no clock.
+   * - V4
+     - low
+     - The bias branch draws 0.25 mA, of which 200 µA only turns the current round, against
+       0.2 mA for all bias. At slow_hot the nmos_mirror's output has 0.254 V across it against a
+       Vdsat of 0.329 V, so its units give 44.8 µA instead of 48.7 µA and each tail idles at
+       221 µA instead of 245 µA.
+     - None in this drawing. The divider still divides there from 0.01 V of clock. A smaller tap
+       of the mirror and a wider PMOS diode would save 0.15 mA and give the mirror its headroom.
+     - The review's operating point at slow_hot.
+   * - V5
+     - low
+     - The ibias node carries about 7 pF of gate, so after a 20 ns supply ramp the bias settles in
+       about 150 ns. With the clock running and no kick the divider locks by 57 ns at tt and
+       68 ns at slow_hot.
+     - None. The specification sets no wake-up time.
+     - The review's power-up runs.
+   * - V6
+     - low
+     - A clock driver that steps its common level from 0 to 0.6 V in 100 ps puts 0.39 V on the
+       tails' gates, which decays with about 6 ns through the bias resistors. For about 25 ns the
+       divider draws up to 5.4 mA and slips phase, and then recovers.
+     - None. The clock port is AC coupled and carries no such step in normal operation.
+     - The review's transient runs.
+   * - V7
+     - low
+     - The slow_cold crossing of ``signoff/clock_path_crossings.toml`` uses typical passives. With
+       wcs passives the emitter node comes down to 0.124 V with 0.6 V of clock and the free-running
+       output to 2.775 GHz, and the divider still divides from 0.1 V.
+     - The design note says which passives slow_cold uses. The wcs passives are run against tt
+       transistors, as the plan asks.
+     - The review's corner runs.
