@@ -55,7 +55,7 @@ def _ps(time):
     return f"{time * 1e12:.1f} ps"
 
 
-def _crossings(times, values, level):
+def crossings(times, values, level):
     """(rising, falling) times through level. A sample at the level counts as above it."""
     above = values >= level
     steps = numpy.flatnonzero(above[1:] != above[:-1])
@@ -111,10 +111,10 @@ def read_pulses(times, values, supply, phase):
     supply = float(supply)
     times, values = _waveform(times, values, supply, phase)
     low, high = (fraction * supply for fraction in EDGE_LEVELS)
-    rises, falls = _crossings(times, values, supply / 2)
-    gap_rising, gap_falling = _crossings(times, values, GAP_LEVEL)
-    low_rising, low_falling = _crossings(times, values, low)
-    high_rising, high_falling = _crossings(times, values, high)
+    rises, falls = crossings(times, values, supply / 2)
+    gap_rising, gap_falling = crossings(times, values, GAP_LEVEL)
+    low_rising, low_falling = crossings(times, values, low)
+    high_rising, high_falling = crossings(times, values, high)
     high_label = f"{high:g} V, {EDGE_LEVELS[1]:.0%} of the supply"
     low_label = f"{low:g} V, {EDGE_LEVELS[0]:.0%} of the supply"
 

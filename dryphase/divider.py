@@ -5,6 +5,8 @@ import math
 
 import numpy
 
+from dryphase.clock import crossings
+
 # Largest departure of any one LO0 period from twice the clock period, as a fraction of it
 INTERVAL_TOLERANCE = 0.02
 
@@ -20,16 +22,6 @@ class HalfRate:
     mean_period: float
     expected_period: float
     locked: bool
-
-
-def _crossings(times, values, level):
-    """(rising, falling) times through level. A sample at the level counts as above it."""
-    above = values >= level
-    steps = numpy.flatnonzero(above[1:] != above[:-1])
-    fractions = (level - values[steps]) / (values[steps + 1] - values[steps])
-    instants = times[steps] + fractions * (times[steps + 1] - times[steps])
-    rising = above[steps + 1]
-    return instants[rising], instants[~rising]
 
 
 def _positive(value, name, unit):
@@ -79,7 +71,7 @@ def half_rate(times, values, supply, clock_period):
     clock_period = _positive(clock_period, "clock period", "s")
 
     # rises
-    rises, _ = _crossings(times, values, supply / 2)
+    rises, _ = crossings(times, values, supply / 2)
     if len(rises) < 2:
         count = len(rises)
         raise ValueError(f"LO0 has {count} rise{'' if count == 1 else 's'} through {supply / 2:g} V in the record, "
@@ -109,7 +101,7 @@ def quadrature_skew(times, i_p, i_n, q_p, q_n, period):
 
     # pairs in each direction
     skews = []
-    for i_crossings, q_crossings in zip(_crossings(times, i_p - i_n, 0.0), _crossings(times, q_p - q_n, 0.0)):
+    for i_crossings, q_crossings in zip(crossings(times, i_p - i_n, 0.0), crossings(times, q_p - q_n, 0.0)):
         # A Q crossing at the very instant of the I crossing pairs with it, as a delay of zero
         following = numpy.searchsorted(q_crossings, i_crossings, side="left")
         paired = following < len(q_crossings)
