@@ -28,10 +28,11 @@ GROUP_DELAY_STEP = 10e3
 # 1 TOhm from each path node to vss, so that a path node with every switch open keeps its row
 LEAK_SIEMENS = 1e-12
 
-# differential nodes, RF and output first
-RF, I, Q, OUT, I_COS, Q_COS, I_SIN, Q_SIN = range(8)
+# differential nodes, RF and output first, then the bank's switched plates where the bank has switches
+RF, I, Q, OUT, I_COS, Q_COS, I_SIN, Q_SIN, I_BANK, Q_BANK = range(10)
 PAIRS = {"i": I, "q": Q}
 PATH_NODES = {("i", "cos"): I_COS, ("q", "cos"): Q_COS, ("i", "sin"): I_SIN, ("q", "sin"): Q_SIN}
+BANK_NODES = {"i": I_BANK, "q": Q_BANK}
 
 
 class ModelError(ValueError):
@@ -105,6 +106,11 @@ class SignalPath:
     sign cell conducts gets even_live_farad or odd_live_farad more, for the live segment's
     switches, which sit on the path's side of a series resistor.
 
+    The bank's switched units sit behind switches. The switch of a group of n units is n times the
+    width of one unit's, whose resistance is bank_switch_ohm, so the live groups of bank code k
+    form one branch of k x C_unit behind bank_switch_ohm / k, across the pair beside the fixed
+    units. At bank_switch_ohm of 0 the whole bank is lumped across the pair.
+
     Every clock phase is a gate waveform centred at n x T / 4 (LO0, LO90, LO180, LO270), with
     LO0 centred on t = 0. Its window between the 50% points is T / 4 - down_gap for the
     down-conversion phases and up_duty x T for the up-conversion phases. Each edge is a linear
@@ -127,6 +133,7 @@ class SignalPath:
     unit_farad: float = 0.9006e-12
     fixed_units: int = 13
     bank_code: int = 3
+    bank_switch_ohm: float = 0.0
     output_farad: float = 0.0
     rf_node_farad: float = 0.0
     baseband_node_farad: float = 0.0
@@ -149,7 +156,8 @@ class SignalPath:
         if self.bleed_ohm is not None:
             positive("bleed_ohm", self.bleed_ohm)
         for name in ("output_farad", "rf_node_farad", "baseband_node_farad", "path_node_farad", "output_node_farad",
-                     "even_live_farad", "odd_live_farad", "down_gap", "down_edge", "up_edge", "threshold"):
+                     "even_live_farad", "odd_live_farad", "down_gap", "down_edge", "up_edge", "threshold",
+                     "bank_switch_ohm"):
             not_negative(name, getattr(self, name))
         for name, value, low, high in (("fixed_units", self.fixed_units, 1, 10**6), ("bank_code", self.bank_code, 0, 7),
                                        ("edge_steps", self.edge_steps, 1, 1000)):
@@ -182,6 +190,15 @@ class SignalPath:
     def baseband_farad(self):
         """C_d = (N_fixed + bank code) x C_unit across each baseband pair."""
         return (self.fixed_units + self.bank_code) * self.unit_farad
+
+    @property
+    def switched_bank(self):
+        """True when the live bank units sit behind their switches as nodes of their own."""
+        return self.bank_switch_ohm > 0 and self.bank_code > 0
+
+    @property
+    def nodes(self):
+        return 10 if self.switched_bank else 8
 
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)
@@ -227,9 +244,12 @@ class SignalPath:
     # network
 
     def capacitances(self, code):
-        nodes = np.zeros(8)
+        nodes = np.zeros(self.nodes)
         nodes[RF] = self.rf_node_farad / 2
         nodes[I] = nodes[Q] = self.baseband_farad + self.baseband_node_farad / 2
+        if self.switched_bank:
+            nodes[I] = nodes[Q] = self.fixed_units * self.unit_farad + self.baseband_node_farad / 2
+            nodes[I_BANK] = nodes[Q_BANK] = self.bank_code * self.unit_farad
         nodes[OUT] = self.output_farad + self.output_node_farad / 2
         live = self.odd_live_farad if code % 2 else self.even_live_farad
         for key, node in PATH_NODES.items():
@@ -247,7 +267,8 @@ class SignalPath:
             matrix[b, a] -= sign * conductance
 
         # source, load and bleed
-        fixed = np.zeros((8, 8))
+        size = self.nodes
+        fixed = np.zeros((size, size))
         fixed[RF, RF] += 1 / self.source_ohm
         fixed[OUT, OUT] += 1 / self.load_ohm
         if self.bleed_ohm is not None:
@@ -257,6 +278,11 @@ class SignalPath:
         for node in PATH_NODES.values():
             fixed[node, node] += LEAK_SIEMENS
 
+        # bank switches, a resistor across the pair in series with the live units
+        if self.switched_bank:
+            for pair, node in BANK_NODES.items():
+                stamp(fixed, PAIRS[pair], node, self.bank_code / self.bank_switch_ohm, 1)
+
         # sign cells
         sign_ohm = self.sign_odd_ohm if code % 2 else self.sign_even_ohm
         for (pair, path), weight in weights(code).items():
@@ -264,7 +290,7 @@ class SignalPath:
                 stamp(fixed, PAIRS[pair], PATH_NODES[(pair, path)], 1 / (2 * sign_ohm), weight)
 
         # mixers, LO0 to LO270
-        phases = np.zeros((8, 8, 8))
+        phases = np.zeros((8, size, size))
         for index, (kind, n, _, _, _) in enumerate(self.phases()):
             polarity = 1 if n < 2 else -1
             if kind == "down":

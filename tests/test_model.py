@@ -162,3 +162,42 @@ def test_live_segment_capacitance_on_live_paths_only():
     assert even[[I_COS, Q_SIN]] == pytest.approx([70e-15, 70e-15])
     assert even[[Q_COS, I_SIN]] == pytest.approx([50e-15, 50e-15])
     assert path.capacitances(1)[[I_COS, Q_COS, I_SIN, Q_SIN]] == pytest.approx([80e-15] * 4)
+
+
+# Bank switches
+
+def switched_bank_hand_delay(path, offset):
+    """Group delay of the looking-in resistance across C_fixed and a series R-C branch, by hand."""
+    resistance = looking_in_resistance(path, 0)
+    fixed = path.fixed_units * path.unit_farad
+    switched = path.bank_code * path.unit_farad
+    series = path.bank_switch_ohm / path.bank_code
+
+    def phase(omega):
+        admittance = 1 / resistance + 1j * omega * fixed + 1j * omega * switched / (1 + 1j * omega * series * switched)
+        return numpy.angle(1 / admittance)
+
+    omega, step = 2 * numpy.pi * offset, 2 * numpy.pi * 1e3
+    return -(phase(omega + step) - phase(omega - step)) / (2 * step)
+
+
+def test_bank_switch_against_a_series_branch_by_hand():
+    # A 400 ohm branch behind 10 pF has its corner near 40 MHz, so 15 MHz off the carrier it
+    # takes a third off the delay. The pole sits far below the carrier, as in the R times C test.
+    slow = IDEAL.replace(unit_farad=2e-12, fixed_units=5, bank_code=5, bank_switch_ohm=2000.0)
+    model = slow.group_delay(0, [15e6])[0]
+    assert model == pytest.approx(switched_bank_hand_delay(slow, 15e6), rel=0.015)
+    assert model < 0.8 * slow.replace(bank_switch_ohm=0.0).group_delay(0, [15e6])[0]
+
+
+@pytest.mark.parametrize("ohm, code, like", [(1e-3, 5, 5), (1e9, 5, 0), (100.0, 0, 0)])
+def test_bank_switch_limits(ohm, code, like):
+    # A closed switch is the lumped bank, an open one leaves the fixed units, and code 0 has no branch
+    switched = IDEAL.replace(bank_code=code, bank_switch_ohm=ohm)
+    lumped = IDEAL.replace(bank_code=like)
+    assert switched.group_delay(0, [5e6])[0] == pytest.approx(lumped.group_delay(0, [5e6])[0], rel=1e-4)
+
+
+def test_bank_switch_refuses_negative_resistance():
+    with pytest.raises(ModelError, match="bank_switch_ohm"):
+        IDEAL.replace(bank_switch_ohm=-1.0)

@@ -1,0 +1,297 @@
+"""The bank's unit and fixed group, chosen for room at every corner and crossing with the measured clock.
+
+Run from the project's root as `python3 studies/signal_path/bank_room.py`. It prints the cases, the
+candidates' worst margin to the specification's +-10% and, for the chosen candidate and the point
+that the clock path left, the calibrated code, delay and codes left at each end of every case.
+"""
+
+import argparse
+import dataclasses
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from dryphase import measure  # noqa: E402
+from evaluate import CORNERS, Corner, node_farads, signal_path  # noqa: E402
+from design_point import CHOSEN  # noqa: E402
+
+TARGET = 2.5e-9
+LIMIT = 0.10
+PERIOD = 1 / measure.CARRIER
+CODES = 8
+
+# The model's edges are linear ramps from 0 to 100%, so a 20 to 80% time is 0.6 of one
+RAMP_SHARE = 0.6
+
+# The clock path's own tolerance on the up-conversion window, 122.4 +- 4 ps
+WINDOW = 122.4e-12
+WINDOW_TOLERANCE = 4e-12
+
+# Crossings of the architecture. Switch figures are switch_quad's extracted on-resistance times
+# 54 um from `signoff sim signoff/crossings.toml switch --samples 0`, units from the bank bench of
+# the same file, thresholds from the sweep of gate_threshold.py at each corner, and rppd follows
+# the kit's sheet resistance. The switches' node capacitances per um are taken at tt.
+TT = CORNERS["tt"]
+CROSSINGS = {
+    "slow_cold": Corner("slow_cold", 14.282 * 54, 0.99296e-12, 0.509, 286 / 260, TT.off_farad, TT.on_farad),
+    "ff_hot_low": Corner("ff_hot_low", 16.068 * 54, 0.81402e-12, 0.317, 234 / 260, TT.off_farad, TT.on_farad),
+    "sf": Corner("sf", 14.132 * 54, 0.90352e-12, 0.431, 1.0, TT.off_farad, TT.on_farad),
+    "fs": Corner("fs", 13.896 * 54, 0.90352e-12, 0.373, 1.0, TT.off_farad, TT.on_farad),
+    "tt_slow_passives": Corner("tt_slow_passives", TT.switch, 0.9934e-12, TT.threshold, 286 / 260, TT.off_farad,
+                               TT.on_farad),
+    "tt_fast_passives": Corner("tt_fast_passives", TT.switch, 0.8137e-12, TT.threshold, 234 / 260, TT.off_farad,
+                               TT.on_farad),
+}
+ALL_CORNERS = {**CORNERS, **CROSSINGS}
+
+# Clock at the switch gates with 0.3 V of clock, the phase and delay benches' amplitude: up window,
+# up edge, down window and down edge in ps, each the mean over the four phases and both edges, read
+# from the phases.txt of `signoff sim signoff/clock_path.toml clock --samples 0 --at clock_vpk=0.3`
+# and of `signoff/clock_path_crossings.toml` the same way. At fs no down-conversion pulse reaches
+# 80% of the supply, so the bench prints no phase figure there and we take tt's down-conversion phases.
+MEASURED = {
+    "tt": (136.35, 28.33, 67.45, 25.36),
+    "slow_hot": (117.71, 37.77, 74.24, 44.58),
+    "fast_cold": (127.14, 21.67, 83.53, 18.24),
+    "slow_cold": (116.31, 33.04, 86.93, 31.44),
+    "ff_hot_low": (125.21, 27.85, 82.59, 23.54),
+    "sf": (136.21, 27.38, 72.82, 23.57),
+    "fs": (140.23, 29.63, 67.45, 25.36),
+    "tt_slow_passives": (138.00, 28.36, 64.08, 26.23),
+    "tt_fast_passives": (134.78, 28.31, 70.38, 24.80),
+}
+
+# Extraction's increment on each side of a node, in F. Wiring is switch_quad's extracted 0.25 fF
+# per um of switch on each terminal net, from `signoff extract signoff/primitives.toml switch_quad`.
+# Each rppd unit end adds about 1 fF (the kit's model, 90 aF/um2 and 25 aF/um for a 6 um head). The
+# bank adds its switches' sources and wiring on one side and its bottom plate on the other, and
+# each node gets 20 fF of routing between cells.
+WIRING_PER_UM = 0.25e-15
+ROUTING = 20e-15
+RPPD_END = 1e-15
+BANK_SIDES = 38e-15
+
+
+@dataclasses.dataclass(frozen=True)
+class Bank:
+    """C_unit at tt in F, and the fixed units on even and on odd codes."""
+
+    unit: float
+    fixed_even: int
+    fixed_odd: int
+
+    @property
+    def label(self):
+        fixed = (f"{self.fixed_even}" if self.fixed_even == self.fixed_odd
+                 else f"{self.fixed_even} even / {self.fixed_odd} odd")
+        return f"C_unit {self.unit * 1e12:.4f} pF, N_fixed {fixed}"
+
+    def fixed(self, parity):
+        return self.fixed_odd if parity else self.fixed_even
+
+
+# The point that the clock path left (design note "Delay element", section "Design point for the
+# clock"), with the odd segment's 226.7 ohm made 4.5 units of the even segment's 50 ohm (design review D8)
+POINT = CHOSEN.replace(up_width=27.0, odd_poly_ohm=225.0)
+LEFT = Bank(0.3183e-12, 17, 17)
+
+
+# At slow_hot the down-conversion pulse is close to a triangle, whose 0 to 100% edge comes out a
+# little longer than its window, which the model's trapezoid cannot take. We cut it to this share.
+TRIANGLE = 0.98
+
+
+def clock_design(corner, up_window=None):
+    up, up_edge, down, down_edge = (value * 1e-12 for value in MEASURED[corner])
+    up = up if up_window is None else up_window
+    down_edge = min(down_edge / RAMP_SHARE, TRIANGLE * down)
+    return POINT.replace(up_duty=up / PERIOD, up_edge=up_edge / RAMP_SHARE, down_gap=PERIOD / 4 - down,
+                         down_edge=down_edge, corner_edges=())
+
+
+def increments(design):
+    """Extra capacitance on one side of the RF, baseband, path and output nodes after extraction."""
+    sign = 2 * (design.even_width + design.odd_width)
+    wiring = {
+        "rf": 4 * design.down_width,
+        "baseband": 2 * design.down_width + 2 * sign,
+        "path": sign + 2 * design.up_width,
+        "output": 8 * design.up_width,
+    }
+    # one unit end per even switch and the two parallel ends per odd switch, on each side of the resistors
+    rppd = 2 * 3 * RPPD_END
+    result = {node: width * WIRING_PER_UM + ROUTING for node, width in wiring.items()}
+    result["baseband"] += rppd + BANK_SIDES
+    result["path"] += rppd
+    return result
+
+
+def model(corner, design, extracted, baseband_farad):
+    """The switch-level model at a corner with C_d given whole, lumped across each pair."""
+    path = signal_path(design, ALL_CORNERS[corner], bank_code=0)
+    if extracted:
+        extra = increments(design)
+        path = path.replace(rf_node_farad=path.rf_node_farad + 2 * extra["rf"],
+                            baseband_node_farad=path.baseband_node_farad + 2 * extra["baseband"],
+                            path_node_farad=path.path_node_farad + 2 * extra["path"],
+                            output_node_farad=path.output_node_farad + 2 * extra["output"])
+    return path.replace(unit_farad=baseband_farad, fixed_units=1, bank_code=0)
+
+
+@dataclasses.dataclass(frozen=True)
+class Case:
+    corner: str
+    window: str
+    extracted: bool
+
+    @property
+    def label(self):
+        return f"{self.corner}, {self.window}" + ("" if self.extracted else ", schematic")
+
+    def design(self):
+        up = {"measured": None, "short": WINDOW - WINDOW_TOLERANCE, "long": WINDOW + WINDOW_TOLERANCE}[self.window]
+        return clock_design(self.corner, up)
+
+
+def cases():
+    return [Case(corner, window, True) for corner in ALL_CORNERS for window in ("measured", "short", "long")]
+
+
+def delay_curves(case_list, grid):
+    """Envelope delay of codes 0 and 1 against C_d for every case, [case][parity] -> delays on the grid."""
+    curves = {}
+    for case in case_list:
+        design = case.design()
+        curves[case] = {}
+        for parity in (0, 1):
+            delays = []
+            for farad in grid:
+                path = model(case.corner, design, case.extracted, farad)
+                tones = dict(zip(measure.TONES, path.wanted(parity, measure.TONES)))
+                delays.append(measure.envelope_delay(tones)[0])
+            curves[case][parity] = np.array(delays)
+    return curves
+
+
+def delay_at(curve, grid, farad):
+    """Delay at any C_d, interpolated in log-log between grid points."""
+    return np.exp(np.interp(np.log(farad), np.log(grid), np.log(curve)))
+
+
+def calibrate(bank, case, parity, curve, grid):
+    """(code, delay) nearest the target, and every code's delay, for one case and parity."""
+    scale = ALL_CORNERS[case.corner].unit_farad / TT.unit_farad
+    farads = (bank.fixed(parity) + np.arange(CODES)) * bank.unit * scale
+    delays = delay_at(curve, grid, farads)
+    code = int(np.argmin(abs(delays - TARGET)))
+    return code, float(delays[code]), delays
+
+
+def margin(bank, curves, grid):
+    """Worst margin to +-10% over cases and parities, and where it falls."""
+    worst = None
+    for case, pair in curves.items():
+        for parity in (0, 1):
+            code, delay, _ = calibrate(bank, case, parity, pair[parity], grid)
+            left = LIMIT - abs(delay / TARGET - 1)
+            if worst is None or left < worst[0]:
+                worst = (left, case, parity, code, delay)
+    return worst
+
+
+UNITS = np.arange(0.200, 0.600, 0.0025) * 1e-12
+FIXED = range(6, 31)
+
+
+def worst_errors(curves, grid):
+    """Worst distance from the target over the cases, [parity][fixed units] -> array over UNITS."""
+    worst = {parity: {fixed: np.zeros(len(UNITS)) for fixed in FIXED} for parity in (0, 1)}
+    for case, pair in curves.items():
+        scale = ALL_CORNERS[case.corner].unit_farad / TT.unit_farad
+        for parity in (0, 1):
+            for fixed in FIXED:
+                farads = (fixed + np.arange(CODES))[None, :] * UNITS[:, None] * scale
+                delays = delay_at(pair[parity], grid, farads)
+                error = np.min(abs(delays / TARGET - 1), axis=1)
+                worst[parity][fixed] = np.maximum(worst[parity][fixed], error)
+    return worst
+
+
+def search(curves, grid, parity_group):
+    """Banks over the grid of units and fixed groups with their worst margin, best first.
+
+    With a parity group the two parities' fixed units are chosen apart, and since each parity's
+    error depends on its own fixed units only, each is the best for its parity at that unit.
+    """
+    worst = worst_errors(curves, grid)
+    results = []
+    for index, unit in enumerate(UNITS):
+        if parity_group:
+            even = min(FIXED, key=lambda fixed: worst[0][fixed][index])
+            odd = min(FIXED, key=lambda fixed: worst[1][fixed][index])
+            pairs = [(even, odd)]
+        else:
+            pairs = [(fixed, fixed) for fixed in FIXED]
+        for even, odd in pairs:
+            bank = Bank(float(unit), even, odd)
+            results.append((margin(bank, curves, grid), bank))
+    results.sort(key=lambda item: -item[0][0])
+    return results
+
+
+def best_per_fixed(results):
+    """The best unit for each fixed group, best first."""
+    seen = {}
+    for result, bank in results:
+        key = (bank.fixed_even, bank.fixed_odd)
+        if key not in seen:
+            seen[key] = (result, bank)
+    return sorted(seen.values(), key=lambda item: -item[0][0])
+
+
+def table(bank, curves, grid):
+    print(f"{bank.label}")
+    print(f"{'case':34} {'code 0: bank, delay, off, left':>34} {'code 1: bank, delay, off, left':>34}")
+    for case, pair in curves.items():
+        cells = []
+        for parity in (0, 1):
+            code, delay, _ = calibrate(bank, case, parity, pair[parity], grid)
+            cells.append(f"{code}, {delay * 1e9:.3f} ns, {100 * (delay / TARGET - 1):+5.1f}%, {code} / {CODES - 1 - code}")
+        print(f"{case.label:34} {cells[0]:>34} {cells[1]:>34}")
+    left, case, parity, code, delay = margin(bank, curves, grid)
+    print(f"worst margin {100 * left:.2f} points, code {parity} at {case.label}, bank code {code}, {delay * 1e9:.3f} ns")
+    print()
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--points", type=int, default=15, help="C_d grid points from 3 to 12 pF")
+    arguments = parser.parse_args()
+    grid = np.geomspace(3e-12, 12e-12, arguments.points)
+
+    extra = increments(POINT)
+    print("extraction's increment on each side: " + ", ".join(f"{node} {farad * 1e15:.0f} fF" for node, farad in extra.items()))
+    print()
+    case_list = cases()
+    curves = delay_curves(case_list, grid)
+
+    # the point that the clock path left
+    table(LEFT, curves, grid)
+
+    # candidates
+    for parity_group in (False, True):
+        results = search(curves, grid, parity_group)
+        print("candidates, fixed group switched by parity" if parity_group else "candidates, one fixed group")
+        print(f"{'bank':44} {'worst margin':>12}  where")
+        for (left, case, parity, code, delay), bank in best_per_fixed(results)[:8]:
+            print(f"{bank.label:44} {100 * left:10.2f} pt  code {parity} at {case.label}, bank {code}")
+        print()
+        table(results[0][1], curves, grid)
+
+
+if __name__ == "__main__":
+    main()
