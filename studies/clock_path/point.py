@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "signal_path"))
 from dryphase import measure  # noqa: E402
 from dryphase.model import ModelError  # noqa: E402
 from evaluate import NOMINAL_UNIT, balance, figures, signal_path  # noqa: E402
-from design_point import CHOSEN  # noqa: E402
+from design_point import FIRST_POINT  # noqa: E402
 
 PERIOD = 1 / 2.45e9
 
@@ -47,13 +47,13 @@ CHOSEN_WINDOW = 0.30
 def candidate(width, edges, duty):
     rows = tuple((corner, edge * 1e-12 / RAMP_SHARE, CANDIDATE_DOWN_EDGE / RAMP_SHARE)
                  for corner, edge in zip(("tt", "slow_hot", "fast_cold"), edges))
-    return CHOSEN.replace(up_width=width, up_duty=duty, up_edge=rows[0][1], down_gap=CANDIDATE_GAP,
+    return FIRST_POINT.replace(up_width=width, up_duty=duty, up_edge=rows[0][1], down_gap=CANDIDATE_GAP,
                           down_edge=CANDIDATE_DOWN_EDGE / RAMP_SHARE, corner_edges=rows)
 
 
 def design(corner):
     up_window, up_edge, down_window, down_edge = (value * 1e-12 for value in MEASURED[corner])
-    return CHOSEN.replace(up_width=UP_WIDTH, up_duty=up_window / PERIOD, up_edge=up_edge / RAMP_SHARE,
+    return FIRST_POINT.replace(up_width=UP_WIDTH, up_duty=up_window / PERIOD, up_edge=up_edge / RAMP_SHARE,
                           down_gap=PERIOD / 4 - down_window, down_edge=down_edge / RAMP_SHARE)
 
 

@@ -16,16 +16,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from dryphase import measure  # noqa: E402
-from evaluate import CORNERS, Corner, node_farads, signal_path  # noqa: E402
-from design_point import CHOSEN  # noqa: E402
+from evaluate import CORNERS, Corner, increments, measured_clock, signal_path  # noqa: E402
+from design_point import FIRST_POINT  # noqa: E402
 
 TARGET = 2.5e-9
 LIMIT = 0.10
-PERIOD = 1 / measure.CARRIER
 CODES = 8
-
-# The model's edges are linear ramps from 0 to 100%, so a 20 to 80% time is 0.6 of one
-RAMP_SHARE = 0.6
 
 # The clock path's own tolerance on the up-conversion window, 122.4 +- 4 ps
 WINDOW = 122.4e-12
@@ -48,34 +44,6 @@ CROSSINGS = {
 }
 ALL_CORNERS = {**CORNERS, **CROSSINGS}
 
-# Clock at the switch gates with 0.3 V of clock, the phase and delay benches' amplitude: up window,
-# up edge, down window and down edge in ps, each the mean over the four phases and both edges, read
-# from the phases.txt of `signoff sim signoff/clock_path.toml clock --samples 0 --at clock_vpk=0.3`
-# and of `signoff/clock_path_crossings.toml` the same way. At fs no down-conversion pulse reaches
-# 80% of the supply, so the bench prints no phase figure there and we take tt's down-conversion phases.
-MEASURED = {
-    "tt": (136.35, 28.33, 67.45, 25.36),
-    "slow_hot": (117.71, 37.77, 74.24, 44.58),
-    "fast_cold": (127.14, 21.67, 83.53, 18.24),
-    "slow_cold": (116.31, 33.04, 86.93, 31.44),
-    "ff_hot_low": (125.21, 27.85, 82.59, 23.54),
-    "sf": (136.21, 27.38, 72.82, 23.57),
-    "fs": (140.23, 29.63, 67.45, 25.36),
-    "tt_slow_passives": (138.00, 28.36, 64.08, 26.23),
-    "tt_fast_passives": (134.78, 28.31, 70.38, 24.80),
-}
-
-# Extraction's increment on each side of a node, in F. Wiring is switch_quad's extracted 0.25 fF
-# per um of switch on each terminal net, from `signoff extract signoff/primitives.toml switch_quad`.
-# Each rppd unit end adds about 1 fF (the kit's model, 90 aF/um2 and 25 aF/um for a 6 um head). The
-# bank adds its switches' sources and wiring on one side and its bottom plate on the other, and
-# each node gets 20 fF of routing between cells.
-WIRING_PER_UM = 0.25e-15
-ROUTING = 20e-15
-RPPD_END = 1e-15
-BANK_SIDES = 38e-15
-
-
 @dataclasses.dataclass(frozen=True)
 class Bank:
     """C_unit at tt in F, and the fixed units on even and on odd codes."""
@@ -96,38 +64,13 @@ class Bank:
 
 # The point that the clock path left (design note "Delay element", section "Design point for the
 # clock"), with the odd segment's 226.7 ohm made 4.5 units of the even segment's 50 ohm (design review D8)
-POINT = CHOSEN.replace(up_width=27.0, odd_poly_ohm=225.0)
+POINT = FIRST_POINT.replace(up_width=27.0, odd_poly_ohm=225.0)
 LEFT = Bank(0.3183e-12, 17, 17)
 
 
-# At slow_hot the down-conversion pulse is close to a triangle, whose 0 to 100% edge comes out a
-# little longer than its window, which the model's trapezoid cannot take. We cut it to this share.
-TRIANGLE = 0.98
-
-
 def clock_design(corner, up_window=None):
-    up, up_edge, down, down_edge = (value * 1e-12 for value in MEASURED[corner])
-    up = up if up_window is None else up_window
-    down_edge = min(down_edge / RAMP_SHARE, TRIANGLE * down)
-    return POINT.replace(up_duty=up / PERIOD, up_edge=up_edge / RAMP_SHARE, down_gap=PERIOD / 4 - down,
-                         down_edge=down_edge, corner_edges=())
-
-
-def increments(design):
-    """Extra capacitance on one side of the RF, baseband, path and output nodes after extraction."""
-    sign = 2 * (design.even_width + design.odd_width)
-    wiring = {
-        "rf": 4 * design.down_width,
-        "baseband": 2 * design.down_width + 2 * sign,
-        "path": sign + 2 * design.up_width,
-        "output": 8 * design.up_width,
-    }
-    # one unit end per even switch and the two parallel ends per odd switch, on each side of the resistors
-    rppd = 2 * 3 * RPPD_END
-    result = {node: width * WIRING_PER_UM + ROUTING for node, width in wiring.items()}
-    result["baseband"] += rppd + BANK_SIDES
-    result["path"] += rppd
-    return result
+    up_duty, up_edge, down_gap, down_edge = measured_clock(corner, up_window)
+    return POINT.replace(up_duty=up_duty, up_edge=up_edge, down_gap=down_gap, down_edge=down_edge, corner_edges=())
 
 
 def model(corner, design, extracted, baseband_farad):

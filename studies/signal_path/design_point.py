@@ -6,8 +6,9 @@ import time
 from evaluate import CMIM_AREA, CMIM_EDGE, CORNERS, Design, figures, gate_current, margins, node_farads, signal_path
 from dryphase.model import SignalPath, equation5_group_delay, looking_in_resistance
 
-# Found by levers.py's balance(): rppd of the odd segment and C_unit are the values it returned
-CHOSEN = Design(
+# The first point, found by levers.py's balance(): rppd of the odd segment and C_unit are the values it
+# returned. The clock path and the bank's room study moved it to CHOSEN below.
+FIRST_POINT = Design(
     up_width=54.0,
     down_width=14.0,
     even_width=32.4,

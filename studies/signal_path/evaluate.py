@@ -53,6 +53,68 @@ CORNERS = {
 NOMINAL_UNIT = CORNERS["tt"].unit_farad
 
 
+# The model's edges are linear ramps from 0 to 100%, so a 20 to 80% time is 0.6 of one
+RAMP_SHARE = 0.6
+
+# Clock at the switch gates with 0.3 V of clock, the phase and delay benches' amplitude: up window,
+# up edge, down window and down edge in ps, each the mean over the four phases and both edges, read
+# from the phases.txt of `signoff sim signoff/clock_path.toml clock --samples 0 --at clock_vpk=0.3`
+# and of `signoff/clock_path_crossings.toml` the same way. At fs no down-conversion pulse reaches
+# 80% of the supply, so the bench prints no phase figure there and we take tt's down-conversion phases.
+MEASURED_CLOCK = {
+    "tt": (136.35, 28.33, 67.45, 25.36),
+    "slow_hot": (117.71, 37.77, 74.24, 44.58),
+    "fast_cold": (127.14, 21.67, 83.53, 18.24),
+    "slow_cold": (116.31, 33.04, 86.93, 31.44),
+    "ff_hot_low": (125.21, 27.85, 82.59, 23.54),
+    "sf": (136.21, 27.38, 72.82, 23.57),
+    "fs": (140.23, 29.63, 67.45, 25.36),
+    "tt_slow_passives": (138.00, 28.36, 64.08, 26.23),
+    "tt_fast_passives": (134.78, 28.31, 70.38, 24.80),
+}
+
+# At slow_hot the down-conversion pulse is close to a triangle, whose 0 to 100% edge comes out a
+# little longer than its window, which the model's trapezoid cannot take. We cut it to this share.
+TRIANGLE = 0.98
+
+
+def measured_clock(corner, up_window=None):
+    """(up_duty, up edge, down gap, down edge) of the model from the clock bench at a corner, up_window in s if given."""
+    up, up_edge, down, down_edge = (value * 1e-12 for value in MEASURED_CLOCK[corner])
+    up = up if up_window is None else up_window
+    period = 1 / measure.CARRIER
+    return up / period, up_edge / RAMP_SHARE, period / 4 - down, min(down_edge / RAMP_SHARE, TRIANGLE * down)
+
+
+# Extraction's increment on each side of a node, in F. Wiring is switch_quad's extracted 0.25 fF
+# per um of switch on each terminal net, from `signoff extract signoff/primitives.toml switch_quad`.
+# Each rppd unit end adds about 1 fF (the kit's model, 90 aF/um2 and 25 aF/um for a 6 um head). The
+# bank adds about 34 fF of switch sources and wiring on one side and 42 fF of Metal5 bottom plate
+# over the substrate on the other, 38 fF a side on average. Each node gets 20 fF of routing between
+# cells.
+WIRING_PER_UM = 0.25e-15
+ROUTING = 20e-15
+RPPD_END = 1e-15
+BANK_SIDES = 38e-15
+
+
+def increments(design):
+    """Extra capacitance on one side of the RF, baseband, path and output nodes after extraction."""
+    sign = 2 * (design.even_width + design.odd_width)
+    wiring = {
+        "rf": 4 * design.down_width,
+        "baseband": 2 * design.down_width + 2 * sign,
+        "path": sign + 2 * design.up_width,
+        "output": 8 * design.up_width,
+    }
+    # one unit end per even switch and the two parallel ends per odd switch, on each side of the resistors
+    rppd = 2 * 3 * RPPD_END
+    result = {node: width * WIRING_PER_UM + ROUTING for node, width in wiring.items()}
+    result["baseband"] += rppd + BANK_SIDES
+    result["path"] += rppd
+    return result
+
+
 @dataclasses.dataclass(frozen=True)
 class Design:
     """Sizes and clock timing of the signal path.
@@ -62,6 +124,12 @@ class Design:
     the 24.45 um unit. Timings follow the model: phase windows between the gate's 50% points,
     edges 0 to 100%. corner_edges holds (corner, up edge, down edge) rows that take the place of
     the two edges at those corners, since drivers are slower at slow_hot than at fast_cold.
+
+    Three more kinds of row take the built cells and clock at a corner. clocks holds (corner,
+    up_duty, up edge, down gap, down edge) in the model's terms. cells holds (corner, even path
+    ohm, odd path ohm, C_unit, bank switch ohm) from the cells' benches on their extracted layouts,
+    in place of the figures scaled from widths. node_extra holds (rf, baseband, path, output)
+    farads on each side of those nodes at every corner, for the wiring between cells.
     """
 
     up_width: float = 54.0
@@ -78,6 +146,9 @@ class Design:
     down_gap: float = 10e-12
     down_edge: float = 0.0
     corner_edges: tuple = ()
+    clocks: tuple = ()
+    cells: tuple = ()
+    node_extra: tuple = ()
 
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)
@@ -115,6 +186,26 @@ def signal_path(design, corner, cmim=None, bank_code=3):
     for name, up, down in design.corner_edges:
         if name == corner.name:
             up_edge, down_edge = up, down
+    path = _widths_path(design, corner, unit, nodes, up_edge, down_edge, bank_code)
+
+    # the measured clock and the built cells at this corner
+    for name, up_duty, up, gap, down in design.clocks:
+        if name == corner.name:
+            path = path.replace(up_duty=up_duty, up_edge=up, down_gap=gap, down_edge=down)
+    for name, even, odd, cell_unit, switch in design.cells:
+        if name == corner.name:
+            cell_unit = cell_unit if cmim is None else NOMINAL_UNIT * cmim * cell_unit / CORNERS["tt"].unit_farad
+            path = path.replace(sign_even_ohm=even, sign_odd_ohm=odd, unit_farad=cell_unit, bank_switch_ohm=switch)
+    if design.node_extra:
+        rf, baseband, path_node, output = design.node_extra
+        path = path.replace(rf_node_farad=path.rf_node_farad + 2 * rf,
+                            baseband_node_farad=path.baseband_node_farad + 2 * baseband,
+                            path_node_farad=path.path_node_farad + 2 * path_node,
+                            output_node_farad=path.output_node_farad + 2 * output)
+    return path
+
+
+def _widths_path(design, corner, unit, nodes, up_edge, down_edge, bank_code):
     return SignalPath(
         rf_node_farad=nodes["rf"],
         baseband_node_farad=nodes["baseband"],

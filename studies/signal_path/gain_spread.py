@@ -8,7 +8,7 @@ We take that attenuation as ideal, costing gain and nothing else, so the figure 
 best that these levers could reach, not a design.
 """
 
-from design_point import CHOSEN
+from design_point import FIRST_POINT
 from evaluate import CORNERS, GAIN_FLOOR, signal_path
 from dryphase import measure
 
@@ -25,7 +25,7 @@ def main():
           + f" {'attenuation dB':>14} {'spread dB':>9}")
     best = None
     for ohm in ODD_RPPD:
-        design = CHOSEN.replace(odd_poly_ohm=ohm)
+        design = FIRST_POINT.replace(odd_poly_ohm=ohm)
         table = {corner: gains(design, corner) for corner in CORNERS}
 
         # even codes may fall until code 0 reaches the floor at its worst corner
@@ -43,7 +43,7 @@ def main():
             best = (ohm, spread)
     print()
     print(f"least spread {best[1]:.2f} dB with {best[0]:.0f} ohm of odd rppd, against the stretch row's 1 dB")
-    print(f"as built, without the attenuation: {max(measure.gain_spread_db(gains(CHOSEN, corner)) for corner in CORNERS):.2f} dB")
+    print(f"as built, without the attenuation: {max(measure.gain_spread_db(gains(FIRST_POINT, corner)) for corner in CORNERS):.2f} dB")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import multiprocessing
 
 from evaluate import (CORNERS, TARGET_DELAY, Design, balance, envelope, figures, gate_current, margins,
                       signal_path)
-from design_point import CHOSEN
+from design_point import FIRST_POINT
 
 # plan's first cut, with the design point's clock timing at 25% phases
 PLAN = Design(even_width=108.0, up_edge=20e-12, down_gap=16e-12, down_edge=15e-12)
@@ -33,13 +33,13 @@ LEVERS = [
     ("down-conversion 28 um", STEP.replace(down_width=28.0)),
     ("down-conversion gap 12 ps", STEP.replace(down_gap=12e-12)),
     ("up-conversion 72 um", STEP.replace(up_width=72.0)),
-    ("chosen point", CHOSEN),
+    ("chosen point", FIRST_POINT),
 ]
 
 
 def judge(lever):
     name, design = lever
-    if design != CHOSEN:
+    if design != FIRST_POINT:
         design = balance(design)
     return name, design, {corner: figures(design, corner) for corner in CORNERS}
 
@@ -91,7 +91,7 @@ def main():
 
     # corner spread of the delay, with C_d held
     print()
-    for name, design in (("N_fixed 17 for a 6% step", STEP), ("chosen point", CHOSEN)):
+    for name, design in (("N_fixed 17 for a 6% step", STEP), ("chosen point", FIRST_POINT)):
         even, odd = corner_ratio(design)
         print(f"{name}: delay at slow_hot over fast_cold, cmim nominal and bank code 3, even {even:.3f}, odd {odd:.3f}")
 
