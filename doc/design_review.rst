@@ -4,7 +4,7 @@ Design review
 This document carries every case of the design review of the first architecture (R1 to R12)
 and of a second review of the revised plan (N1 to N6), each with its fix and the test or run
 that covers it, the cases found while the primitives were built (P1 to P5), and a review of the
-delay element's design point (D1 to D12), the clock path's cases (C1, C4, C5, D2 and K1 to K9),
+delay element's design point (D1 to D12), the clock path's cases (C1, C3 to C5, D2 and K1 to K9),
 and a review of the divider (V1 to V7).
 Only the primitives, the models and the clock path's schematic are built so far, so most cases of
 the reviews name the part that will carry their test, which has not run.
@@ -330,12 +330,17 @@ from the transistor-level check that followed.
        ±4 ps, 30 ps edges, threshold ±0.05 of the supply, rppd ±10%, or node capacitance ±30%
        each take a calibrated delay past ±4%, and some pairs of them past the envelope_delay
        row.
-     - None in this issue. The 3-bit code and the 6% step fix the span at 24/17, and the point
-       is centred in it. The clock path's tolerance (D2) and an extracted node capacitance are
-       the next levers, and a fourth bank bit is a question for the plan. Calibration should
-       report a code of 0 or 7 as the end of the range.
-     - ``python3 studies/signal_path/design_point.py`` prints the bank's ends at each corner.
-       The calibration and the envelope_delay row will carry it.
+     - The bank is chosen again for the largest margin to the specification's ±10% over tt,
+       slow_hot, fast_cold and the six crossings, each with the clock bench's measured windows
+       and edges and with the window at both ends of its ±4 ps tolerance, and with the
+       extraction's increment. 10 fixed units of 0.5175 pF keep 6.16 points, where the bank
+       that the clock path left missed by 5.8 points at fast_cold. The ends are still used,
+       slow_hot and slow_cold at code 0 and fast_cold at code 7, but at 3.2% long and 3.8% short.
+       The bank stays 3 bits.
+     - The table "Calibrated codes 0 and 1 with the measured windows" in the design note "Delay
+       element", section "Baseband cells", printed by ``python3
+       studies/signal_path/bank_room.py``. The calibration and the envelope_delay row will carry
+       it on the block.
    * - D2
      - high
      - The up-conversion window has no tolerance and no bench observes it. The worst third
@@ -456,6 +461,17 @@ divider, unless it says that ideal sines stood in for it.
      - ``python3 studies/clock_path/drivers.py`` and ``point.py``. The phase generator draws
        13.16 mA at tt against 9.0 mA, and the whole clock path 14.76 mA against the block's 12 mA,
        so neither current row is met (listed under clock_path in signoff/pending).
+   * - C3
+     - high
+     - slow_hot calibrates to code 0, the bank's end. A window 3 ps short, still inside the
+       clock's own tolerance, puts it about 3% longer with no code left, and the bank was to be
+       chosen without the clock's measured windows.
+     - The bank was chosen after the clock path, from the windows and edges that its bench
+       measured at each corner and crossing with 0.3 V of clock, and again with the window at
+       118.4 and 126.4 ps. With 10 units of 0.5175 pF slow_hot's code 0 sits 3.2% long with the
+       measured 117.7 ps windows and 2.7% long at 118.4 ps.
+     - ``python3 studies/signal_path/bank_room.py``, the design note "Delay element", section
+       "Baseband cells".
    * - C4
      - medium
      - The plan had the clock switch the divider's tails, taken from nmos_mirror, whose 12 µm by

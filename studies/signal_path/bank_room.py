@@ -2,7 +2,8 @@
 
 Run from the project's root as `python3 studies/signal_path/bank_room.py`. It prints the cases, the
 candidates' worst margin to the specification's +-10% and, for the chosen candidate and the point
-that the clock path left, the calibrated code, delay and codes left at each end of every case.
+that the clock path left and the best candidates, the calibrated code, delay and codes left at each
+end of every case.
 """
 
 import argparse
@@ -233,7 +234,8 @@ def main():
         for (left, case, parity, code, delay), bank in best_per_fixed(results)[:8]:
             print(f"{bank.label:44} {100 * left:10.2f} pt  code {parity} at {case.label}, bank {code}")
         print()
-        table(results[0][1], curves, grid)
+        for _, bank in best_per_fixed(results)[:1 if parity_group else 3]:
+            table(bank, curves, grid)
 
 
 if __name__ == "__main__":
