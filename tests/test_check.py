@@ -1,14 +1,19 @@
 import klayout.db as db
 import pytest
 
-from dryphase.__main__ import main
-from dryphase.check import DUMMY_REACH, HBT_REACH, MIM_REACH, ROW_GAP, check_file
+from dryphase import magic
+from dryphase.__main__ import build, main
+from dryphase.check import DUMMY_REACH, HBT_REACH, MIM_REACH, RESISTOR_REACH, ROW_GAP, check_file
 from dryphase.draw import Canvas
 from dryphase.primitives import guard_ring
 
 LENGTH = 0.15
 PITCH = 0.5
 NPN_PITCH = 7.0
+
+# Activ to Activ between devices, room for two dummies and the poly space between them
+DEVICE_SPACE = 0.9
+RPPD = {"w": 6, "l": 0.9, "bar": 0, "guard": 0}
 
 
 @pytest.fixture(scope="module")
@@ -37,20 +42,49 @@ def cut(canvas, cell, layer, left, bottom, right, top):
     cell.shapes(index).insert(region)
 
 
+@pytest.fixture(scope="module")
+def rppd_gds(kit, tmp_path_factory):
+    return magic.generate(kit, "rppd", RPPD, tmp_path_factory.mktemp("rppd"))
+
+
 def mos_row(canvas, cell, x=0.0, count=2, ends=("low", "high"), gap=0.5, turned=False,
-            dummy_length=LENGTH, dummy_bottom=-0.2):
+            dummy_length=LENGTH, dummy_bottom=-0.2, length=LENGTH):
     """Gates across one Activ from y 0 to 1, dummies gap um past the end gates. Returns the row's box."""
-    gates = [x + 0.3 + index * PITCH for index in range(count)]
-    box(canvas, cell, "Activ", x, 0.0, gates[-1] + LENGTH + 0.3, 1.0, turned)
+    step = length + PITCH - LENGTH
+    gates = [x + 0.3 + index * step for index in range(count)]
+    box(canvas, cell, "Activ", x, 0.0, gates[-1] + length + 0.3, 1.0, turned)
     for left in gates:
-        box(canvas, cell, "GatPoly", left, -0.2, left + LENGTH, 1.2, turned)
+        box(canvas, cell, "GatPoly", left, -0.2, left + length, 1.2, turned)
     low = gates[0] - gap - dummy_length
-    high = gates[-1] + LENGTH + gap
+    high = gates[-1] + length + gap
     if "low" in ends:
         box(canvas, cell, "GatPoly", low, dummy_bottom, low + dummy_length, 1.2, turned)
     if "high" in ends:
         box(canvas, cell, "GatPoly", high, dummy_bottom, high + dummy_length, 1.2, turned)
     return (-0.2, low, 1.2, high + dummy_length) if turned else (low, -0.2, high + dummy_length, 1.2)
+
+
+def device_row(canvas, cell, count, missing=(), turned=False):
+    """Devices of two gates each, DEVICE_SPACE apart, with a dummy on both sides but the (device, end) pairs in missing.
+
+    Returns the row's box.
+    """
+    boxes = []
+    for index in range(count):
+        ends = tuple(end for end in ("low", "high") if (index, end) not in missing)
+        x = index * (0.6 + PITCH + LENGTH + DEVICE_SPACE)
+        boxes.append(mos_row(canvas, cell, x=x, ends=ends, turned=turned))
+    return boxes[0][:2] + boxes[-1][2:]
+
+
+def rppd(canvas, cell, rppd_gds, trans=db.DTrans()):
+    """The generated rppd placed with trans. Returns the boxes of its two GatPoly heads."""
+    gds_path, log_path = rppd_gds
+    device = magic.read_device(canvas.layout, gds_path, "rppd", log_path)
+    cell.insert(db.DCellInstArray(device.cell_index(), trans))
+    heads = db.Region(device.begin_shapes_rec(canvas.layer("GatPoly"))).merged()
+    boxes = (polygon.bbox().to_dtype(canvas.layout.dbu).transformed(trans) for polygon in heads.each())
+    return sorted(boxes, key=lambda head: (head.left, head.bottom))
 
 
 def ring(canvas, cell, around, kind="p"):
@@ -201,6 +235,151 @@ def test_dummy_limits(kit, tmp_path, gap, dummy_length, dummy_bottom, reported):
     assert messages(check(canvas, cell, tmp_path)) == (expected if reported else [])
 
 
+# Dummies between devices
+
+# The neighbour's dummy lies 0.85 um past the end gate, within reach, and must not stand in
+@pytest.mark.parametrize("count, missing, turned, expected", [
+    (3, (), False, []),
+    (2, (0, "high"), False, ["device 1 of 2 at (0.625, 0.500) um has no dummy gate on its right"]),
+    (2, (1, "low"), False, ["device 2 of 2 at (2.775, 0.500) um has no dummy gate on its left"]),
+    (3, (1, "low"), False, ["device 2 of 3 at (2.775, 0.500) um has no dummy gate on its left"]),
+    (3, (1, "high"), False, ["device 2 of 3 at (2.775, 0.500) um has no dummy gate on its right"]),
+    (2, (0, "high"), True, ["device 1 of 2 at (0.500, 0.625) um has no dummy gate on its top"]),
+])
+def test_missing_dummy_between_devices_is_reported(kit, tmp_path, count, missing, turned, expected):
+    canvas, cell = new(kit)
+    ring(canvas, cell, device_row(canvas, cell, count, missing=[missing] if missing else (), turned=turned))
+    assert messages(check(canvas, cell, tmp_path)) == [f"MOS row 1: {message}" for message in expected]
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+@pytest.mark.parametrize("past, reported", [(0.0, False), (0.001, True)])
+def test_dummy_between_devices_limit(kit, tmp_path, mirrored, past, reported):
+    canvas, cell = new(kit)
+
+    def draw(layer, left, bottom, right, top):
+        if mirrored:
+            left, right = -right, -left
+        box(canvas, cell, layer, left, bottom, right, top)
+
+    # The far device's own dummy sits 1.2 um past the near device's end gate, out of reach, so the
+    # near device has only the dummy DUMMY_REACH + past beyond it.
+    for left in (0.0, 2.5):
+        draw("Activ", left, 0.0, left + 1.25, 1.0)
+        for gate in (left + 0.3, left + 0.8):
+            draw("GatPoly", gate, -0.2, gate + LENGTH, 1.2)
+    dummy = 0.95 + DUMMY_REACH + past
+    for left in (-0.35, dummy, 2.15, 3.95):
+        draw("GatPoly", left, -0.2, left + LENGTH, 1.2)
+    ring(canvas, cell, (-4.5, -0.2, 4.5, 1.2))
+
+    device, side = ("2 of 2 at (-0.625", "left") if mirrored else ("1 of 2 at (0.625", "right")
+    expected = [f"MOS row 1: device {device}, 0.500) um has no dummy gate on its {side}"]
+    assert messages(check(canvas, cell, tmp_path)) == (expected if reported else [])
+
+
+@pytest.fixture(scope="module", params=["switch_quad", "sign_cell"])
+def built_cell(request, kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp(request.param)
+    return build(request.param, folder / "gds", folder / "magic", kit.name, [])
+
+
+def interior_dummies(kit, layout, cell):
+    """Dummy gates of the top cell between two devices of a row, each with the Activ boxes of that row."""
+    activ = db.Region(cell.begin_shapes_rec(layout.find_layer(*kit.layer("Activ")))).merged()
+    devices = sorted((polygon.bbox() for polygon in activ.each() if polygon.holes() == 0), key=lambda device: device.left)
+    found = []
+    for shape in cell.shapes(layout.find_layer(*kit.layer("GatPoly"))).each():
+        dummy = shape.bbox()
+        row = [device for device in devices if device.bottom < dummy.top and device.top > dummy.bottom]
+        if any(device.right <= dummy.left for device in row) and any(device.left >= dummy.right for device in row):
+            found.append((shape, row))
+    return found
+
+
+@pytest.mark.parametrize("nearer", ["left", "right"])
+def test_missing_dummy_between_devices_of_a_cell_is_reported(kit, tmp_path, built_cell, nearer):
+    assert check_file(built_cell, kit) == []
+
+    # the first interior dummy that sits nearer the device on that side
+    layout = db.Layout()
+    layout.read(str(built_cell))
+    cell = layout.top_cell()
+    for shape, row in interior_dummies(kit, layout, cell):
+        dummy = shape.bbox()
+        left = [device for device in row if device.right <= dummy.left][-1]
+        right = [device for device in row if device.left >= dummy.right][0]
+        if (dummy.left - left.right < right.left - dummy.right) == (nearer == "left"):
+            break
+    else:
+        pytest.fail(f"{cell.name} has no dummy between two devices nearer the {nearer} one")
+    shape.shapes().erase(shape)
+    path = tmp_path / built_cell.name
+    layout.write(str(path))
+
+    # a dummy nearer the left device is that device's right dummy
+    owner, side = (left, "right") if nearer == "left" else (right, "left")
+    centre = f"({owner.center().x * layout.dbu:.3f}, {owner.center().y * layout.dbu:.3f})"
+    expected = f"device {row.index(owner) + 1} of {len(row)} at {centre} um has no dummy gate on its {side}"
+    assert [finding.message for finding in check_file(path, kit)] == [expected]
+
+
+# Resistors
+
+def test_rppd_alone_is_reported(kit, tmp_path, rppd_gds):
+    canvas, cell = new(kit)
+    rppd(canvas, cell, rppd_gds)
+    assert messages(check(canvas, cell, tmp_path)) == ["resistor row 1: no closed guard ring"]
+
+
+def test_poly_under_res_is_a_resistor(kit, tmp_path):
+    canvas, cell = new(kit)
+    box(canvas, cell, "GatPoly", 0.0, 0.0, 0.5, 4.0)
+    box(canvas, cell, "RES", 0.0, 0.5, 0.5, 3.5)
+    assert messages(check(canvas, cell, tmp_path)) == ["resistor row 1: no closed guard ring"]
+
+
+@pytest.mark.parametrize("well, kind, expected", [
+    (False, "p", []),
+    (False, "n", ["resistor row 1: resistor row on substrate needs a ptap ring, found an ntap ring"]),
+    (True, "n", []),
+    (True, "p", ["resistor row 1: resistor row in NWell needs an ntap ring, found a ptap ring"]),
+])
+def test_rppd_in_a_ring(kit, tmp_path, rppd_gds, well, kind, expected):
+    canvas, cell = new(kit)
+    rppd(canvas, cell, rppd_gds)
+    outline = cell.dbbox()
+    if well:
+        box(canvas, cell, "NWell", outline.left - 0.3, outline.bottom - 0.3, outline.right + 0.3, outline.top + 0.3)
+    ring(canvas, cell, (outline.left, outline.bottom, outline.right, outline.top), kind=kind)
+    assert messages(check(canvas, cell, tmp_path)) == expected
+
+
+def test_rppd_does_not_stand_in_for_a_row_dummy(kit, tmp_path, rppd_gds):
+    canvas, cell = new(kit)
+
+    # The rppd turned so that a head runs across the row, 0.5 um left of the end gate. The row's
+    # gates take the head's width, so the head would pass for the missing dummy.
+    heads = rppd(canvas, cell, rppd_gds, db.DTrans(db.DTrans.R90))
+    length = heads[-1].width()
+    mos_row(canvas, cell, x=heads[-1].right + 0.2, ends=("high",), length=length, dummy_length=length)
+    outline = cell.dbbox()
+    assert heads[-1].bottom < -0.2 and heads[-1].top > 1.2
+    ring(canvas, cell, (outline.left, outline.bottom, outline.right, outline.top))
+    assert messages(check(canvas, cell, tmp_path)) == ["MOS row 1: no dummy gate at its left end"]
+
+
+def test_stray_poly_is_no_finding(kit, tmp_path):
+    canvas, cell = new(kit)
+    row = mos_row(canvas, cell)
+
+    # a poly wire that bends round the row, past the dummies' reach
+    box(canvas, cell, "GatPoly", row[0] - 2.5, row[1] - 2.0, row[0] - 2.3, row[3])
+    box(canvas, cell, "GatPoly", row[0] - 2.5, row[1] - 2.0, row[2], row[1] - 1.8)
+    ring(canvas, cell, (row[0] - 2.5, row[1] - 2.0, row[2], row[3]))
+    assert check(canvas, cell, tmp_path) == []
+
+
 # Reaches that join devices into one group
 
 def two_groups(canvas, cell, library, kind, gap):
@@ -212,12 +391,17 @@ def two_groups(canvas, cell, library, kind, gap):
         npn.copy_tree(library.cell("npn13G2"))
         for x in (0.0, 4.9 + gap):
             cell.insert(db.DCellInstArray(npn.cell_index(), db.DTrans(x, 0.0)))
-    else:
+    elif kind == "MIM array":
         box(canvas, cell, "MIM", 0.0, 0.0, 5.0, 5.0)
         box(canvas, cell, "MIM", 5.0 + gap, 0.0, 10.0 + gap, 5.0)
+    else:
+        box(canvas, cell, "PolyRes", 0.0, 0.0, 1.0, 4.0)
+        box(canvas, cell, "PolyRes", 1.0 + gap, 0.0, 2.0 + gap, 4.0)
 
 
-@pytest.mark.parametrize("kind, reach", [("MOS row", ROW_GAP), ("HBT array", HBT_REACH), ("MIM array", MIM_REACH)])
+@pytest.mark.parametrize("kind, reach", [
+    ("MOS row", ROW_GAP), ("HBT array", HBT_REACH), ("MIM array", MIM_REACH), ("resistor row", RESISTOR_REACH),
+])
 @pytest.mark.parametrize("past, groups", [(0.0, 1), (0.005, 2)])
 def test_reach_joins_a_group(kit, tmp_path, library, kind, reach, past, groups):
     canvas, cell = new(kit)
@@ -285,13 +469,24 @@ def broken_file(kit, tmp_path, fault):
         canvas.write(cell, path)
         path.write_bytes(path.read_bytes()[:200])
         return path, "cannot read it"
+    if fault == "resistor over Activ":
+        mos_row(canvas, cell)
+        box(canvas, cell, "PolyRes", 0.3, 1.2, 0.45, 2.0)
+        canvas.write(cell, path)
+        return path, "resistor poly at (0.375, 0.500) um crosses Activ"
+    if fault == "RES over no poly":
+        box(canvas, cell, "RES", 0.0, 0.0, 1.0, 1.0)
+        canvas.write(cell, path)
+        return path, "RES at (0.500, 0.500) um marks no poly"
     box(canvas, cell, "Activ", 0.0, 0.0, 1.0, 1.0)
     box(canvas, cell, "GatPoly", 0.4, 0.0, 0.55, 1.0)
     canvas.write(cell, path)
     return path, "no GatPoly end cap"
 
 
-@pytest.mark.parametrize("fault", ["missing", "truncated", "two top cells", "unclassifiable"])
+@pytest.mark.parametrize("fault", [
+    "missing", "truncated", "two top cells", "unclassifiable", "resistor over Activ", "RES over no poly",
+])
 def test_file_that_cannot_be_judged_fails(kit, tmp_path, capsys, fault):
     path, reason = broken_file(kit, tmp_path, fault)
     assert main(["check", str(path), str(bare_file(kit, tmp_path))]) == 2

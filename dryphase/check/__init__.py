@@ -9,6 +9,7 @@ from dryphase.check.layout import (
     HBT_REACH,
     LAYERS,
     MIM_REACH,
+    RESISTOR_REACH,
     ROW_GAP,
     CheckError,
     Finding,

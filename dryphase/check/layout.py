@@ -10,6 +10,7 @@ ROW_GAP = 2.0
 DUMMY_REACH = 1.0
 HBT_REACH = 5.0
 MIM_REACH = 5.0
+RESISTOR_REACH = 2.0
 CONTACT_REACH = 1.0
 
 # Metal stack from Metal1 up, each cut between the two layers it joins
@@ -19,14 +20,19 @@ STACK = (
 )
 # Every layer is looked up in the kit before a file is read. Vmim is never read, since a path
 # through a MIM plate is no short.
-LAYERS = ("Activ", "GatPoly", "Cont", "pSD", "NWell", "TRANS", "EmWind", "MIM", "Vmim") + STACK
+LAYERS = ("Activ", "GatPoly", "Cont", "pSD", "NWell", "TRANS", "EmWind", "MIM", "Vmim", "PolyRes", "RES") + STACK
+
+# Poly resistor markers, which the kit's LVS deck takes out of every gate
+RESISTOR_MARKERS = ("PolyRes", "RES")
 
 SIDES = ("left", "right", "bottom", "top")
 
-# Tap kind each MOS polarity needs, and the finding when the ring is the other kind
+# Tap kind each group's polarity needs, and the finding when the ring is the other kind
 TAP_NEEDED = {
     "NMOS": ("ptap", "NMOS row needs a ptap ring, found an ntap ring"),
     "PMOS": ("ntap", "PMOS row needs an ntap ring, found a ptap ring"),
+    "substrate": ("ptap", "resistor row on substrate needs a ptap ring, found an ntap ring"),
+    "NWell": ("ntap", "resistor row in NWell needs an ntap ring, found a ptap ring"),
 }
 
 
@@ -62,6 +68,12 @@ class Gate:
 
 
 @dataclass
+class Device:
+    activ: db.Box
+    gates: list
+
+
+@dataclass
 class Unit:
     box: db.Box
     emitter: db.Region
@@ -77,6 +89,8 @@ class _Shapes:
         self.numbers = {name: kit.layer(name) for name in LAYERS}
         self.regions = {}
         self._gates = None
+        self._resistors = None
+        self._poly = None
 
     def __getitem__(self, name):
         if name not in self.regions:
@@ -86,9 +100,31 @@ class _Shapes:
         return self.regions[name]
 
     @property
+    def resistors(self):
+        """Poly of every resistor, its GatPoly heads merged with its body under a marker."""
+        if self._resistors is None:
+            markers = db.Region()
+            for name in RESISTOR_MARKERS:
+                markers += self[name]
+            self._resistors = self.all_poly.interacting(markers)
+        return self._resistors
+
+    @property
+    def all_poly(self):
+        """GatPoly and PolyRes, since the kit's generators draw a resistor's body on PolyRes alone."""
+        return (self["GatPoly"] + self["PolyRes"]).merged()
+
+    @property
+    def poly(self):
+        """GatPoly that is no part of a resistor."""
+        if self._poly is None:
+            self._poly = self["GatPoly"] - self.resistors
+        return self._poly
+
+    @property
     def gates(self):
         if self._gates is None:
-            self._gates = (self["GatPoly"] & self["Activ"]).merged()
+            self._gates = (self.poly & self["Activ"]).merged()
         return self._gates
 
 
@@ -98,9 +134,12 @@ def check_file(path, kit):
     try:
         shapes = _Shapes(kit, layout, cell)
         dbu = layout.dbu
+
+        # resistors first, since a resistor that is also a gate would confuse the rows
+        resistor_rows = _resistor_rows(shapes, dbu)
         groups = []
         for kind, found in (("MOS row", _mos_rows(shapes, dbu)), ("HBT array", _hbt_arrays(shapes, dbu)),
-                            ("MIM array", _mim_arrays(shapes, dbu))):
+                            ("MIM array", _mim_arrays(shapes, dbu)), ("resistor row", resistor_rows)):
             for number, group in enumerate(sorted(found, key=lambda group: (group.box.left, group.box.bottom)), 1):
                 group.name = f"{kind} {number}"
                 groups.append(group)
@@ -141,8 +180,9 @@ def _read(path):
 def _mos_rows(shapes, dbu):
     gates = _find_gates(shapes, dbu)
     gap = round(ROW_GAP / dbu)
-    dummies = [polygon.bbox() for polygon in shapes["GatPoly"].not_interacting(shapes["Activ"]).each()]
+    dummies = [polygon.bbox() for polygon in shapes.poly.not_interacting(shapes["Activ"]).each()]
     reach = round(DUMMY_REACH / dbu)
+    activ = list(shapes["Activ"].each())
     groups = []
     for along_x in (True, False):
         family = [gate for gate in gates if gate.along_x == along_x]
@@ -152,23 +192,82 @@ def _mos_rows(shapes, dbu):
             if len(polarities) > 1:
                 raise CheckError(f"MOS row at {_box_text(box, dbu)} um mixes NMOS and PMOS gates")
             group = Group("MOS row", box, polarities.pop())
+            sides = ("left", "right") if along_x else ("bottom", "top")
 
             # one dummy beyond each end gate
-            for side in ("left", "right") if along_x else ("bottom", "top"):
-                outer = max(_outward_edge(gate.box, side) for gate in members)
-                ends = [gate.box for gate in members if _outward_edge(gate.box, side) == outer]
+            outer = {}
+            for side in sides:
+                outer[side] = max(_outward_edge(gate.box, side) for gate in members)
+                ends = [gate.box for gate in members if _outward_edge(gate.box, side) == outer[side]]
                 found = [_dummy_beyond(end, side, dummies, reach) for end in ends]
                 if any(dummy is None for dummy in found):
                     group.problems.append(f"no dummy gate at its {side} end")
                 for dummy in found:
                     if dummy is not None:
                         group.box = group.box + dummy
+
+            # Every other device side needs a dummy of its own. A neighbour's dummy is often in reach
+            # too, so the sides share the dummies out as a matching, the nearest side first.
+            devices = _devices(members, activ, along_x)
+            inner = []
+            for number, device in enumerate(devices, 1):
+                for side in sides:
+                    edge = max(_outward_edge(gate.box, side) for gate in device.gates)
+                    if edge == outer[side]:
+                        continue
+                    outermost = [gate.box for gate in device.gates if _outward_edge(gate.box, side) == edge]
+                    candidates = sorted(
+                        (_squared_distance(dummy, device.activ), index) for index, dummy in enumerate(dummies)
+                        if all(_serves(dummy, gate, side, reach) for gate in outermost)
+                    )
+                    inner.append((number, device, side, candidates))
+            for index in sorted(_unmatched([candidates for *_, candidates in inner])):
+                number, device, side, _ = inner[index]
+                where = _centre_text(device.activ, dbu)
+                group.problems.append(f"device {number} of {len(devices)} at {where} um has no dummy gate on its {side}")
             groups.append(group)
     return groups
 
 
+def _devices(gates, activ, along_x):
+    """Gates grouped by the Activ polygon that holds them, in order along the row."""
+    held = {}
+    for gate in gates:
+        index = next(
+            index for index, polygon in enumerate(activ)
+            if gate.box.inside(polygon.bbox()) and (db.Region(gate.box) - db.Region(polygon)).is_empty()
+        )
+        held.setdefault(index, []).append(gate)
+    devices = [Device(activ[index].bbox(), members) for index, members in held.items()]
+    return sorted(devices, key=lambda device: (device.activ.left, device.activ.bottom) if along_x
+                  else (device.activ.bottom, device.activ.left))
+
+
+def _unmatched(wants):
+    """Indexes of the wants left without a candidate when each candidate serves one want at most.
+
+    Each want lists (distance, candidate) pairs, nearest first. Wants take their turn by their
+    nearest candidate, and a later want may take a candidate from an earlier one that has another,
+    so the matching is as large as it can be.
+    """
+    holder = {}
+
+    def take(want, seen):
+        for _, candidate in wants[want]:
+            if candidate in seen:
+                continue
+            seen.add(candidate)
+            if candidate not in holder or take(holder[candidate], seen):
+                holder[candidate] = want
+                return True
+        return False
+
+    order = sorted(range(len(wants)), key=lambda want: (wants[want][:1], want))
+    return [want for want in order if not take(want, set())]
+
+
 def _find_gates(shapes, dbu):
-    poly = list(shapes["GatPoly"].each())
+    poly = list(shapes.poly.each())
     gates = []
     for polygon in shapes.gates.each():
         box = polygon.bbox()
@@ -227,14 +326,15 @@ def _in_one_row(a, b, along_x, gap):
 
 def _dummy_beyond(gate, side, dummies, reach):
     """A dummy of the gate's length that covers it across the row within reach beyond its side."""
+    return next((dummy for dummy in dummies if _serves(dummy, gate, side, reach)), None)
+
+
+def _serves(dummy, gate, side, reach):
     length = gate.width() if side in ("left", "right") else gate.height()
     low, high = _side_span(gate, side)
-    for dummy in dummies:
-        gap, (dummy_low, dummy_high) = _beyond(gate, dummy, side)
-        dummy_length = dummy.width() if side in ("left", "right") else dummy.height()
-        if 0 <= gap <= reach and abs(dummy_length - length) <= 1 and dummy_low <= low and dummy_high >= high:
-            return dummy
-    return None
+    gap, (dummy_low, dummy_high) = _beyond(gate, dummy, side)
+    dummy_length = dummy.width() if side in ("left", "right") else dummy.height()
+    return 0 <= gap <= reach and abs(dummy_length - length) <= 1 and dummy_low <= low and dummy_high >= high
 
 
 # HBT arrays
@@ -346,6 +446,38 @@ def _strips_cover(core, strips, side, reach):
     return covered >= end
 
 
+# Resistor rows
+
+def _resistor_rows(shapes, dbu):
+    resistors = shapes.resistors
+    over = resistors & shapes["Activ"]
+    if not over.is_empty():
+        where = _centre_text(_first_box(over), dbu)
+        raise CheckError(f"resistor poly at {where} um crosses Activ, so it is also a gate")
+    stray = shapes["RES"].not_interacting(shapes.all_poly)
+    if not stray.is_empty():
+        raise CheckError(f"RES at {_centre_text(_first_box(stray), dbu)} um marks no poly")
+
+    reach = round(RESISTOR_REACH / dbu)
+    groups = []
+    for members in _clusters(list(resistors.each()), lambda a, b: _near(a.bbox(), b.bbox(), reach)):
+        box = _bounding_box(resistor.bbox() for resistor in members)
+        wells = {_well(shapes, resistor, dbu) for resistor in members}
+        if len(wells) > 1:
+            raise CheckError(f"resistor row at {_box_text(box, dbu)} um mixes resistors in NWell and on substrate")
+        groups.append(Group("resistor row", box, wells.pop()))
+    return groups
+
+
+def _well(shapes, polygon, dbu):
+    resistor = db.Region(polygon)
+    if (resistor - shapes["NWell"]).is_empty():
+        return "NWell"
+    if (resistor & shapes["NWell"]).is_empty():
+        return "substrate"
+    raise CheckError(f"resistor at {_centre_text(polygon.bbox(), dbu)} um lies partly in NWell")
+
+
 # Guard rings
 
 def _guard_rings(shapes):
@@ -427,9 +559,13 @@ def _clusters(items, linked):
 
 
 def _near(a, b, reach):
+    return _squared_distance(a, b) <= reach * reach
+
+
+def _squared_distance(a, b):
     dx = max(b.left - a.right, a.left - b.right, 0)
     dy = max(b.bottom - a.top, a.bottom - b.top, 0)
-    return dx * dx + dy * dy <= reach * reach
+    return dx * dx + dy * dy
 
 
 def _beyond(box, other, side):
