@@ -109,7 +109,7 @@ The live units fill two core rows in the pattern A B B A over B A A B, so each c
 
 The mirrors use the same row as the switches, with one device a unit and every gate on one bar. The row is mirror-symmetric, for example out, out, ref, out, out for 1:4, so that reference and output share a centroid. Where a ratio would leave half a unit on each side, every unit is split into two devices of half its fingers. Metal2 straps on both sides of each reference device join the gate bar to the ref bus. The source bus is tied to the ring's lower side. Devices are spaced so that the dummy gates of two neighbours, each of the gate's length, keep the poly space between them. pmos_mirror has one NWell over the whole ring.
 
-`python -m dryphase check GDS...` reads each GDS and reports every device group without a closed guard ring and every array without its dummies. Each line names the cell, the group and its box in µm, and the command exits non-zero on any finding or on a file that it cannot judge. `make test` runs it on every cell.
+`python -m dryphase check GDS...` reads each GDS and reports every device group without a closed guard ring and every row or array without its dummies. The groups are MOS rows, HBT arrays, MIM arrays and rows of resistors, which are poly under the kit's PolyRes or RES marker and never count as gates or dummies. Each device of a MOS row, the gates on one Activ, needs a dummy gate of its own on both sides, so a dummy between two close devices counts for one of them only. Each line names the cell, the group and its box in µm, and the command exits non-zero on any finding or on a file that it cannot judge. `make test` runs it on every cell.
 
 The schematics under `xschem/` are drawn apart from the generators and netlisted by `make` into `build/netlist/CELL.spice`, the LVS reference.
 
