@@ -1,9 +1,15 @@
-"""Figures of the chosen design point at tt, slow_hot and fast_cold in the switch-level model."""
+"""Figures of the chosen design point at tt, slow_hot and fast_cold in the switch-level model.
 
+Run from the project's root as `python3 studies/signal_path/design_point.py`, or with --first for
+the first point, which the clock path and the baseband cells have since moved.
+"""
+
+import argparse
 import math
 import time
 
-from evaluate import CMIM_AREA, CMIM_EDGE, CORNERS, Design, figures, gate_current, margins, node_farads, signal_path
+from evaluate import (CMIM_AREA, CMIM_EDGE, CORNERS, NOMINAL_UNIT, Design, figures, gate_current, increments, margins,
+                      measured_clock, node_farads, signal_path)
 from dryphase.model import SignalPath, equation5_group_delay, looking_in_resistance
 
 # The first point, found by levers.py's balance(): rppd of the odd segment and C_unit are the values it
@@ -25,6 +31,22 @@ FIRST_POINT = Design(
 )
 
 
+# The built cells on their extracted layouts at each corner, from `signoff sim
+# signoff/primitives.toml sign` and `delay_bank`: the path resistance of the even and the odd
+# segment with its rppd, C_unit as (code 7 - code 0) / 7, and the 1-unit group's switch.
+CELLS = {"tt": (73.2, 248.2, 0.5175e-12, 139.3), "slow_hot": (83.3, 275.8, 0.5690e-12, 169.5), "fast_cold": (65.2, 222.7, 0.4661e-12, 121.4)}
+
+# The point with the clock that the clock bench measures, 27 um up-conversion switches, the odd
+# segment's rppd at 4.5 units of the even one's 50 ohm, and the bank of bank_room.py
+BUILT = FIRST_POINT.replace(up_width=27.0, odd_poly_ohm=225.0, fixed_units=10, unit_scale=0.5175e-12 / NOMINAL_UNIT,
+                            up_duty=0.30, up_edge=40e-12, down_gap=16e-12, down_edge=20e-12)
+CHOSEN = BUILT.replace(
+    clocks=tuple((corner, *measured_clock(corner)) for corner in CORNERS),
+    cells=tuple((corner, *CELLS[corner]) for corner in CORNERS),
+    node_extra=tuple(increments(BUILT)[node] for node in ("rf", "baseband", "path", "output")),
+)
+
+
 def unit_side(farad):
     """Side in um of the square cmim unit of a capacitance, from the kit's area and edge figures."""
     area, edge = CMIM_AREA, 4 * CMIM_EDGE
@@ -32,7 +54,9 @@ def unit_side(farad):
 
 
 def main():
-    design = CHOSEN
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--first", action="store_true", help="the first point, before the clock path and the cells")
+    design = FIRST_POINT if parser.parse_args().first else CHOSEN
     period = 1 / 2.45e9
 
     # sizes and clock
@@ -45,12 +69,19 @@ def main():
     nodes = node_farads(design, CORNERS["tt"])
     print("switch capacitance on each side at tt: " + ", ".join(f"{name} {farad * 1e15:.0f} fF"
                                                                 for name, farad in nodes.items()))
+    if design.node_extra:
+        print("and the extraction's increment: " + ", ".join(
+            f"{name} {farad * 1e15:.0f} fF" for name, farad in zip(("rf", "baseband", "path", "output"), design.node_extra)))
     for corner, supply in (("tt", 1.2), ("slow_hot", 1.14), ("fast_cold", 1.26)):
-        gap = design.down_gap - 2 * (0.5 - 0.3 / supply) * design.down_edge
-        print(f"clock at {corner}: up-conversion {design.up_duty * period * 1e12:.1f} ps between 50% points, "
-              f"edges {design.up_edge * 1e12:.0f} ps; down-conversion {(period / 4 - design.down_gap) * 1e12:.1f} ps, "
-              f"edges {design.down_edge * 1e12:.0f} ps, gap {design.down_gap * 1e12:.0f} ps at 50% and "
-              f"{gap * 1e12:.1f} ps below 0.3 V; switch gates {gate_current(design, supply) * 1e3:.2f} mA")
+        path = signal_path(design, corner)
+        gap = path.down_gap - 2 * (0.5 - 0.3 / supply) * path.down_edge
+        print(f"{corner}: up-conversion {path.up_duty * period * 1e12:.1f} ps between 50% points, "
+              f"edges {path.up_edge * 1e12:.0f} ps; down-conversion {(period / 4 - path.down_gap) * 1e12:.1f} ps, "
+              f"edges {path.down_edge * 1e12:.0f} ps, gap {path.down_gap * 1e12:.0f} ps at 50% and "
+              f"{gap * 1e12:.1f} ps below 0.3 V; switch gates {gate_current(design, supply) * 1e3:.2f} mA; "
+              f"sign paths {path.sign_even_ohm:.1f} / {path.sign_odd_ohm:.1f} ohm, up {path.up_ohm:.1f} ohm, "
+              f"down {path.down_ohm:.1f} ohm, C_unit {path.unit_farad * 1e12:.4f} pF, "
+              f"bank switch {path.bank_switch_ohm:.0f} ohm a unit")
 
     # codes at each corner
     print()
@@ -83,11 +114,25 @@ def main():
         print(f"{corner:9} {result['gain0']:8.2f} {result['h3']:6.2f} {result['h3_code']:4d} {result['spread']:9.2f} "
               f"{result['phase_error']:11.2f}  " + ", ".join(f"{name} {value:.2f}" for name, value in margin.items()))
 
+    # the window that the clock path's rows ask for, with the measured edges
+    if design.clocks:
+        aimed = design.replace(clocks=tuple((name, 0.30, *rest) for name, _, *rest in design.clocks))
+        print()
+        print("with 122.4 ps up-conversion windows and the measured edges")
+        print(f"{'corner':9} {'gain0 dB':>8} {'h3 dB':>6} {'code':>4} {'bank even/odd':>13} {'delay 0 / 1 ns':>15} "
+              f"{'flatness 0 / 1 %':>16}")
+        for corner in CORNERS:
+            result = figures(aimed, corner)
+            print(f"{corner:9} {result['gain0']:8.2f} {result['h3']:6.2f} {result['h3_code']:4d} "
+                  f"{result[0]['bank']:>6} / {result[1]['bank']:<6} {result[0]['delay'] * 1e9:7.3f} / "
+                  f"{result[1]['delay'] * 1e9:.3f} {result[0]['flatness'] * 100:8.2f} / {result[1]['flatness'] * 100:.2f}")
+
     # up-conversion window off its value, banks held at their codes
     print()
     period = 1 / 2.45e9
     for shift in (-8e-12, -4e-12, 0.0, 4e-12):
-        moved = design.replace(up_duty=design.up_duty + shift / period)
+        moved = design.replace(up_duty=design.up_duty + shift / period,
+                               clocks=tuple((name, duty + shift / period, *rest) for name, duty, *rest in design.clocks))
         worst = min(figures(moved, corner)["h3"] for corner in CORNERS)
         delay = signal_path(moved, "slow_hot", bank_code=results["slow_hot"][0]["bank"]).figures(0)["envelope_s"]
         print(f"up-conversion window {shift * 1e12:+.0f} ps: worst third harmonic {worst:.2f} dB, "

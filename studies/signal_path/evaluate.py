@@ -192,9 +192,11 @@ def signal_path(design, corner, cmim=None, bank_code=3):
     for name, up_duty, up, gap, down in design.clocks:
         if name == corner.name:
             path = path.replace(up_duty=up_duty, up_edge=up, down_gap=gap, down_edge=down)
+    typical = {name: cell_unit for name, _, _, cell_unit, _ in design.cells}
     for name, even, odd, cell_unit, switch in design.cells:
         if name == corner.name:
-            cell_unit = cell_unit if cmim is None else NOMINAL_UNIT * cmim * cell_unit / CORNERS["tt"].unit_farad
+            # cmim scales the typical unit, as it scales NOMINAL_UNIT without cells
+            cell_unit = cell_unit if cmim is None else typical["tt"] * cmim
             path = path.replace(sign_even_ohm=even, sign_odd_ohm=odd, unit_farad=cell_unit, bank_switch_ohm=switch)
     if design.node_extra:
         rf, baseband, path_node, output = design.node_extra
