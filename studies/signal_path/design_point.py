@@ -53,10 +53,53 @@ def unit_side(farad):
     return (-edge + math.sqrt(edge ** 2 + 4 * area * farad)) / (2 * area)
 
 
+def aimed(design):
+    """The design with the 122.4 ps up-conversion windows that the clock path's rows ask for, and the measured edges."""
+    return design.replace(clocks=tuple((name, 0.30, *rest) for name, _, *rest in design.clocks))
+
+
+def levers():
+    """Code 0 gain, worst third harmonic, worst flatness and the delays of codes 0 and 1 with one lever moved."""
+    base = aimed(CHOSEN)
+    down_window = 86e-12
+    period = 1 / 2.45e9
+    rows = [
+        ("as built", base),
+        ("down-conversion 18 um", base.replace(down_width=18.0)),
+        ("down-conversion 22 um", base.replace(down_width=22.0)),
+        ("even rppd 40 ohm", base.replace(even_poly_ohm=40.0, cells=tuple(
+            (name, even - 10.0, *rest) for name, even, *rest in base.cells))),
+        ("even rppd 60 ohm", base.replace(even_poly_ohm=60.0, cells=tuple(
+            (name, even + 10.0, *rest) for name, even, *rest in base.cells))),
+        ("up-conversion window 31%", base.replace(clocks=tuple((name, 0.31, *rest) for name, _, *rest in base.clocks))),
+        ("up-conversion window 29%", base.replace(clocks=tuple((name, 0.29, *rest) for name, _, *rest in base.clocks))),
+        ("up-conversion 36 um", base.replace(up_width=36.0)),
+        ("down-conversion window 86 ps", base.replace(clocks=tuple(
+            (name, duty, up, period / 4 - down_window, min(down, 0.9 * down_window))
+            for name, duty, up, _, down in base.clocks))),
+        ("no extraction increment", base.replace(node_extra=())),
+        ("bank switches closed", base.replace(cells=tuple((*rest, 0.0) for *rest, _ in base.cells))),
+    ]
+    print(f"{'lever':30} " + " ".join(f"{corner + ': gain / h3 / flatness / delays':>44}" for corner in CORNERS))
+    for label, design in rows:
+        cells = []
+        for corner in CORNERS:
+            result = figures(design, corner)
+            flatness = max(result[parity]["flatness"] for parity in (0, 1)) * 100
+            cells.append(f"{result['gain0']:.2f} / {result['h3']:.2f} / {flatness:.2f} / "
+                         f"{result[0]['delay'] * 1e9:.3f}, {result[1]['delay'] * 1e9:.3f}")
+        print(f"{label:30} " + " ".join(f"{cell:>44}" for cell in cells), flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--first", action="store_true", help="the first point, before the clock path and the cells")
-    design = FIRST_POINT if parser.parse_args().first else CHOSEN
+    parser.add_argument("--levers", action="store_true", help="the built point with one lever moved at a time")
+    arguments = parser.parse_args()
+    if arguments.levers:
+        levers()
+        return
+    design = FIRST_POINT if arguments.first else CHOSEN
     period = 1 / 2.45e9
 
     # sizes and clock
@@ -116,13 +159,12 @@ def main():
 
     # the window that the clock path's rows ask for, with the measured edges
     if design.clocks:
-        aimed = design.replace(clocks=tuple((name, 0.30, *rest) for name, _, *rest in design.clocks))
         print()
         print("with 122.4 ps up-conversion windows and the measured edges")
         print(f"{'corner':9} {'gain0 dB':>8} {'h3 dB':>6} {'code':>4} {'bank even/odd':>13} {'delay 0 / 1 ns':>15} "
               f"{'flatness 0 / 1 %':>16}")
         for corner in CORNERS:
-            result = figures(aimed, corner)
+            result = figures(aimed(design), corner)
             print(f"{corner:9} {result['gain0']:8.2f} {result['h3']:6.2f} {result['h3_code']:4d} "
                   f"{result[0]['bank']:>6} / {result[1]['bank']:<6} {result[0]['delay'] * 1e9:7.3f} / "
                   f"{result[1]['delay'] * 1e9:.3f} {result[0]['flatness'] * 100:8.2f} / {result[1]['flatness'] * 100:.2f}")

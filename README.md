@@ -186,9 +186,9 @@ In the kit's mismatch models each device instance draws its own threshold shift 
 
 ## Signal-path model
 
-`dryphase.model` holds equation (5) of the reference with a first-order baseband low-pass, and `SignalPath`, a switch-level model of the whole signal path. Its arguments are resistances, capacitances and clock timings, so each corner is one call, and it gives W, M and F at the carrier and its third harmonic, gain, lag and rejections for each code, and the group delay at any offset. All eight codes at one corner take about a quarter of a second. `dryphase.measure` reads the same figures from what a bench writes, and the model's figures go through it too. `python3 -m pytest tests/test_model.py tests/test_measure.py` checks both against hand figures and planted inputs.
+`dryphase.model` holds equation (5) of the reference with a first-order baseband low-pass, and `SignalPath`, a switch-level model of the whole signal path. Its arguments are resistances, capacitances and clock timings, so each corner is one call, and it gives W, M and F at the carrier and its third harmonic, gain, lag and rejections for each code, and the group delay at any offset. The bank's switched units can sit behind their switches, as series branches of their own. All eight codes at one corner take about a quarter of a second. `dryphase.measure` reads the same figures from what a bench writes, and the model's figures go through it too. `python3 -m pytest tests/test_model.py tests/test_measure.py` checks both against hand figures and planted inputs.
 
-The study in `studies/signal_path/` runs the model at tt, slow_hot and fast_cold and fixed the delay element's sizes and clock timing. `python3 studies/signal_path/transistor_level.py` checks the point with the kit's switches and cmim units, and simulated at 0.84 to 0.98 s per simulated ns on one thread a run. The design note "Delay element" gives the point, the levers tried, the transistor-level agreement and the commands behind each figure.
+The study in `studies/signal_path/` runs the model at tt, slow_hot and fast_cold and fixed the delay element's sizes and clock timing. `python3 studies/signal_path/transistor_level.py` checks the point with the kit's switches and cmim units, and simulated at 0.84 to 0.98 s per simulated ns on one thread a run. `python3 studies/signal_path/bank_room.py` chose the bank's unit and fixed group over the corners and crossings with the clock that the clock bench measures. The design note "Delay element" gives the point, the levers tried, the transistor-level agreement, the bank's room and the commands behind each figure.
 
 ## What is still open
 
