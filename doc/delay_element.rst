@@ -940,9 +940,10 @@ measures. ``python3 studies/signal_path/bank_room.py`` runs the switch-level mod
 slow_hot and fast_cold and at the crossings of the plan, slow_cold, ff_hot_low (ff at 85 °C and
 1.14 V), sf, fs, and tt transistors with wcs and with bcs passives. At each one it takes the
 windows and edges that ``signoff sim signoff/clock_path.toml clock --samples 0 --at
-clock_vpk=0.3`` and the same run of ``signoff/clock_path_crossings.toml`` measured, and again
-the up-conversion window at 118.4 and 126.4 ps, the ends of the clock path's tolerance, with
-the measured edges. That makes 27 cases. Switch resistance, unit capacitance and the gate
+clock_vpk=0.3`` and the same run of ``signoff/clock_path_crossings.toml`` measured. It moves the
+up-conversion window to 118.4 and 126.4 ps, the ends of the clock path's tolerance, and to the
+measured window less and plus 4 ps, because slow_hot, slow_cold and fast_cold already lie outside
+the tolerance (B3). That makes 45 cases. Switch resistance, unit capacitance and the gate
 threshold come from the primitives' benches at each crossing (``signoff sim
 signoff/crossings.toml switch`` and ``bank``, and the sweep of ``gate_threshold.py``). At fs no
 down-conversion pulse reaches 80% of the supply with 0.3 V of clock, so that case takes tt's
@@ -950,106 +951,110 @@ down-conversion phases.
 
 The model also carries the extraction's increment. switch_quad's extracted wiring is 0.25 fF per
 µm of switch on each terminal net (``signoff extract signoff/primitives.toml switch_quad``), each
-rppd end about 1 fF, the bank's switches and bottom plate 38 fF a side, and we allow 20 fF of
-routing on each node. That adds 34, 136, 72 and 74 fF to each side of the RF, baseband, path and
+rppd end about 1 fF, the bank's switches and bottom plate 50 fF a side, and we allow 20 fF of
+routing on each node. That adds 34, 148, 72 and 74 fF to each side of the RF, baseband, path and
 output nodes.
 
 For each case and parity the study finds the delay against C_d, and for each candidate the bank
 code nearest 2.5 ns and its distance from it. A candidate's margin is 10% less the worst
 distance over the cases and both parities.
 
-.. list-table:: Candidates, worst margin to the specification's ±10% over the 27 cases
+.. list-table:: Candidates, worst margin to the specification's ±10% over the 45 cases
    :header-rows: 1
 
    * - C_unit, N_fixed
      - Worst margin
      - Where
    * - 0.3183 pF, 17 (left by the clock path)
-     - -5.82 points
-     - code 1 at fast_cold, bank code 7, 2.104 ns
-   * - 0.5175 pF, 10
-     - 6.16 points
-     - code 1 at fast_cold, bank code 7, 2.404 ns
+     - -7.18 points
+     - code 1 at fast_cold, window 131.1 ps, bank code 7, 2.071 ns
    * - 0.5600 pF, 9
-     - 5.98 points
-     - code 0 at slow_cold, bank code 0, 2.400 ns
-   * - 0.5975 pF, 8
-     - 5.31 points
-     - code 1 at slow_cold, bank code 2
-   * - 0.4800 pF, 11
-     - 4.54 points
-     - code 1 at fast_cold, bank code 7
-   * - 0.4475 pF, 12
-     - 3.12 points
-     - code 1 at fast_cold, bank code 7
-   * - 0.4200 pF, 13
-     - 1.58 points
-     - code 0 at slow_hot, bank code 0
-   * - 0.5175 pF, 10 on even and 11 on odd codes
-     - 6.22 points
-     - code 1 at tt_slow_passives, window 118.4 ps, bank code 1
+     - 5.82 points
+     - code 0 at slow_hot, window 113.7 ps, bank code 0, 2.605 ns
+   * - 0.5950 pF, 8
+     - 5.10 points
+     - code 0 at slow_cold, window 112.3 ps, bank code 1, 2.622 ns
+   * - 0.5150 pF, 10
+     - 3.75 points
+     - code 0 at slow_hot, window 113.7 ps, bank code 0, 2.656 ns
+   * - 0.4750 pF, 11
+     - 2.10 points
+     - code 1 at fast_cold, window 131.1 ps, bank code 7
+   * - 0.4425 pF, 12
+     - 0.65 points
+     - code 1 at fast_cold, window 131.1 ps, bank code 7
+   * - 0.5575 pF, 9 on even and 10 on odd codes
+     - 5.78 points
+     - code 0 at slow_cold, measured window, bank code 0
 
-The table below gives the three leading candidates at each corner and crossing with the
-measured windows. Each cell holds the bank code, the delay and its distance from 2.5 ns for
-codes 0 / 1. A bank code k leaves k codes below it and 7 - k above.
+The table below gives three candidates at each corner and crossing with the measured windows.
+Each cell holds the bank code, the delay and its distance from 2.5 ns for codes 0 / 1. A bank
+code k leaves k codes below it and 7 - k above.
 
-.. list-table:: Calibrated codes 0 and 1 with the measured windows: bank code, delay, distance from 2.5 ns
+.. list-table:: Codes 0 / 1 with the measured windows: bank code, delay and distance from 2.5 ns
    :header-rows: 1
 
    * - Corner or crossing
      - 0.3183 pF, 17
-     - 0.5175 pF, 10
      - 0.5600 pF, 9
+     - 0.5150 pF, 10
    * - tt
-     - 7 / 7, 2.515 / 2.518 ns, +0.6 / +0.7%
-     - 5 / 5, 2.553 / 2.557 ns, +2.1 / +2.3%
-     - 5 / 5, 2.577 / 2.581 ns, +3.1 / +3.2%
+     - 7 / 7, 2.519 / 2.522 ns, +0.8 / +0.9%
+     - 5 / 5, 2.581 / 2.584 ns, +3.2 / +3.4%
+     - 5 / 5, 2.545 / 2.549 ns, +1.8 / +1.9%
    * - slow_hot
-     - 0 / 0, 2.688 / 2.460 ns, +7.5 / -1.6%
-     - 0 / 1, 2.581 / 2.577 ns, +3.2 / +3.1%
-     - 0 / 1, 2.519 / 2.538 ns, +0.8 / +1.5%
+     - 0 / 0, 2.693 / 2.464 ns, +7.7 / -1.4%
+     - 0 / 1, 2.524 / 2.543 ns, +1.0 / +1.7%
+     - 0 / 1, 2.574 / 2.570 ns, +3.0 / +2.8%
    * - fast_cold
-     - 7 / 7, 2.131 / 2.104 ns, -14.8 / -15.8%
-     - 7 / 7, 2.432 / 2.404 ns, -2.7 / -3.8%
-     - 7 / 7, 2.474 / 2.446 ns, -1.0 / -2.2%
+     - 7 / 7, 2.135 / 2.108 ns, -14.6 / -15.7%
+     - 7 / 7, 2.477 / 2.449 ns, -0.9 / -2.0%
+     - 7 / 7, 2.424 / 2.397 ns, -3.0 / -4.1%
    * - slow_cold
-     - 0 / 1, 2.561 / 2.518 ns, +2.4 / +0.7%
-     - 0 / 1, 2.458 / 2.503 ns, -1.7 / +0.1%
-     - 0 / 1, 2.400 / 2.465 ns, -4.0 / -1.4%
+     - 0 / 1, 2.566 / 2.522 ns, +2.6 / +0.9%
+     - 0 / 1, 2.404 / 2.470 ns, -3.8 / -1.2%
+     - 0 / 1, 2.452 / 2.496 ns, -1.9 / -0.2%
    * - ff_hot_low
-     - 7 / 7, 2.414 / 2.248 ns, -3.4 / -10.1%
-     - 5 / 7, 2.450 / 2.567 ns, -2.0 / +2.7%
-     - 5 / 6, 2.473 / 2.458 ns, -1.1 / -1.7%
+     - 7 / 7, 2.418 / 2.252 ns, -3.3 / -9.9%
+     - 5 / 6, 2.477 / 2.461 ns, -0.9 / -1.5%
+     - 5 / 7, 2.443 / 2.559 ns, -2.3 / +2.4%
    * - sf
-     - 7 / 7, 2.543 / 2.529 ns, +1.7 / +1.2%
-     - 4 / 5, 2.420 / 2.568 ns, -3.2 / +2.7%
-     - 4 / 4, 2.431 / 2.417 ns, -2.8 / -3.3%
+     - 7 / 7, 2.546 / 2.533 ns, +1.9 / +1.3%
+     - 4 / 4, 2.435 / 2.421 ns, -2.6 / -3.2%
+     - 5 / 5, 2.573 / 2.560 ns, +2.9 / +2.4%
    * - fs
-     - 7 / 7, 2.420 / 2.459 ns, -3.2 / -1.6%
-     - 5 / 5, 2.456 / 2.496 ns, -1.8 / -0.1%
-     - 5 / 5, 2.479 / 2.520 ns, -0.8 / +0.8%
+     - 7 / 7, 2.423 / 2.463 ns, -3.1 / -1.5%
+     - 5 / 5, 2.483 / 2.524 ns, -0.7 / +0.9%
+     - 5 / 5, 2.449 / 2.489 ns, -2.1 / -0.5%
    * - tt_slow_passives
-     - 4 / 4, 2.475 / 2.552 ns, -1.0 / +2.1%
-     - 3 / 3, 2.490 / 2.568 ns, -0.4 / +2.7%
-     - 3 / 3, 2.487 / 2.565 ns, -0.5 / +2.6%
+     - 4 / 4, 2.479 / 2.556 ns, -0.9 / +2.3%
+     - 3 / 3, 2.491 / 2.569 ns, -0.4 / +2.8%
+     - 3 / 3, 2.482 / 2.560 ns, -0.7 / +2.4%
    * - tt_fast_passives
-     - 7 / 7, 2.235 / 2.166 ns, -10.6 / -13.4%
-     - 7 / 7, 2.550 / 2.473 ns, +2.0 / -1.1%
-     - 6 / 7, 2.442 / 2.516 ns, -2.3 / +0.7%
+     - 7 / 7, 2.239 / 2.169 ns, -10.5 / -13.2%
+     - 6 / 7, 2.446 / 2.520 ns, -2.2 / +0.8%
+     - 7 / 7, 2.542 / 2.466 ns, +1.7 / -1.4%
 
-We chose 10 fixed units of 0.5175 pF, an 18.52 µm square. Its worst case over all 27 cases is
-3.84% short, code 1 at fast_cold with the measured windows, and with the windows at the ends of
-their tolerance the worst is 3.8% long, code 1 at tt with wcs passives and a 118.4 ps window. C_d
-spans 17/10 of its lowest value, against 24/17 for the old bank, and its first step is 10%, so a
-case inside the span calibrates to within about 5% of 2.5 ns. The point left by the clock path
-misses the ±10% by 5.8 points at fast_cold. It was centred with 122.4 ps windows, and with the
-127.1 ps windows and 21.7 ps edges measured there its code 7 gives 2.131 and 2.104 ns.
+We chose 9 fixed units of 0.56 pF, a 19.27 µm square. Its worst case over the 45 cases is 4.2%
+long, code 0 at slow_hot with a 113.7 ps window, and with the measured windows every case lies
+within 3.8% of 2.5 ns. C_d spans 16/9 of its lowest value, against 24/17 for the old bank, and
+its first step is 11%, so a case inside the span calibrates to within about 5.5% of 2.5 ns. The
+point left by the clock path misses the ±10% by 7.2 points at fast_cold. It was centred with
+122.4 ps windows, and with the 127.1 ps windows and 21.7 ps edges measured there its code 7
+gives 2.135 and 2.108 ns.
 
-The room is bought with the step. slow_hot and slow_cold still calibrate to code 0 and fast_cold
-to code 7, but at 3.2% long and 2.7 to 3.8% short, where the old bank stood at 7.5% and 15.8%.
-Nine fixed units of 0.56 pF are 0.18 points behind and sit closer to 2.5 ns at the ends, 0.8% at
-slow_hot and 2.2% at fast_cold, with a coarser first step. A fixed group switched by the code's
-parity gains 0.06 points, so we did not build one.
+The room is bought with the step. slow_hot and slow_cold still calibrate to code 0 or 1 and
+fast_cold to code 7, but with the measured windows at 1.0% long and 2.0% short, where the old bank
+stood at 7.7% and 15.7%. A first run of the study, with the windows moved only to the ends of
+the tolerance and without the bank switches' drains in the increment, put ten units of 0.5175 pF
+ahead by 6.16 against 5.98 points. Ten units lose at slow_hot once its own short window counts. A fixed group switched by the code's parity gains nothing here, so we did not build one.
+
+The margin rests on the extraction's increment at the RF node, which is mostly our allowance for
+routing. With that increment halved the chosen bank keeps 2.72 points, and with it 50% larger
+4.26 points, where ten units of 0.515 pF keep 0.11 and 2.65 (B2). Flatness at the calibrated code
+is not part of the choice, since no bank moves it much. It reaches 5.01% at slow_hot with a
+113.7 ps window and 5.19% at slow_cold, past the delay_flatness row's 5%, and 6.33% with the RF
+increment 50% larger (B1).
 
 Common mode
 -----------

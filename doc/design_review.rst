@@ -5,7 +5,7 @@ This document carries every case of the design review of the first architecture 
 and of a second review of the revised plan (N1 to N6), each with its fix and the test or run
 that covers it, the cases found while the primitives were built (P1 to P5), and a review of the
 delay element's design point (D1 to D12), the clock path's cases (C1, C3 to C5, D2 and K1 to K9),
-and a review of the divider (V1 to V7).
+a review of the divider (V1 to V7) and a review of the bank's unit and fixed group (B1 to B9).
 Only the primitives, the models and the clock path's schematic are built so far, so most cases of
 the reviews name the part that will carry their test, which has not run.
 
@@ -332,15 +332,14 @@ from the transistor-level check that followed.
        row.
      - The bank is chosen again for the largest margin to the specification's ±10% over tt,
        slow_hot, fast_cold and the six crossings, each with the clock bench's measured windows
-       and edges and with the window at both ends of its ±4 ps tolerance, and with the
-       extraction's increment. 10 fixed units of 0.5175 pF keep 6.16 points, where the bank
-       that the clock path left missed by 5.8 points at fast_cold. The ends are still used,
-       slow_hot and slow_cold at code 0 and fast_cold at code 7, but at 3.2% long and 3.8% short.
-       The bank stays 3 bits.
-     - The table "Calibrated codes 0 and 1 with the measured windows" in the design note "Delay
-       element", section "Baseband cells", printed by ``python3
-       studies/signal_path/bank_room.py``. The calibration and the envelope_delay row will carry
-       it on the block.
+       and edges, with the window at both ends of its ±4 ps tolerance and at the measured window
+       ±4 ps, and with the extraction's increment. 9 fixed units of 0.56 pF keep 5.82 points,
+       where the bank that the clock path left misses by 7.2 points at fast_cold. The ends are
+       still used, slow_hot and slow_cold at code 0 or 1 and fast_cold at code 7, but with the
+       measured windows at 1.0% long and 2.0% short. The bank stays 3 bits.
+     - The table "Codes 0 / 1 with the measured windows" in the design note "Delay element",
+       section "Baseband cells", printed by ``python3 studies/signal_path/bank_room.py``. The
+       calibration and the envelope_delay row will carry it on the block.
    * - D2
      - high
      - The up-conversion window has no tolerance and no bench observes it. The worst third
@@ -468,8 +467,9 @@ divider, unless it says that ideal sines stood in for it.
        chosen without the clock's measured windows.
      - The bank was chosen after the clock path, from the windows and edges that its bench
        measured at each corner and crossing with 0.3 V of clock, and again with the window at
-       118.4 and 126.4 ps. With 10 units of 0.5175 pF slow_hot's code 0 sits 3.2% long with the
-       measured 117.7 ps windows and 2.7% long at 118.4 ps.
+       118.4 and 126.4 ps and 4 ps either side of the measured one. With 9 units of 0.56 pF
+       slow_hot's code 0 sits 1.0% long with the measured 117.7 ps windows and 4.2% long at
+       113.7 ps, the worst of the 45 cases.
      - ``python3 studies/signal_path/bank_room.py``, the design note "Delay element", section
        "Baseband cells".
    * - C4
@@ -660,3 +660,92 @@ output, with no kick or a kick of the other sign, and after a 60 mV supply step.
      - The design note says which passives slow_cold uses. The wcs passives are run against tt
        transistors, as the plan asks.
      - The review's corner runs.
+
+Bank
+----
+
+A review given only the specification, the plan and the design note's "Room in the bank" read
+the study behind the bank's unit and fixed group, reran it and worked these cases in the
+switch-level model. It ran no transistor level. The bank it read was 10 units of 0.5175 pF, and
+B3 moved the choice to 9 units of 0.56 pF. The figures below are for the chosen bank unless the
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 30 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - high
+     - Flatness fails before the delay at the slow corners. At the calibrated code it reaches
+       5.01% at slow_hot with a 113.7 ps window and 5.19% at slow_cold, past the delay_flatness
+       row. No bank choice moves it much, and a 4-bit bank read 4.93 to 5.09% at slow_cold in the
+       review's runs.
+     - None in the bank. Flatness is set by the signal path, mostly by the capacitance on the RF
+       node, and the study now prints it at the calibrated code of every case. The block's layout
+       must keep the RF routing short, and the delay bench's delay_flatness row will judge it on
+       the extracted block.
+     - ``python3 studies/signal_path/bank_room.py``, the "worst flatness" lines.
+   * - B2
+     - high
+     - Most of the RF node's increment, 20 of its 34 fF a side, is our allowance for routing, and
+       each fF moves the calibrated delay by about -0.17% and flatness by about 0.05 points.
+     - The study runs the chosen bank with the RF increment halved and 50% larger. It keeps 2.72
+       and 4.26 points of delay margin, where 10 units of 0.515 pF keep 0.11 and 2.65, and
+       flatness reaches 6.33% with the larger increment. The extracted block replaces the
+       allowance.
+     - ``bank_room.py``, the two RF cases at the end of its output.
+   * - B3
+     - medium
+     - The window cases at 122.4 ± 4 ps do not bracket the measured windows, which already lie
+       outside that tolerance at slow_hot (117.7 ps), slow_cold (116.3 ps) and fast_cold
+       (127.1 ps). slow_hot's code 0 fails flatness about 3 ps shorter and the delay row about
+       8 ps shorter.
+     - The study adds the measured window ±4 ps at every corner and crossing, 45 cases in all.
+       The choice moved from 10 units of 0.5175 pF, which then keep 3.75 points, to 9 units of
+       0.56 pF, which keep 5.82.
+     - ``bank_room.py``.
+   * - B4
+     - medium
+     - The transistor-level deck ran up to 4.4% shorter than the model. A model 4.4% long takes
+       the first bank's fast_cold code 1 from -4.8% to -9.0% at code 7.
+     - None in the bank. The calibration picks codes on the block itself, so a model error moves
+       only the code, except at an end. With the chosen bank fast_cold's code 1 sits at -2.0%
+       with the measured windows and -3.7% with them 4 ps long. A fourth bit is a question for the
+       plan.
+     - The calibration and the delay bench, which do not exist yet.
+   * - B5
+     - medium
+     - The calibration has no clock-amplitude axis. With the windows measured at 0.6 V of clock and
+       the 0.3 V codes held, slow_hot's code 0 runs 23.2% long, slow_cold 7.9% and tt 4.3%.
+     - None in the bank. The clock path must hold its windows over the clock's amplitude, which
+       its up_window rows at 0.3 and 0.6 V already ask and do not meet yet.
+     - ``signoff run signoff/clock_path.toml``, rows up_window, listed under clock_path in
+       signoff/pending.
+   * - B6
+     - low
+     - The study lumps the bank and leaves out its switches, which shorten code 7 by 0.4 to 0.5%.
+     - The design point's run carries each corner's switch as the delay_bank bench measures it.
+     - ``python3 studies/signal_path/design_point.py``.
+   * - B7
+     - low
+     - The study scales rppd by the sheet resistance alone, without the kit's temperature
+       coefficients.
+     - The design point's run takes the sign cell's path resistance at each corner from its
+       bench on the extracted layout, which carries them.
+     - ``design_point.py``.
+   * - B8
+     - low
+     - The bank switches' drains, about 25 fF on one side, were missing from the increment.
+     - Added. The bank now adds 50 fF a side.
+     - ``bank_room.py``.
+   * - B9
+     - low
+     - The cell figures in ``design_point.py`` were scaled from widths while its comment said
+       they came from the cells' benches.
+     - Replaced by the benches' figures.
+     - ``design_point.py``.

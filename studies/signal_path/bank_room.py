@@ -21,6 +21,7 @@ from evaluate import CORNERS, Corner, increments, measured_clock, signal_path  #
 from design_point import FIRST_POINT  # noqa: E402
 
 TARGET = 2.5e-9
+PERIOD = 1 / measure.CARRIER
 LIMIT = 0.10
 CODES = 8
 
@@ -67,6 +68,8 @@ class Bank:
 # clock"), with the odd segment's 226.7 ohm made 4.5 units of the even segment's 50 ohm (design review D8)
 POINT = FIRST_POINT.replace(up_width=27.0, odd_poly_ohm=225.0)
 LEFT = Bank(0.3183e-12, 17, 17)
+CHOSEN = Bank(0.56e-12, 9, 9)
+RUNNER_UP = Bank(0.5175e-12, 10, 10)
 
 
 def clock_design(corner, up_window=None):
@@ -74,16 +77,21 @@ def clock_design(corner, up_window=None):
     return POINT.replace(up_duty=up_duty, up_edge=up_edge, down_gap=down_gap, down_edge=down_edge, corner_edges=())
 
 
-def model(corner, design, extracted, baseband_farad):
+def model(corner, design, extracted, baseband_farad, rf_scale=1.0):
     """The switch-level model at a corner with C_d given whole, lumped across each pair."""
     path = signal_path(design, ALL_CORNERS[corner], bank_code=0)
     if extracted:
         extra = increments(design)
-        path = path.replace(rf_node_farad=path.rf_node_farad + 2 * extra["rf"],
+        path = path.replace(rf_node_farad=path.rf_node_farad + 2 * extra["rf"] * rf_scale,
                             baseband_node_farad=path.baseband_node_farad + 2 * extra["baseband"],
                             path_node_farad=path.path_node_farad + 2 * extra["path"],
                             output_node_farad=path.output_node_farad + 2 * extra["output"])
     return path.replace(unit_farad=baseband_farad, fixed_units=1, bank_code=0)
+
+
+# Up-conversion windows of each case: measured, the ends of the clock path's tolerance, and the
+# measured window 4 ps either way, since some corners already lie outside the tolerance
+WINDOWS = ("measured", "short", "long", "measured short", "measured long")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -91,18 +99,21 @@ class Case:
     corner: str
     window: str
     extracted: bool
+    rf_scale: float = 1.0
 
     @property
     def label(self):
         return f"{self.corner}, {self.window}" + ("" if self.extracted else ", schematic")
 
     def design(self):
-        up = {"measured": None, "short": WINDOW - WINDOW_TOLERANCE, "long": WINDOW + WINDOW_TOLERANCE}[self.window]
+        measured = measured_clock(self.corner)[0] * PERIOD
+        up = {"measured": None, "short": WINDOW - WINDOW_TOLERANCE, "long": WINDOW + WINDOW_TOLERANCE,
+              "measured short": measured - WINDOW_TOLERANCE, "measured long": measured + WINDOW_TOLERANCE}[self.window]
         return clock_design(self.corner, up)
 
 
-def cases():
-    return [Case(corner, window, True) for corner in ALL_CORNERS for window in ("measured", "short", "long")]
+def cases(rf_scale=1.0):
+    return [Case(corner, window, True, rf_scale) for corner in ALL_CORNERS for window in WINDOWS]
 
 
 def delay_curves(case_list, grid):
@@ -112,12 +123,15 @@ def delay_curves(case_list, grid):
         design = case.design()
         curves[case] = {}
         for parity in (0, 1):
-            delays = []
+            delays, flatness = [], []
             for farad in grid:
-                path = model(case.corner, design, case.extracted, farad)
+                path = model(case.corner, design, case.extracted, farad, case.rf_scale)
                 tones = dict(zip(measure.TONES, path.wanted(parity, measure.TONES)))
-                delays.append(measure.envelope_delay(tones)[0])
+                delay, flat = measure.envelope_delay(tones)
+                delays.append(delay)
+                flatness.append(flat)
             curves[case][parity] = np.array(delays)
+            curves[case][parity + 2] = np.array(flatness)
     return curves
 
 
@@ -197,23 +211,39 @@ def best_per_fixed(results):
     return sorted(seen.values(), key=lambda item: -item[0][0])
 
 
+def flatness_at(bank, case, parity, pair, grid):
+    """Flatness at the calibrated code, interpolated in C_d."""
+    code, _, _ = calibrate(bank, case, parity, pair[parity], grid)
+    scale = ALL_CORNERS[case.corner].unit_farad / TT.unit_farad
+    farad = (bank.fixed(parity) + code) * bank.unit * scale
+    return float(np.interp(np.log(farad), np.log(grid), pair[parity + 2]))
+
+
 def table(bank, curves, grid):
     print(f"{bank.label}")
-    print(f"{'case':34} {'code 0: bank, delay, off, left':>34} {'code 1: bank, delay, off, left':>34}")
+    print(f"{'case':34} {'code 0: bank, delay, off, flatness':>40} {'code 1: bank, delay, off, flatness':>40}")
     for case, pair in curves.items():
         cells = []
         for parity in (0, 1):
             code, delay, _ = calibrate(bank, case, parity, pair[parity], grid)
-            cells.append(f"{code}, {delay * 1e9:.3f} ns, {100 * (delay / TARGET - 1):+5.1f}%, {code} / {CODES - 1 - code}")
-        print(f"{case.label:34} {cells[0]:>34} {cells[1]:>34}")
+            flatness = flatness_at(bank, case, parity, pair, grid)
+            cells.append(f"{code}, {delay * 1e9:.3f} ns, {100 * (delay / TARGET - 1):+5.1f}%, {100 * flatness:.2f}%")
+        print(f"{case.label:34} {cells[0]:>40} {cells[1]:>40}")
+    summary(bank, curves, grid)
+    print()
+
+
+def summary(bank, curves, grid):
     left, case, parity, code, delay = margin(bank, curves, grid)
     print(f"worst margin {100 * left:.2f} points, code {parity} at {case.label}, bank code {code}, {delay * 1e9:.3f} ns")
-    print()
+    flat, where = max((flatness_at(bank, case, parity, pair, grid), (case, parity))
+                      for case, pair in curves.items() for parity in (0, 1))
+    print(f"worst flatness at the calibrated code {100 * flat:.2f}%, code {where[1]} at {where[0].label}")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--points", type=int, default=15, help="C_d grid points from 3 to 12 pF")
+    parser.add_argument("--points", type=int, default=25, help="C_d grid points from 3 to 12 pF")
     arguments = parser.parse_args()
     grid = np.geomspace(3e-12, 12e-12, arguments.points)
 
@@ -236,6 +266,14 @@ def main():
         print()
         for _, bank in best_per_fixed(results)[:1 if parity_group else 3]:
             table(bank, curves, grid)
+
+    # the two leading banks with the RF node's increment off by half either way
+    for rf_scale in (0.5, 1.5):
+        moved = delay_curves(cases(rf_scale), grid)
+        for bank in (CHOSEN, RUNNER_UP):
+            print(f"{bank.label}, RF node increment x {rf_scale:g}")
+            summary(bank, moved, grid)
+            print()
 
 
 if __name__ == "__main__":

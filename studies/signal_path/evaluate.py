@@ -89,13 +89,13 @@ def measured_clock(corner, up_window=None):
 # Extraction's increment on each side of a node, in F. Wiring is switch_quad's extracted 0.25 fF
 # per um of switch on each terminal net, from `signoff extract signoff/primitives.toml switch_quad`.
 # Each rppd unit end adds about 1 fF (the kit's model, 90 aF/um2 and 25 aF/um for a 6 um head). The
-# bank adds about 34 fF of switch sources and wiring on one side and 42 fF of Metal5 bottom plate
-# over the substrate on the other, 38 fF a side on average. Each node gets 20 fF of routing between
-# cells.
+# bank adds about 34 fF of switch sources and wiring and 25 fF of switch drains on one side and
+# 42 fF of Metal5 bottom plate over the substrate on the other, 50 fF a side on average. Each node
+# gets 20 fF of routing between cells.
 WIRING_PER_UM = 0.25e-15
 ROUTING = 20e-15
 RPPD_END = 1e-15
-BANK_SIDES = 38e-15
+BANK_SIDES = 50e-15
 
 
 def increments(design):
