@@ -711,8 +711,9 @@ row says otherwise.
      - ``bank_room.py``.
    * - B4
      - medium
-     - The transistor-level deck ran up to 4.4% shorter than the model. A model 4.4% long takes
-       the first bank's fast_cold code 1 from -4.8% to -9.0% at code 7.
+     - The transistor-level deck ran up to 4.4% shorter than the model. With the reviewed bank
+       of 10 units of 0.5175 pF, its switches and the rppd's temperature coefficient, a model
+       4.4% long takes fast_cold's code 1 from -4.8% to -9.0% at bank code 7.
      - None in the bank. The calibration picks codes on the block itself, so a model error moves
        only the code, except at an end. With the chosen bank fast_cold's code 1 sits at -2.0%
        with the measured windows and -3.7% with them 4 ps long. A fourth bit is a question for the
