@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 KIT := ihp-sg13g2
-CELLS := switch_quad sign_cell cmim_array nmos_mirror pmos_mirror hbt_pair
+CELLS := switch_quad sign_cell cmim_array delay_bank nmos_mirror pmos_mirror hbt_pair
 # schematic only until the clock path's layout
 CLOCK_CELLS := clock_path clock_phases divider level_converter up_quad down_quad
 

@@ -9,12 +9,13 @@ from dryphase import check
 from dryphase import kit as kit_module
 from dryphase.draw import Canvas, DrawError
 from dryphase.magic import MagicError
-from dryphase.primitives import cmim_array, hbt_pair, mirror, sign_cell, switch_quad
+from dryphase.primitives import cmim_array, delay_bank, hbt_pair, mirror, sign_cell, switch_quad
 
 CELLS = {
     "switch_quad": switch_quad.draw,
     "sign_cell": sign_cell.draw,
     "cmim_array": cmim_array.draw,
+    "delay_bank": delay_bank.draw,
     "nmos_mirror": mirror.draw_nmos,
     "pmos_mirror": mirror.draw_pmos,
     "hbt_pair": hbt_pair.draw,

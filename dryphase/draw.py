@@ -7,7 +7,10 @@ CUTS = {
     "Cont": ("Cnt_a", "Cnt_b", "Cnt_b1", "Cnt_c"),
     "Via1": ("V1_a", "V1_b", "V1_b1", "V1_c1"),
     "Via2": ("Vn_a", "Vn_b", "Vn_b1", "Vn_c1"),
+    "Via3": ("Vn_a", "Vn_b", "Vn_b1", "Vn_c1"),
+    "Via4": ("Vn_a", "Vn_b", "Vn_b1", "Vn_c1"),
     "TopVia1": ("TV1_a", "TV1_b", "TV1_b", "TV1_d"),
+    "TopVia2": ("TV2_a", "TV2_b", "TV2_b", "TV2_c"),
 }
 
 # Array size past which the wider array spacing applies
