@@ -1,4 +1,4 @@
-"""The 3-bit switched cmim bank of one baseband pair: cmim_array's units beside a column of switch rows."""
+"""The 3-bit switched cmim bank of one baseband pair, cmim_array's units beside a column of switch rows."""
 
 from dataclasses import dataclass
 
@@ -18,7 +18,6 @@ PORTS = ["bb_p", "bb_n", "delay0", "delay1", "delay2", "vss"]
 
 # Layout constants in um
 RING_GAP = 1.0
-RING_STRAP = 0.5
 LINE_SPACE = 2.5
 FEED_WIDTH = 6.0
 SPINE_WIDTH = 5.0
@@ -79,10 +78,13 @@ def draw(canvas, build_folder, fixed=SIGNED_OFF["fixed"], unit_size=SIGNED_OFF["
                         _pin_box(canvas, cell, "Metal3", plate_net(bit), whole=True),
                         _pin_box(canvas, cell, "Metal1", f"delay{bit}", whole=True)))
 
-    # Each drain line runs straight from its row to its group's first unit, so the rows sit at the height of those units
+    # Each drain line runs straight from its row to its group's first unit, so the rows sit at the
+    # height of those units, turned so that the plate bus faces the array
     turn = db.DTrans(db.DTrans.R270, 0.0, 0.0)
     heights = [(turn * row.inside).height() for row in rows]
     bands = _bands(plates, heights)
+
+    # placement
     top = canvas.layout.create_cell(name)
     top.insert(db.DCellInstArray(array.cell_index(), db.DTrans()))
     placed = []
@@ -98,10 +100,12 @@ def draw(canvas, build_folder, fixed=SIGNED_OFF["fixed"], unit_size=SIGNED_OFF["
     _clear_pins(canvas, [array] + [row.cell for row in rows])
 
     # rings joined on Metal1
+    overlap = guard_ring.DEFAULT_WIDTH["p"]
     for row in placed:
-        canvas.box(top, "Metal1", row.ring.right - RING_STRAP, row.ring.bottom, array_ring[0].left + RING_STRAP, row.ring.top)
+        canvas.box(top, "Metal1", row.ring.right - overlap, row.ring.bottom, array_ring[0].left + overlap, row.ring.top)
 
-    # Drain stacks end short of the array's TopMetal1 and Metal5, whose edge is the dummy strips' ties
+    # drain stacks and lines
+    # The stacks end short of the array's TopMetal1 and Metal5, whose edge is the dummy strips' ties.
     limit = min(_left_edge(canvas, array, "TopMetal1") - canvas.kit.rule("TM1_b"),
                 _left_edge(canvas, array, "Metal5") - canvas.kit.rule("Mn_f"))
     for bit, row in enumerate(placed):
@@ -113,7 +117,7 @@ def draw(canvas, build_folder, fixed=SIGNED_OFF["fixed"], unit_size=SIGNED_OFF["
         canvas.box(top, "TopMetal2", row.drain_bus.left, bottom, plate.right, top_edge)
         canvas.cuts(top, "TopVia2", plate.left, bottom, plate.right, top_edge)
 
-    # bb_p spine over the source buses, and its feed to the fixed group
+    # bb_p spine and feed
     spine_right = min(row.source_bus.right for row in placed)
     spine_left = spine_right - SPINE_WIDTH
     for row in placed:
@@ -152,6 +156,12 @@ def _bands(plates, heights):
         for index in members:
             bands[index] = (level, level + wanted[index])
             level += wanted[index] + LINE_SPACE
+
+    # Lines on plates of neighbouring rows can come closer than those on one plate
+    ordered = sorted(bands)
+    for low, high in zip(ordered, ordered[1:]):
+        if high[0] - low[1] < LINE_SPACE - 1e-9:
+            raise DrawError(f"lines at {low[1]:.2f} and {high[0]:.2f} um are closer than {LINE_SPACE} um")
     return bands
 
 
