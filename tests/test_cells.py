@@ -3,12 +3,13 @@ import pytest
 
 from dryphase.check import check_file
 from dryphase.draw import Canvas
-from dryphase.primitives import cmim_array, mirror, sign_cell, switch_quad
+from dryphase.primitives import cmim_array, delay_bank, mirror, sign_cell, switch_quad
 
 CELLS = {
     "switch_quad": (switch_quad.draw, switch_quad.PORTS),
     "sign_cell": (sign_cell.draw, sign_cell.ports(sign_cell.SIGNED_OFF["segments"])),
     "cmim_array": (cmim_array.draw, cmim_array.ports(cmim_array.SIGNED_OFF["groups"])),
+    "delay_bank": (delay_bank.draw, delay_bank.PORTS),
     "nmos_mirror": (mirror.draw_nmos, mirror.PORTS["nmos_mirror"]),
     "pmos_mirror": (mirror.draw_pmos, mirror.PORTS["pmos_mirror"]),
 }
@@ -24,7 +25,7 @@ def built(request, kit, tmp_path_factory):
 
 def labels(canvas, cell):
     found = set()
-    for name in ("Metal1.text", "Metal3.text", "Metal5.text", "TopMetal1.text"):
+    for name in ("Metal1.text", "Metal3.text", "Metal5.text", "TopMetal1.text", "TopMetal2.text"):
         for shape in cell.shapes(canvas.layer(name)).each(db.Shapes.STexts):
             found.add(shape.text_string)
     return found
