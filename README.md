@@ -2,7 +2,7 @@
 
 dryphase is a Python library of layout primitives for the IHP SG13G2 process and the RF blocks we build from them. Its reference block is a true time delay element at 2.4 to 2.5 GHz for full-duplex cancellers, after "Multi-band RF Time Delay Element Based on Frequency Translation". Passive 25% mixers move the signal to baseband, an RC low-pass with a 3-bit cmim bank delays it, sign cells set the carrier phase in 45° steps, and an npn13G2 CML divider makes the clock.
 
-This release holds the first signal-path cells, switch_quad and sign_cell, the delay bank's cmim_array, the bias mirrors nmos_mirror and pmos_mirror, the divider's hbt_pair, the guard ring generator, and a layout checker for guard rings and dummies. The clock path, with the CML divider and the phase generator, is drawn at schematic level. It also holds the models of the delay element's signal path, the measurement code that its benches will use, and the design point that the switch-level study fixed for it (design note "Delay element", section "Design point").
+This release holds the first signal-path cells, switch_quad and sign_cell, the delay bank delay_bank and the cmim_array that it is drawn from, the bias mirrors nmos_mirror and pmos_mirror, the divider's hbt_pair, the guard ring generator, and a layout checker for guard rings and dummies. The clock path, with the CML divider and the phase generator, is drawn at schematic level. It also holds the models of the delay element's signal path, the measurement code that its benches will use, and the design point that the switch-level study fixed for it (design note "Delay element", section "Design point").
 
 ## Running it
 
@@ -37,7 +37,8 @@ Every tool that the plan names is used as named. None is replaced.
 |---|---|---|
 | switch_quad | four sg13_lv_nmos switches of one width, two gate nets | 54 µm each at 0.13 µm, 10 fingers of 5.4 µm (the up-conversion set) |
 | sign_cell | straight switches on A, crossed switches on B, each in two segments with their own enables | segment 0 is 2 fingers and segment 1 is 18 fingers of 5.4 µm, 108 µm per switch in all |
-| cmim_array | one cmim unit in a shared array, the units grouped onto top-plate pins over one bottom plate, inside a ring of narrow dummy strips | the bank, groups of 13, 1, 2 and 4 units of 24.45 µm, so C_d = (13 + k) × 0.9006 pF |
+| cmim_array | one cmim unit in a shared array, the units grouped onto top-plate pins over one bottom plate, inside a ring of narrow dummy strips | the plan's first cut of the bank, groups of 13, 1, 2 and 4 units of 24.45 µm, so C_d = (13 + k) × 0.9006 pF |
+| delay_bank | the 3-bit switched cmim bank of one baseband pair, cmim_array's units with a switch row for each binary group | 10 fixed units of 18.52 µm, and 1, 2 and 4 units behind switches of 2, 4 and 8 fingers of 2.7 µm, so C_d = (10 + k) × 0.5175 pF |
 | nmos_mirror | sg13_lv_nmos reference and output of one unit, interdigitated about a common centroid | 1:4, units of 12 µm / 4 µm in 2 fingers, the divider tail bias |
 | pmos_mirror | the same in sg13_lv_pmos, in an ntap ring | 1:4, units of 40 µm / 2 µm in 4 fingers |
 | hbt_pair | a common-centroid differential pair of npn13G2 units inside a ring of dummy units | 4 + 4 units, one switching pair of a divider latch |
@@ -66,7 +67,7 @@ sign_cell sits between a baseband pair and an up-conversion path. With every ena
 | b0, b1 | segment 0 and segment 1 of the crossed switches bb_p to path_n and bb_n to path_p |
 | vss | substrate ring |
 
-cmim_array holds the baseband capacitance of one I or Q pair of the delay element. The fixed group is always across the pair, and the bank switches add the three binary groups.
+cmim_array is the array that delay_bank is drawn from. Its signed-off instance is the plan's first cut of the bank, with the fixed group and the three binary groups on pins of their own.
 
 | port | connects |
 |---|---|
@@ -76,6 +77,17 @@ cmim_array holds the baseband capacitance of one I or Q pair of the delay elemen
 | vss | substrate ring |
 
 A unit is 1.5 fF/µm² × 24.45² µm² plus 0.04 fF/µm of edge, 900.6 fF in the kit's cmim model. The top plates are on TopMetal1, with the group pins on the plate of each group's first unit.
+
+delay_bank holds the baseband capacitance of one I or Q pair of the delay element. The fixed group is always across the pair. Each binary group is across the pair while its delay input is at vdd, and floats while it is at 0 V.
+
+| port | connects |
+|---|---|
+| bb_p | top plates of the 10 fixed units, and the sources of the three switches |
+| bb_n | the shared Metal5 bottom plate of all 17 units |
+| delay0, delay1, delay2 | gates of the switches in front of the 1, 2 and 4 units of bank bits 0, 1 and 2 |
+| vss | substrate rings and the switches' bulk |
+
+The switches are on the bb_p side of the pair, between bb_p and the top plates of their groups, and bb_n is the bottom plate. They float at the baseband common mode of 0 V (architecture, "Baseband, delay and the sign cells"). A unit is 1.5 fF/µm² × 18.52² µm² plus 0.04 fF/µm of edge, 517.45 fF in the kit's cmim model. Each switch is sg13_lv_nmos at 0.13 µm with two 2.7 µm fingers per unit of its group, so every group has the same R × C.
 
 The mirrors take a reference current at ref and deliver ratio times it at out. The generator takes the ratio, the unit's width and length, and its fingers.
 
@@ -102,6 +114,8 @@ hbt_pair is one switching pair of a CML latch in the divider. At the signed-off 
 Each device comes from the kit's Magic generator (`magic::gencell sg13g2::sg13_lv_nmos`), run in batch in its own folder under `build/magic`. We turn off the generator's Metal2 via stubs (viasrc, viadrn and viagate), because on a lone device they break M2.d and M1.b. The device labels are dropped, and klayout.db adds the wiring: a Metal2 band and Via1 on the lower part of one terminal's strips and the upper part of the other's, Metal2 risers to 2 µm Metal3 buses below and above the row, and a Metal1 bar over the gate contacts of each gate net. Each device has a dummy gate of its own length on both sides, a GatPoly stripe just outside its Activ, so that the outer fingers of every switch see the same poly neighbours as the inner ones. A lone device already fails LU.b, so every cell has a ptap guard ring.
 
 cmim_array takes one 24.45 µm unit from `magic::gencell sg13g2::cap_cmim` and places it in rows of five at a 25.69 µm pitch, filled in snake order so that the units of each group are neighbours. TopMetal1 straps join each group's plates. The 1.24 µm gap between units is TM1.b less the generator's 0.2 µm inset of TopMetal1 on each side, since the shared Metal5 plate leaves MIM.c only at the array's edge. Around the units runs a ring of 2 µm MIM strips at the same gap, with the unit's Vmim pattern. Their top plates are tied to the bottom plate through TopVia1, so they are shorted dummies that LVS drops. A ring of full dummy units would have taken the delay element's area over its 0.1 mm² stretch row (design review R10).
+
+delay_bank draws cmim_array with groups of 10, 1, 2 and 4 units of 18.52 µm in rows of six, and one switch row for each bit from the row generator behind switch_quad, each row inside its own ring. The rows are turned a quarter clockwise and stand left of the array, with the bb_p bus on the left, the bus of the group's plates towards the array, and each row at the height of its group's first unit. Via stacks on the plate buses reach TopMetal2, which runs straight over the dummy strips to that first unit and drops through TopVia2 onto its TopMetal1 plate. The 2-unit group's line ends on its plate, and the 1-unit group's passes over it to the next unit. A TopMetal2 spine over the bb_p buses joins the switches' sources and feeds the fixed group the same way, and bb_p is labelled on it. The pins of cmim_array and of the rows are cleared, since they name inner nets, and Metal1 straps join the rows' rings to the array's.
 
 hbt_pair is built from the kit's own npn13G2 cell. Magic reads it from the kit's GDS library after `gds readonly true` and writes it out again, because the kit's Magic npn generators give GDS that the kit's DRC deck refuses. The library holds one size, an emitter of 0.07 × 0.9 µm, so the generator takes only the units per side, which must be even. The cell keeps its labels on the TEXT layer, since the deck knows the device by them.
 
@@ -149,6 +163,34 @@ Capacitance of each group of cmim_array to the bottom plate on the extracted lay
 
 At tt each group is 0.3 to 0.7% above its units times the hand figure of 900.6 fF, which is the wiring of the straps and plates. `python3 -m pytest tests/test_cmim_array.py` holds the bench to the hand figure within 2%. Our own stretch row bank_unit_capacitance asks for 0.8 to 1.0 pF a unit at every corner.
 
+Capacitance across bb_p and bb_n of delay_bank for each code on the extracted layout, printed by `signoff sim signoff/primitives.toml delay_bank --corner tt,slow_hot,slow_cold,fast_cold --samples 0`. The bench reads the current into bb_n at 1 MHz, so capacitance from bb_p to vss does not count:
+
+| code | hand figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| 0 | 5.1745 pF | 5.2296 pF | 5.7453 pF | 5.7428 pF | 4.7140 pF |
+| 1 | 5.6920 pF | 5.7524 pF | 6.3197 pF | 6.3169 pF | 5.1852 pF |
+| 2 | 6.2094 pF | 6.2798 pF | 6.8987 pF | 6.8957 pF | 5.6611 pF |
+| 3 | 6.7269 pF | 6.7926 pF | 7.4630 pF | 7.4597 pF | 6.1223 pF |
+| 4 | 7.2443 pF | 7.3134 pF | 8.0354 pF | 8.0318 pF | 6.5915 pF |
+| 5 | 7.7618 pF | 7.8332 pF | 8.6068 pF | 8.6030 pF | 7.0598 pF |
+| 6 | 8.2792 pF | 8.3553 pF | 9.1805 pF | 9.1764 pF | 7.5304 pF |
+| 7 | 8.7967 pF | 8.8651 pF | 9.7419 pF | 9.7375 pF | 7.9887 pF |
+| largest step | 10.00% | 9.997% | 9.998% | 9.998% | 9.997% |
+| smallest step | 6.25% | 6.102% | 6.115% | 6.115% | 6.086% |
+
+The hand figure is (10 + k) × 517.45 fF. At tt the extracted layout is 55 fF above it at code 0. That is wiring capacitance in Magic's extraction, 38 fF between bb_p and bb_n and 18 fF from bb_p onto the plates of the open groups. Each group adds 0.7 to 1.5% more than its units by hand. On the schematic, with `--schematic` added, every code is within 0.01% of the hand figure at tt, and 10.0% above and below it at the cmim corners.
+
+Resistance of each bit's switch with its wiring, Re(1 / (Y_k − Y_0)) at 100 MHz with Y_k the admittance from bb_p into bb_n with bit k alone on, printed by the same commands:
+
+| corner | bit 0, 1 unit | bit 1, 2 units | bit 2, 4 units | bit 0, schematic | bit 1, schematic | bit 2, schematic |
+|---|---|---|---|---|---|---|
+| tt | 139.9 Ω | 70.45 Ω | 35.81 Ω | 121.2 Ω | 60.59 Ω | 30.29 Ω |
+| slow_hot | 172.6 Ω | 86.67 Ω | 43.92 Ω | 153.5 Ω | 76.73 Ω | 38.36 Ω |
+| slow_cold | 145.2 Ω | 73.13 Ω | 37.15 Ω | 126.7 Ω | 63.31 Ω | 31.65 Ω |
+| fast_cold | 120.8 Ω | 60.93 Ω | 31.05 Ω | 102.3 Ω | 51.10 Ω | 25.54 Ω |
+
+Every figure meets our own rows in `signoff/primitives.toml`, which hold the steps of the binary bank and the switch sizes of the switch model study. The closest is bit 2 at slow_hot. The extracted switches are 15 to 19% above the schematic. Nearly all of it is the rows' own strips, in Magic's extraction about 10.5 Ω from each drain strip through its contacts and vias to the plate bus, while the stacks and TopMetal2 lines add less than 0.1 Ω. `python3 -m pytest tests/test_delay_bank.py` holds each code on the schematic at tt to the hand figure within 2% and above the code before it, and each switch to 1/gds of the same device at its operating point within 3%. The bench reads about 1.2% above 1/gds, because the drain capacitance of the switch sits on the node between switch and units.
+
 Mirror ratio error, output over four times the 100 µA reference minus one, with the output held at vdd/2. The nominal figures are printed by `signoff sim signoff/primitives.toml mirror --samples 0`, and the mismatch figures, mean minus and plus 3 sigma over 40 samples at tt, by `signoff run signoff/primitives.toml`:
 
 | corner | nmos_mirror | pmos_mirror |
@@ -167,7 +209,7 @@ Both benches were also run at the corner crossings outside CI (`doc/crossings.md
 
 The kit's npn13G2 model prints "The temperature limiting function received NaN" on every pair run. In a plain ngspice deck a unit with every terminal at 0 V prints it, and a biased unit alone does not, so it comes from the dummies, which carry no current.
 
-Cell areas from `signoff run signoff/primitives.toml`: switch_quad 556.4 µm², sign_cell 1064.1 µm², cmim_array 16123 µm², nmos_mirror 1600.8 µm², pmos_mirror 1757.5 µm², hbt_pair 1401.6 µm². The mirrors are wide because each unit keeps a dummy gate of its own 2 or 4 µm length on both sides. The Metal3 buses are 2 µm wide with their pins at the middle. With BUS_WIDTH set to 1 µm in `dryphase/primitives/switches.py` the cells were 20% smaller, but `signoff run signoff/primitives.toml` then gave 15.15 Ω at tt instead of 13.92 Ω. That run was made before the dummy gates were added, and the dummy gates left the on-resistance figures above unchanged to the digit.
+Cell areas from `signoff run signoff/primitives.toml`: switch_quad 556.4 µm², sign_cell 1064.1 µm², cmim_array 16123 µm², delay_bank 10333 µm², nmos_mirror 1600.8 µm², pmos_mirror 1757.5 µm², hbt_pair 1401.6 µm². The mirrors are wide because each unit keeps a dummy gate of its own 2 or 4 µm length on both sides. The Metal3 buses are 2 µm wide with their pins at the middle. With BUS_WIDTH set to 1 µm in `dryphase/primitives/switches.py` the cells were 20% smaller, but `signoff run signoff/primitives.toml` then gave 15.15 Ω at tt instead of 13.92 Ω. That run was made before the dummy gates were added, and the dummy gates left the on-resistance figures above unchanged to the digit.
 
 ### Mirror sizes
 
