@@ -79,7 +79,7 @@ def draw(canvas, build_folder, fixed=SIGNED_OFF["fixed"], unit_size=SIGNED_OFF["
                         _pin_box(canvas, cell, "Metal1", f"delay{bit}", whole=True)))
 
     # Each drain line runs straight from its row to its group's first unit, so the rows sit at the
-    # height of those units, turned so that the plate bus faces the array
+    # height of those units, turned so that the plate bus faces the array.
     turn = db.DTrans(db.DTrans.R270, 0.0, 0.0)
     heights = [(turn * row.inside).height() for row in rows]
     bands = _bands(plates, heights)
@@ -96,7 +96,7 @@ def draw(canvas, build_folder, fixed=SIGNED_OFF["fixed"], unit_size=SIGNED_OFF["
         top.insert(db.DCellInstArray(row.cell.cell_index(), trans))
         placed.append(row.moved(trans))
 
-    # The pins of the parts name inner nets, so they are cleared and the top cell gets its own
+    # The pins of the parts name inner nets, so they are cleared and the top cell gets its own.
     _clear_pins(canvas, [array] + [row.cell for row in rows])
 
     # rings joined on Metal1
@@ -157,7 +157,7 @@ def _bands(plates, heights):
             bands[index] = (level, level + wanted[index])
             level += wanted[index] + LINE_SPACE
 
-    # Lines on plates of neighbouring rows can come closer than those on one plate
+    # space between lines on neighbouring plate rows
     ordered = sorted(bands)
     for low, high in zip(ordered, ordered[1:]):
         if high[0] - low[1] < LINE_SPACE - 1e-9:
