@@ -240,7 +240,7 @@ Everything not yet met or built is listed in `signoff/pending`, which CI prints.
 
 | path | holds |
 |---|---|
-| `dryphase/` | `kit.py` (kit paths, layers, rules and limits), `magic.py` (the generator runs and the kit's own cells), `draw.py` (wires, vias, pins), `measure.py` (figures read from simulated curves and from the Fourier components that benches write), `clock.py` and `divider.py` (figures of the clock phases and of the divider's outputs), `table.py` (ngspice's wrdata tables), `model.py` (equation (5) and the switch-level model of the signal path), `primitives/`, `check/` (the layout checker) |
+| `dryphase/` | `kit.py` (kit paths, layers, rules and limits), `magic.py` (the generator runs and the kit's own cells), `draw.py` (wires, vias, pins), `measure.py` (figures read from simulated curves and from the Fourier components that benches write), `clock.py` and `divider.py` (figures of the clock phases and of the divider's outputs), `bank.py` (figures of the delay bank's bench), `table.py` (ngspice's wrdata tables), `model.py` (equation (5) and the switch-level model of the signal path), `primitives/`, `check/` (the layout checker) |
 | `xschem/` | schematics and symbols |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | the configurations of the primitives and of the clock path, the crossing corners, the divider's own bench for studies, copies of the locked limits, and `pending` |
