@@ -17,8 +17,8 @@ from simulation import SimulationError, read_figure, run_log, signoff_sim, simul
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# One 18.52 um unit by hand, from the kit's cmim model: 1.5 fF/um2 of area and 0.04 fF/um of edge
-UNIT_PF = (1.5 * 18.52 * 18.52 + 0.04 * 4 * 18.52) / 1000
+# One 19.27 um unit by hand, from the kit's cmim model: 1.5 fF/um2 of area and 0.04 fF/um of edge
+UNIT_PF = (1.5 * 19.27 * 19.27 + 0.04 * 4 * 19.27) / 1000
 
 # Allowed gap between the bench and the hand capacitance
 TOLERANCE = 0.02
@@ -103,10 +103,11 @@ HAND_OHM = (120.0, 60.0, 30.0)
 
 
 def hand_picofarads(code_steps=None):
-    """Capacitance of each code: the binary bank, or code 0 at 10 units and these rises in %."""
+    """Capacitance of each code: the binary bank, or code 0 at its fixed units and these rises in %."""
+    fixed = delay_bank.SIGNED_OFF["fixed"]
     if code_steps is None:
-        return [(10 + code) * UNIT_PF for code in range(bank.CODES)]
-    values = [10 * UNIT_PF]
+        return [(fixed + code) * UNIT_PF for code in range(bank.CODES)]
+    values = [fixed * UNIT_PF]
     for step in code_steps:
         values.append(values[-1] * (1 + step / 100))
     return values
@@ -157,7 +158,8 @@ def test_planted_bank_gives_every_figure(tmp_path):
     assert done.returncode == 0, done.stderr
     expected = {f"code{code}_pf": value for code, value in enumerate(hand_picofarads())}
     expected.update({f"bit{bit}_ohm": ohms for bit, ohms in enumerate(HAND_OHM)})
-    expected.update({"largest_step_pct": 10.0, "smallest_step_pct": 100 / 16})
+    fixed = delay_bank.SIGNED_OFF["fixed"]
+    expected.update({"largest_step_pct": 100 / fixed, "smallest_step_pct": 100 / (fixed + 6)})
     assert printed == pytest.approx(expected, rel=1e-4)
 
 

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {delay_bank: 10 fixed cmim units of 18.52 um across bb_p and bb_n, and 1, 2 and 4 units behind switches from bb_p} -420 -460 0 0 0.4 0.4 {}
+T {delay_bank: 9 fixed cmim units of 19.27 um across bb_p and bb_n, and 1, 2 and 4 units behind switches from bb_p} -420 -460 0 0 0.4 0.4 {}
 T {The bottom plates are bb_n. Each switch is 5.4 um per unit, so every group has the same R x C.} -420 -420 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -140 0 0 {name=p1 lab=bb_p}
 C {devices/iopin.sym} -400 -100 0 0 {name=p2 lab=bb_n}
@@ -13,10 +13,10 @@ C {devices/ipin.sym} -300 -60 0 0 {name=p3 lab=delay0}
 C {devices/ipin.sym} -300 -20 0 0 {name=p4 lab=delay1}
 C {devices/ipin.sym} -300 20 0 0 {name=p5 lab=delay2}
 C {devices/iopin.sym} -400 60 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=Cfixed[9:0]
+C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=Cfixed[8:0]
 model=cap_cmim
-w=18.52e-6
-l=18.52e-6
+w=19.27e-6
+l=19.27e-6
 m=1
 spiceprefix=X}
 N 0 -130 0 -170 {lab=bb_p}
@@ -41,8 +41,8 @@ N 200 -300 280 -300 {lab=vss}
 C {devices/lab_pin.sym} 280 -300 2 0 {name=l_bit0_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=Cbit0
 model=cap_cmim
-w=18.52e-6
-l=18.52e-6
+w=19.27e-6
+l=19.27e-6
 m=1
 spiceprefix=X}
 N 200 -130 200 -170 {lab=bit0_plate}
@@ -67,8 +67,8 @@ N 400 -300 480 -300 {lab=vss}
 C {devices/lab_pin.sym} 480 -300 2 0 {name=l_bit1_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=Cbit1[1:0]
 model=cap_cmim
-w=18.52e-6
-l=18.52e-6
+w=19.27e-6
+l=19.27e-6
 m=1
 spiceprefix=X}
 N 400 -130 400 -170 {lab=bit1_plate}
@@ -93,8 +93,8 @@ N 600 -300 680 -300 {lab=vss}
 C {devices/lab_pin.sym} 680 -300 2 0 {name=l_bit2_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=Cbit2[3:0]
 model=cap_cmim
-w=18.52e-6
-l=18.52e-6
+w=19.27e-6
+l=19.27e-6
 m=1
 spiceprefix=X}
 N 600 -130 600 -170 {lab=bit2_plate}

@@ -7,9 +7,9 @@ import klayout.db as db
 from dryphase.draw import DrawError
 from dryphase.primitives import cmim_array, guard_ring, switches
 
-# C_d = (10 + k) x 517.45 fF with 18.52 um units. Each switch has two 2.7 um fingers per unit, so every
+# C_d = (9 + k) x 560.08 fF with 19.27 um units. Each switch has two 2.7 um fingers per unit, so every
 # group has the same R x C.
-SIGNED_OFF = {"fixed": 10, "unit_size": 18.52, "columns": 6, "fingers": (2, 4, 8), "finger_width": 2.7, "length": 0.13}
+SIGNED_OFF = {"fixed": 9, "unit_size": 19.27, "columns": 6, "fingers": (2, 4, 8), "finger_width": 2.7, "length": 0.13}
 
 # Units behind the switch of each bit
 BIT_UNITS = (1, 2, 4)
