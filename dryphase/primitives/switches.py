@@ -2,7 +2,8 @@
 
 Each device has its even source/drain strips on net a and its odd strips on net b. Net a leaves
 downwards in Metal2 to a Metal3 bus below the row, net b upwards to a bus above it. Gates are
-contacted at the top and joined on Metal1 across neighbours that share the gate net.
+contacted at the top and joined on Metal1 across neighbours that share the gate net. A private
+net a gets no bus, and the caller wires it from the device's lower band.
 """
 
 from dataclasses import dataclass
@@ -38,6 +39,15 @@ class Switch:
     b: str
     gate: str
     fingers: int
+
+
+@dataclass
+class Row:
+    cell: db.Cell
+    placed: list
+    buses: dict
+    bands: dict
+    box: tuple
 
 
 @dataclass
@@ -115,12 +125,23 @@ def _measure(canvas, cell, finger_width, log_path):
 
 
 def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="vss", kind=NMOS, gate_ties=()):
-    """Draw a row of devices in a new top cell. Returns the cell.
+    """Draw a row of devices and its guard ring in a new top cell. Returns the cell.
 
     gate_ties holds (gate net, b net) pairs: that gate bar is strapped to that bus beside every
     device whose b net it is, as in a mirror's diode. A bus on ring_net is tied to the ring.
     """
     top = canvas.layout.create_cell(name)
+    row = draw_row(canvas, top, switches, finger_width, length, build_folder, kind=kind, gate_ties=gate_ties)
+    ring(canvas, row, row.box, ring_net, kind)
+    return top
+
+
+def draw_row(canvas, top, switches, finger_width, length, build_folder, kind=NMOS, gate_ties=(), private=(), pitch=0.0):
+    """Draw a row of devices into top, without a guard ring. Returns the Row.
+
+    Nets a in private get no bus and no riser. bands maps each switch's name to its lower Metal2
+    band. pitch is the least distance between the centres of neighbouring devices.
+    """
     cache = {}
     shapes = [device(canvas, cache, build_folder, finger_width, length, s.fingers, kind) for s in switches]
     _check_gate_groups(switches)
@@ -134,10 +155,13 @@ def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="v
         offset = canvas.grid(x - shape.cell.dbbox().left)
         if activ_right is not None:
             offset = max(offset, canvas.grid(activ_right + dummy_room - shape.activ.left))
+            if pitch:
+                offset = max(offset, canvas.grid(activ_centre + pitch - shape.activ.center().x))
         top.insert(db.DCellInstArray(shape.cell.cell_index(), db.DTrans(offset, 0.0)))
         placed.append((switch, shape, offset))
         x = offset + shape.cell.dbbox().right + DEVICE_GAP
         activ_right = offset + shape.activ.right
+        activ_centre = offset + shape.activ.center().x
     # Dummy gates on both sides of every device, so that each switch sees the same poly neighbours
     dummies = [box for _, shape, offset in placed for box in _dummy_gates(canvas, shape, offset)]
     for box in dummies:
@@ -152,10 +176,11 @@ def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="v
     enclosure = canvas.kit.rule("V1_c1")
 
     # source and drain bands on Metal2
+    bands = {}
     for switch, shape, offset in placed:
         left = offset + shape.strips[0].left
         right = offset + shape.strips[-1].right
-        canvas.box(top, "Metal2", left, strip_bottom, right, strip_bottom + band)
+        bands[switch.name] = canvas.box(top, "Metal2", left, strip_bottom, right, strip_bottom + band)
         canvas.box(top, "Metal2", left, strip_top - band, right, strip_top)
         for index, strip in enumerate(shape.strips):
             centre = offset + strip.center().x
@@ -178,7 +203,7 @@ def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="v
         bars[group[0][0].gate] = bar
 
     # buses on Metal3, net a below and net b above
-    a_nets = _in_order(switch.a for switch in switches)
+    a_nets = _in_order(switch.a for switch in switches if switch.a not in private)
     b_nets = _in_order(switch.b for switch in switches)
     buses = {}
     for index, net in enumerate(a_nets):
@@ -197,9 +222,10 @@ def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="v
     for switch, shape, offset in placed:
         left = offset + shape.strips[0].left
         right = offset + shape.strips[-1].right
-        bus = buses[("a", switch.a)]
-        canvas.box(top, "Metal2", left, bus[1], right, strip_bottom + band)
-        canvas.cuts(top, "Via2", left, bus[1], right, bus[3])
+        if switch.a not in private:
+            bus = buses[("a", switch.a)]
+            canvas.box(top, "Metal2", left, bus[1], right, strip_bottom + band)
+            canvas.cuts(top, "Via2", left, bus[1], right, bus[3])
         bus = buses[("b", switch.b)]
         canvas.box(top, "Metal2", left, strip_top - band, right, bus[3])
         canvas.cuts(top, "Via2", left, bus[1], right, bus[3])
@@ -215,9 +241,20 @@ def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="v
                 if 0 <= neighbour < len(placed):
                     _gate_tie(canvas, top, placed[index], placed[neighbour], bars[gate], buses[("b", net)])
 
-    # guard ring, substrate or well
-    lowest = min(bus[1] for bus in buses.values())
+    # the row's extent, which the ring goes around
+    device_bottom = min(offset + shape.cell.dbbox().bottom for _, shape, offset in placed)
+    lowest = min([bus[1] for bus in buses.values()] + [device_bottom] + [box[1] for box in dummies])
     highest = max(bus[3] for bus in buses.values())
+    return Row(cell=top, placed=placed, buses=buses, bands=bands, box=(row_left, lowest, row_right, highest))
+
+
+def ring(canvas, row, box, ring_net="vss", kind=NMOS):
+    """The guard ring around box (left, bottom, right, top), and the tie of a bus on ring_net to it. Returns its outer box."""
+    top = row.cell
+    row_left, lowest, row_right, highest = box
+    a_nets = [net for side, net in row.buses if side == "a"]
+
+    # guard ring, substrate or well
     ring_kind = DEVICES[kind][0]
     inner = (row_left - RING_CLEARANCE, lowest - RING_CLEARANCE, row_right + RING_CLEARANCE, highest + RING_CLEARANCE)
     outer = guard_ring.draw(canvas, top, inner, kind=ring_kind, net=ring_net)
@@ -227,13 +264,13 @@ def draw(canvas, name, switches, finger_width, length, build_folder, ring_net="v
 
     # A bus on the ring's net is joined to the ring's lower side, which it must be next to.
     # The Metal2 slab merges with the bus's own risers, whose Via2 already reach the bus.
-    if ("a", ring_net) in buses:
+    if ("a", ring_net) in row.buses:
         if a_nets[-1] != ring_net:
             raise DrawError(f"bus {ring_net} is tied to the ring, so it must be the lowest bus, not {a_nets}")
-        bus = buses[("a", ring_net)]
+        bus = row.buses[("a", ring_net)]
         canvas.box(top, "Metal2", row_left, outer[1], row_right, bus[3])
         canvas.cuts(top, "Via1", row_left, outer[1], row_right, inner[1])
-    return top
+    return outer
 
 
 def _gate_tie(canvas, top, item, neighbour, bar, bus):
