@@ -77,6 +77,25 @@ def test_switch_quad_has_four_devices_of_the_signed_off_size(kit, tmp_path):
     assert width == pytest.approx(4 * switch_quad.SIGNED_OFF["width"])
 
 
+def test_sign_cell_has_its_switches_and_rppd_units(kit, tmp_path):
+    canvas = Canvas(kit)
+    cell = sign_cell.draw(canvas, tmp_path)
+
+    def region(layer):
+        return db.Region(cell.begin_shapes_rec(canvas.layer(layer))).merged()
+
+    gates = region("GatPoly") & region("Activ")
+    width = sum(polygon.bbox().height() for polygon in gates.each()) * canvas.layout.dbu
+    assert width == pytest.approx(8 * sign_cell.SIGNED_OFF["finger_width"] * 6)
+
+    # Every body lies on its side, l across and w along the row's height
+    bodies = (region("PolyRes") & region("SalBlock") & region("EXTBlock") & region("pSD")).merged()
+    sizes = sorted({(polygon.bbox().width(), polygon.bbox().height()) for polygon in bodies.each()})
+    # four switches in each segment
+    assert bodies.count() == 4 * sum(len(sign_cell.PLANS[units].units) for units in sign_cell.SEGMENT_UNITS) == 28
+    assert sizes == [(round(sign_cell.UNIT["l"] / canvas.layout.dbu), round(sign_cell.UNIT["w"] / canvas.layout.dbu))]
+
+
 def test_cmim_array_has_every_unit_of_the_bank(kit, tmp_path):
     canvas = Canvas(kit)
     cell = cmim_array.draw(canvas, tmp_path)

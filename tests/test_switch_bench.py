@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from dryphase.primitives import sign_cell
 from simulation import SimulationError, read_figure, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,13 +17,23 @@ ACROSS = 10e-3
 # Allowed gap between bench and hand figure
 TOLERANCE = 0.02
 
-def hand_resistance(conductance, overdrive):
-    """Resistance over ACROSS volts from the conductance and overdrive at 0 V across."""
-    if conductance <= 0 or overdrive <= ACROSS:
+# Straight switch of each sign cell segment: its bench figure and its operating point's prefix
+SIGN_SEGMENTS = {0: "odd", 1: "even"}
+
+
+def hand_resistance(conductance, overdrive, across=ACROSS):
+    """Resistance over across volts from the conductance and overdrive at 0 V across."""
+    if conductance <= 0 or overdrive <= across:
         raise SimulationError(f"the switch is not on: gds {conductance} S, Vgs - Vth {overdrive} V")
     # In triode I = gds0 (V - V^2 / (2 Vgt)), so the current falls
     # short of gds0 V by V / (2 Vgt), about 0.7% at tt.
-    return 1 / (conductance * (1 - ACROSS / (2 * overdrive)))
+    return 1 / (conductance * (1 - across / (2 * overdrive)))
+
+
+def series_resistance(conductance, overdrive, rppd):
+    """A switch and its rppd in series over ACROSS volts, the switch's share taken at its conductance."""
+    share = ACROSS / (1 + rppd * conductance)
+    return hand_resistance(conductance, overdrive, share) + rppd
 
 
 def agrees(bench, hand):
@@ -39,6 +50,7 @@ def project_copy(folder, kit, with_netlist=True):
     shutil.copy(ROOT / "benches" / "switch.sp", benches)
     shutil.copy(ROOT / "benches" / "sign.sp", benches)
     shutil.copy(CASES / "switch_operating_point.sp", benches)
+    shutil.copy(CASES / "sign_operating_point.sp", benches)
     if with_netlist:
         for cell in ("switch_quad", "sign_cell"):
             netlist_for_simulation(folder / "build" / "netlist", kit, cell)
@@ -76,11 +88,32 @@ def test_bench_agrees_with_hand_figure(benches, kit):
     assert agrees(bench, hand), f"bench {bench:.4g} ohm, hand {hand:.4g} ohm"
 
 
-def test_sign_bench_scales_with_segment_width(benches, kit):
-    # Segment 0 is 2 of 20 fingers, so the odd-code switch is ten times the even one
-    output = simulate(benches, "sign.sp", kit)
-    ratio = read_figure(output, "odd_ohm") / read_figure(output, "even_ohm")
-    assert agrees(ratio, 10.0), f"odd over even is {ratio:.3f}"
+@pytest.fixture(scope="module")
+def sign_figures(benches, kit):
+    """Bench figure, hand figure and rppd of each segment's straight switch on the schematic at tt."""
+    bench = simulate(benches, "sign.sp", kit)
+    point = simulate(benches, "sign_operating_point.sp", kit)
+    figures = {}
+    for segment, parity in SIGN_SEGMENTS.items():
+        rppd = sign_cell.SEGMENT_UNITS[segment] * sign_cell.unit_resistance()
+        conductance = read_figure(point, f"{parity}_gds_siemens")
+        overdrive = read_figure(point, f"{parity}_vgt_volt")
+        figures[parity] = (read_figure(bench, f"{parity}_ohm"), series_resistance(conductance, overdrive, rppd), rppd)
+    return figures
+
+
+@pytest.mark.parametrize("parity", SIGN_SEGMENTS.values())
+def test_sign_bench_agrees_with_hand_sum(sign_figures, parity):
+    bench, hand, _ = sign_figures[parity]
+    assert agrees(bench, hand), f"{parity} code: bench {bench:.4g} ohm, hand {hand:.4g} ohm"
+
+
+@pytest.mark.parametrize("parity", SIGN_SEGMENTS.values())
+def test_hand_sum_off_by_the_rppd_disagrees(sign_figures, parity):
+    # a lost resistor, or one counted twice
+    bench, hand, rppd = sign_figures[parity]
+    assert not agrees(bench, hand - rppd)
+    assert not agrees(bench, hand + rppd)
 
 
 def test_agreement_ends_at_tolerance():
@@ -118,6 +151,16 @@ def test_repeated_figure_fails():
 def test_switch_that_is_off_fails():
     with pytest.raises(SimulationError, match="not on"):
         hand_resistance(0.087, 0.004)
+
+
+def test_series_sum_takes_the_switch_share_of_the_volts():
+    # 20 Ohm and 180 Ohm in series over 10 mV leave 1 mV across the switch
+    assert series_resistance(0.05, 0.5, 180.0) == pytest.approx(180.0 + 1 / (0.05 * (1 - 0.001 / (2 * 0.5))), rel=1e-9)
+
+
+def test_series_sum_of_a_switch_that_is_off_fails():
+    with pytest.raises(SimulationError, match="not on"):
+        series_resistance(0.05, 0.0005, 180.0)
 
 
 def test_missing_ngspice_fails(monkeypatch, tmp_path, kit):
