@@ -36,7 +36,7 @@ Every tool that the plan names is used as named. None is replaced.
 | cell | what it is | signed-off instance |
 |---|---|---|
 | switch_quad | four sg13_lv_nmos switches of one width, two gate nets | 54 µm each at 0.13 µm, 10 fingers of 5.4 µm (the up-conversion set) |
-| sign_cell | straight switches on A, crossed switches on B, each in two segments with their own enables | segment 0 is 2 fingers and segment 1 is 18 fingers of 5.4 µm, 108 µm per switch in all |
+| sign_cell | straight switches on A, crossed switches on B, each in two segments with their own enables, every switch in series with its own rppd | each segment 32.4 µm, 6 fingers of 5.4 µm, with 225 Ω of rppd on segment 0 and 50 Ω on segment 1 at tt |
 | cmim_array | one cmim unit in a shared array, the units grouped onto top-plate pins over one bottom plate, inside a ring of narrow dummy strips | the bank, groups of 13, 1, 2 and 4 units of 24.45 µm, so C_d = (13 + k) × 0.9006 pF |
 | nmos_mirror | sg13_lv_nmos reference and output of one unit, interdigitated about a common centroid | 1:4, units of 12 µm / 4 µm in 2 fingers, the divider tail bias |
 | pmos_mirror | the same in sg13_lv_pmos, in an ntap ring | 1:4, units of 40 µm / 2 µm in 4 fingers |
@@ -56,7 +56,7 @@ switch_quad is the double-balanced quad of the mixers.
 | lo_n | gates of the crossed switches a_p to b_n and a_n to b_p |
 | vss | substrate ring |
 
-sign_cell sits between a baseband pair and an up-conversion path. With every enable low it is open and draws no current. On an odd phase code the decoder keeps only segment 0 on, which raises the switch to about 60 Ω (architecture, "Baseband, delay and the sign cells").
+sign_cell sits between a baseband pair and an up-conversion path. With every enable low it is open and draws no current. The decoder enables segment 1 on even phase codes and segment 0 on odd codes, never both (design note "Delay element", section "Design point"). Each switch has its own rppd between its baseband terminal and the switch, so a segment's path is its switch and its resistor in series.
 
 | port | connects |
 |---|---|
@@ -109,6 +109,10 @@ The live units fill two core rows in the pattern A B B A over B A A B, so each c
 
 The mirrors use the same row as the switches, with one device a unit and every gate on one bar. The row is mirror-symmetric, for example out, out, ref, out, out for 1:4, so that reference and output share a centroid. Where a ratio would leave half a unit on each side, every unit is split into two devices of half its fingers. Metal2 straps on both sides of each reference device join the gate bar to the ref bus. The source bus is tied to the ring's lower side. Devices are spaced so that the dummy gates of two neighbours, each of the gate's length, keep the poly space between them. pmos_mirror has one NWell over the whole ring.
 
+sign_cell uses the same row with 6-finger switches and puts their resistors below it. Every resistor is built from one rppd unit, 5.5 µm wide and 0.79 µm long, from `magic::gencell sg13g2::rppd` with `bar 0` and `guard 0`. By hand from the kit's model a unit is 260 Ω/sq × 0.79 / 5.506 plus 35 Ω·µm / 5.5 µm at each end, 50.03 Ω at tt. Segment 0 takes four units in series and two in parallel, 4.5 units, and segment 1 one unit. One shape for both keeps their ratio over corners, since the end resistance does not follow the sheet resistance (design review D8). We chose the width for three reasons. It leaves the length 58% above the 0.5 µm minimum of Rppd.e, where 4 µm would have put it on the minimum. The ends make a quarter of the unit, so by the same model a unit moves by 7.5% between tt and the kit's resistor corners, against 10% for the sheet. And two units lying on their side fit under one switch at its own pitch of 4.36 µm, which wider units, being longer, would not.
+
+The units of a switch fill two columns and up to three rows below it. Metal1 and Metal2 join the heads of neighbouring units, and the switch's lower band comes down in Metal2 to its first unit. The last unit's outlet drops in Metal2 to one of two Metal3 buses below the block, bb_p above bb_n, each with its pin at the middle. The Metal1 joins carry the current past the heads' Via1. With Metal2 joins alone, `signoff sim signoff/primitives.toml sign --corner tt` gave 260.97 Ω on odd codes instead of 253.29 Ω. Magic writes the rppd without EXTBlock, and Magic's own extraction needs it to see the resistor, so the generator adds it over the unit as the kit's PCell does. The units sit closer than the 0.31 µm space of pSD and EXTBlock, so one box of each covers the whole block.
+
 `python -m dryphase check GDS...` reads each GDS and reports every device group without a closed guard ring and every array without its dummies. Each line names the cell, the group and its box in µm, and the command exits non-zero on any finding or on a file that it cannot judge. `make test` runs it on every cell.
 
 The schematics under `xschem/` are drawn apart from the generators and netlisted by `make` into `build/netlist/CELL.spice`, the LVS reference.
@@ -128,16 +132,20 @@ On-resistance of one switch of switch_quad, gate at vdd and 10 mV across, printe
 
 The row is a stretch row and gates nothing. About 2.4 Ω of the extracted figure is contact, via and strip resistance, which we keep in the figure because the mixer sees it. At tt the bench agrees within 2% with a hand calculation from the switch's conductance at its operating point, which `python3 -m pytest tests/test_switch_bench.py` checks on the schematic.
 
-Sign cell straight switch, printed by `signoff sim signoff/primitives.toml sign --corner tt,slow_hot,slow_cold,fast_cold`:
+Straight switch of the sign cell with its rppd, from bb_p to path_p with its segment alone on, gate at vdd and 10 mV across, printed by `signoff sim signoff/primitives.toml sign --corner tt,slow_hot,slow_cold,fast_cold` (add `--schematic` for the schematic columns):
 
-| corner | odd code, segment 0 | even code, both segments |
-|---|---|---|
-| tt | 66.1 Ω | 7.80 Ω |
-| slow_hot | 81.3 Ω | 9.32 Ω |
-| slow_cold | 67.9 Ω | 7.98 Ω |
-| fast_cold | 57.2 Ω | 6.91 Ω |
+| corner | odd code, segment 0, extracted | schematic | even code, segment 1, extracted | schematic |
+|---|---|---|---|---|
+| tt | 253.29 Ω | 244.05 Ω | 76.54 Ω | 69.11 Ω |
+| slow_hot | 274.38 Ω | 264.73 Ω | 85.12 Ω | 77.61 Ω |
+| slow_cold | 272.01 Ω | 263.24 Ω | 81.13 Ω | 73.81 Ω |
+| fast_cold | 235.32 Ω | 226.54 Ω | 70.26 Ω | 62.94 Ω |
 
-The two sign cell rows (odd code 54 to 66 Ω, even code at most 8 Ω) are our own stretch targets from the plan's 60 Ω, not rows of the specification. Their sizes come back in the switch-level study of release 0.2.
+The two sign cell rows ask for the design point's figures within 10%, 223.4 to 273.0 Ω on odd codes and 65.9 to 80.5 Ω on even codes. Each figure is a 32.4 µm switch at switch_quad's extracted 752 Ω·µm, 23.2 Ω, plus its rppd at tt. They are our own stretch targets, not rows of the specification. At tt the extracted cell sits 2.1% above the odd figure and 4.6% above the even one. It misses the odd row at slow_hot by 1.4 Ω and the even row at slow_hot and slow_cold.
+
+`signoff extract signoff/primitives.toml sign_cell` writes each of the 28 units as an rppd of 5.5 µm by 0.79 µm with `postsim=1`. With it the kit's model leaves 4.5 Ω·µm of contact at each end to the extraction, which draws the contacts, vias and joins as wires.
+
+On the schematic at tt, `python3 -m pytest tests/test_switch_bench.py` holds the bench within 2% of the hand sum of the switch, from its conductance at its own operating point, and the kit's formula for the rppd. It also checks that a sum without the rppd, or with it twice, falls outside.
 
 Capacitance of each group of cmim_array to the bottom plate on the extracted layout, printed by `signoff sim signoff/primitives.toml bank --corner tt,slow_hot,fast_cold`. The cmim corners of the kit are 10% apart:
 
@@ -167,7 +175,7 @@ Both benches were also run at the corner crossings outside CI (`doc/crossings.md
 
 The kit's npn13G2 model prints "The temperature limiting function received NaN" on every pair run. In a plain ngspice deck a unit with every terminal at 0 V prints it, and a biased unit alone does not, so it comes from the dummies, which carry no current.
 
-Cell areas from `signoff run signoff/primitives.toml`: switch_quad 556.4 µm², sign_cell 1064.1 µm², cmim_array 16123 µm², nmos_mirror 1600.8 µm², pmos_mirror 1757.5 µm², hbt_pair 1401.6 µm². The mirrors are wide because each unit keeps a dummy gate of its own 2 or 4 µm length on both sides. The Metal3 buses are 2 µm wide with their pins at the middle. With BUS_WIDTH set to 1 µm in `dryphase/primitives/switches.py` the cells were 20% smaller, but `signoff run signoff/primitives.toml` then gave 15.15 Ω at tt instead of 13.92 Ω. That run was made before the dummy gates were added, and the dummy gates left the on-resistance figures above unchanged to the digit.
+Cell areas from `signoff run signoff/primitives.toml`: switch_quad 556.4 µm², sign_cell 1485.7 µm², cmim_array 16123 µm², nmos_mirror 1600.8 µm², pmos_mirror 1757.5 µm², hbt_pair 1401.6 µm². The mirrors are wide because each unit keeps a dummy gate of its own 2 or 4 µm length on both sides. The Metal3 buses are 2 µm wide with their pins at the middle. With BUS_WIDTH set to 1 µm in `dryphase/primitives/switches.py` the cells were 20% smaller, but `signoff run signoff/primitives.toml` then gave 15.15 Ω at tt instead of 13.92 Ω. That run was made before the dummy gates were added, and the dummy gates left the on-resistance figures above unchanged to the digit.
 
 ### Mirror sizes
 
