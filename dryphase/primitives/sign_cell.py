@@ -81,7 +81,8 @@ def switch_list(segments):
 
 
 def unit_resistance(rsh=SHEET_RESISTANCE, w=UNIT["w"], l=UNIT["l"]):
-    """A unit's resistance in Ohm by the kit's rppd model, unbent: the body, 6 nm wider than drawn, and 35 Ohm.um at each end."""
+    """A unit's resistance in Ohm by the kit's rppd model, unbent."""
+    # the body 6 nm wider than drawn, and 35 Ohm.um at each end
     return rsh * l / (w + 0.006) + 2 * 35.0 / w
 
 
