@@ -31,14 +31,19 @@ FIRST_POINT = Design(
 )
 
 
-# The built cells on their extracted layouts at each corner, from `signoff sim
-# signoff/primitives.toml sign` and `delay_bank`: the path resistance of the even and the odd
-# segment with its rppd, C_unit as (code 7 - code 0) / 7, and the 1-unit group's switch.
-CELLS = {"tt": (73.2, 248.2, 0.5175e-12, 139.3), "slow_hot": (83.3, 275.8, 0.5690e-12, 169.5), "fast_cold": (65.2, 222.7, 0.4661e-12, 121.4)}
+# The built cells on their extracted layouts at each corner, printed by `signoff sim
+# signoff/primitives.toml sign` and `delay_bank --corner tt,slow_hot,fast_cold --samples 0`: the
+# path resistance of the even and the odd segment with its rppd, C_unit as the least-squares fit
+# of (9 + k) x C_unit to the eight codes, and the 1-unit group's switch.
+CELLS = {
+    "tt": (76.54, 253.29, 0.56534e-12, 139.57),
+    "slow_hot": (85.12, 274.38, 0.62118e-12, 172.23),
+    "fast_cold": (70.26, 235.32, 0.50952e-12, 120.45),
+}
 
 # The point with the clock that the clock bench measures, 27 um up-conversion switches, the odd
 # segment's rppd at 4.5 units of the even one's 50 ohm, and the bank of bank_room.py
-BUILT = FIRST_POINT.replace(up_width=27.0, odd_poly_ohm=225.0, fixed_units=10, unit_scale=0.5175e-12 / NOMINAL_UNIT,
+BUILT = FIRST_POINT.replace(up_width=27.0, odd_poly_ohm=225.0, fixed_units=9, unit_scale=0.56e-12 / NOMINAL_UNIT,
                             up_duty=0.30, up_edge=40e-12, down_gap=16e-12, down_edge=20e-12)
 CHOSEN = BUILT.replace(
     clocks=tuple((corner, *measured_clock(corner)) for corner in CORNERS),
