@@ -36,28 +36,41 @@ most 6% and the flatness of codes 0 and 1 at most 4%.
 
    * - Part
      - Plan's first cut
-     - Design point
+     - First design point
+     - As built
    * - up-conversion switch
      - 54 µm
      - 54 µm
+     - 27 µm
    * - down-conversion switch
+     - 14 µm
      - 14 µm
      - 14 µm
    * - sign cell, segment 1 (even codes)
      - 97.2 µm
      - 32.4 µm in series with 50 Ω of rppd
+     - 32.4 µm in series with one 50 Ω rppd unit
    * - sign cell, segment 0 (odd codes)
      - 10.8 µm
      - 32.4 µm in series with 213.9 Ω of rppd
+     - 32.4 µm in series with 4.5 units, 225 Ω
    * - C_unit
      - 0.9006 pF, 24.45 µm square
      - 0.3515 pF, 15.25 µm square
+     - 0.56 pF, 19.27 µm square
    * - N_fixed
      - 13
      - 17, so C_d is 5.97 to 8.44 pF at tt
+     - 9, so C_d is 5.04 to 8.96 pF at tt
    * - output capacitor
      - none
      - none
+     - none
+
+The first design point is the subject of this section. The clock path halved the up-conversion
+switches and widened their windows (section "Clock path"), and the baseband cells took a new bank
+and the odd segment's rppd as 4.5 units of the even one's (section "Baseband cells"), which also
+gives the point as built.
 
 All switches are sg13_lv_nmos at 0.13 µm. The rppd values are at tt and move with the kit's
 sheet resistance. On an even code the decoder enables segment 1 and on an odd code segment 0, so
@@ -95,7 +108,7 @@ The switch gates draw 3.77 mA at tt, as in the plan, scaled from its 71 fF of ga
 Figures at the design point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Printed by ``python3 studies/signal_path/design_point.py``. Delays and flatness are read through
+Printed by ``python3 studies/signal_path/design_point.py --first``. Delays and flatness are read through
 ``dryphase.measure`` from the model's response at the delay bench's four tones. The bank code is
 the one nearest 2.5 ns for the corner and parity.
 
@@ -1055,6 +1068,215 @@ routing. With that increment halved the chosen bank keeps 2.72 points, and with 
 is not part of the choice, since no bank moves it much. It reaches 5.01% at slow_hot with a
 113.7 ps window and 5.19% at slow_cold, past the delay_flatness row's 5%, and 6.33% with the RF
 increment 50% larger (B1).
+
+Delay bank
+~~~~~~~~~~
+
+``delay_bank`` is the bank of one baseband pair, built by ``python -m dryphase build
+delay_bank``. It draws cmim_array with 9 fixed units and groups of 1, 2 and 4 units of 19.27 µm,
+one unit shape in a shared array inside its ring of dummy strips. Each binary group's top plates
+sit behind an sg13_lv_nmos switch of 5.4 µm per unit, whose source is bb_p, and the shared
+bottom plate is bb_n. The switches float at the baseband common mode of 0 V.
+
+The model carries each group's switch in series with its units (``SignalPath``'s
+bank_switch_ohm). With the switches closed instead, the calibrated delays of the built point
+below change by at most 0.5%, its flatness by at most 0.05 points and its third harmonic by at
+most 0.08 dB (``python3 studies/signal_path/design_point.py --levers``), inside the 1% that we
+allowed them. On the extracted layout ``signoff sim signoff/primitives.toml delay_bank --corner
+tt,slow_hot,slow_cold,fast_cold --samples 0`` prints:
+
+.. list-table:: delay_bank, extracted
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 7
+     - Largest / smallest step
+     - Switch of 1 / 2 / 4 units
+   * - tt
+     - 5.094 pF
+     - 9.029 pF
+     - 11.16 / 6.48%
+     - 139.6 / 70.55 / 35.62 Ω
+   * - slow_hot
+     - 5.597 pF
+     - 9.922 pF
+     - 11.15 / 6.50%
+     - 172.2 / 86.79 / 43.72 Ω
+   * - fast_cold
+     - 4.592 pF
+     - 8.136 pF
+     - 11.16 / 6.46%
+     - 120.5 / 61.03 / 30.87 Ω
+
+The README gives every code at four corners. At tt code 0 is 53 fF above its 9 units by hand,
+the wiring between bb_p and bb_n and onto the open groups' plates. The bottom plate carries 96 fF
+to vss and bb_p 14 fF, about 65 fF a side with the switches' sources, where the bank study
+allowed 50 fF.
+
+Sign cell
+~~~~~~~~~
+
+``sign_cell`` has two segments of six 5.4 µm fingers, and each of its eight switches has its own
+rppd on the baseband side. Both resistors are built from one unit, 5.5 µm by 0.79 µm, 50.03 Ω at
+tt by the kit's formula, so that their ratio holds over corners (D8). Segment 1 takes one unit and
+segment 0 four in series and two in parallel, 225 Ω at tt. The clock point had balanced segment
+0 at 226.7 Ω, and 4.5 units is 0.75% less.
+
+.. list-table:: Path resistance, switch and rppd, from ``signoff sim signoff/primitives.toml sign``
+   :header-rows: 1
+
+   * - Corner
+     - Segment 1, extracted / schematic
+     - Segment 0, extracted / schematic
+   * - tt
+     - 76.54 / 69.11 Ω
+     - 253.29 / 244.05 Ω
+   * - slow_hot
+     - 85.12 / 77.61 Ω
+     - 274.38 / 264.73 Ω
+   * - fast_cold
+     - 70.26 / 62.94 Ω
+     - 235.32 / 226.54 Ω
+
+At tt the extracted paths are 4.6% and 2.1% above the 73.2 and 248.2 Ω that the point took from
+switch_quad's figure per µm and the rppd values. Our own stretch rows at those figures ±10% are
+missed at slow_hot by both paths and at slow_cold by segment 1. The extracted wiring is 19.2 fF
+on each bb net and 34.9 fF on each path net.
+
+Design point as built
+~~~~~~~~~~~~~~~~~~~~~
+
+``python3 studies/signal_path/design_point.py`` runs the point with these cells. At each corner it
+takes the sign cell's two path resistances, the bank's C_unit fitted to its eight codes and its
+1-unit switch from the benches above, and the windows and edges that the clock bench measured
+with 0.3 V of clock. The wiring on each node is the sign cells' and the bank's extracted figures,
+switch_quad's 0.25 fF per µm on the mixers' nets and 20 fF of routing, 34, 130, 68 and 74 fF on
+each side of the RF, baseband, path and output nodes. The second table moves only the
+up-conversion windows to the 122.4 ps that the clock path's rows ask for.
+
+.. list-table:: As built, with the measured clock
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 gain
+     - Worst third harmonic
+     - Bank code, even / odd
+     - Delay, code 0 / 1
+     - Flatness, code 0 / 1
+     - Largest step
+     - Gain spread
+   * - tt
+     - -16.77 dB
+     - 15.14 dB
+     - 4 / 4
+     - 2.466 / 2.450 ns
+     - 3.66 / 3.29%
+     - 10.17%
+     - 4.00 dB
+   * - slow_hot
+     - -15.77 dB
+     - 9.77 dB
+     - 0 / 1
+     - 2.558 / 2.553 ns
+     - 4.78 / 4.32%
+     - 10.11%
+     - 3.70 dB
+   * - fast_cold
+     - -16.00 dB
+     - 14.60 dB
+     - 7 / 7
+     - 2.566 / 2.540 ns
+     - 4.26 / 3.75%
+     - 10.13%
+     - 4.10 dB
+
+.. list-table:: As built, with 122.4 ps windows and the measured edges
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 gain
+     - Worst third harmonic
+     - Bank code, even / odd
+     - Delay, code 0 / 1
+     - Flatness, code 0 / 1
+   * - tt
+     - -15.98 dB
+     - 12.23 dB
+     - 3 / 3
+     - 2.536 / 2.423 ns
+     - 4.21 / 3.49%
+   * - slow_hot
+     - -16.00 dB
+     - 10.65 dB
+     - 0 / 1
+     - 2.467 / 2.495 ns
+     - 4.36 / 4.00%
+   * - fast_cold
+     - -15.73 dB
+     - 13.53 dB
+     - 6 / 6
+     - 2.503 / 2.443 ns
+     - 4.24 / 3.61%
+
+The delays hold. Every calibrated delay lies within 2.7% of 2.5 ns, also with cmim 10% either
+side at the corner's resistances, and codes 0 and 1 stay within 1.1% of each other at their
+codes, so the odd segment's 4.5 units keep the parities together. Three targets of the point are
+lost. The largest step is 10.1% against our 6%, which the bank's room bought on purpose. With the
+measured clock the code 0 gain is -16.77 dB at tt, past the specification's -16 dB, because the
+136.3 ps windows there overlap I and Q, and the third harmonic is 9.77 dB at slow_hot, past its
+10 dB, because the 117.7 ps windows there are short. With 122.4 ps windows both rows hold, but
+gain sits at -15.73 to -16.00 dB against our -15 dB, the third harmonic at 10.65 dB against our
+11 dB, and flatness reaches 4.36% against our 4%.
+
+We looked for a rebalance with ``python3 studies/signal_path/design_point.py --levers``, which
+moves one lever at a time from the second table's point.
+
+.. list-table:: One lever at a time, code 0 gain / worst third harmonic / worst flatness
+   :header-rows: 1
+
+   * - Lever
+     - tt
+     - slow_hot
+     - fast_cold
+   * - as built
+     - -15.98 dB / 12.23 dB / 4.21%
+     - -16.00 dB / 10.65 dB / 4.36%
+     - -15.73 dB / 13.53 dB / 4.24%
+   * - down-conversion switches 22 µm
+     - -15.82 / 12.22 / 4.83
+     - -15.77 / 10.64 / 5.11
+     - -15.70 / 13.53 / 4.82
+   * - even rppd 40 Ω
+     - -15.89 / 12.23 / 4.37
+     - -15.92 / 10.65 / 4.69
+     - -15.62 / 13.53 / 4.27
+   * - up-conversion windows 31%
+     - -16.24 / 13.16 / 3.87
+     - -16.22 / 11.47 / 4.01
+     - -15.97 / 14.47 / 3.92
+   * - up-conversion switches 36 µm
+     - -16.17 / 12.62 / 4.03
+     - -16.12 / 11.04 / 4.28
+     - -15.91 / 13.87 / 4.00
+   * - down-conversion windows 86 ps
+     - -15.60 / 12.23 / 4.48
+     - -15.69 / 10.65 / 4.54
+     - -15.70 / 13.53 / 4.27
+   * - no wiring on the nodes
+     - -15.76 / 13.21 / 2.62
+     - -15.78 / 11.67 / 2.97
+     - -15.04 / 14.33 / 2.77
+
+No lever of the signal path brings gain and third harmonic back together. Each one that buys
+gain costs rejection or flatness, and the longer windows that buy rejection cost gain. The
+wiring on the nodes costs about 1 dB of rejection and 1.5 points of flatness by itself, and the
+down-conversion windows, 67.5 ps at tt against the 86 ps that the point asked for, cost up to
+0.4 dB of gain. So we kept the point and its cells as built. What moved is the bank, chosen for
+room, and the odd segment's rppd, rounded to 4.5 units. The gain and third-harmonic margins go
+back to the clock path, whose windows must come to 122.4 ps and whose down-conversion windows
+to 86 ps, and to the block's layout, which must keep the RF and output routing short. The
+phase bench of the delay element will judge the rows on the block.
 
 Common mode
 -----------

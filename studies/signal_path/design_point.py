@@ -8,8 +8,8 @@ import argparse
 import math
 import time
 
-from evaluate import (CMIM_AREA, CMIM_EDGE, CORNERS, NOMINAL_UNIT, Design, figures, gate_current, increments, margins,
-                      measured_clock, node_farads, signal_path)
+from evaluate import (CMIM_AREA, CMIM_EDGE, CORNERS, NOMINAL_UNIT, Design, figures, gate_current, margins, measured_clock,
+                      node_farads, signal_path)
 from dryphase.model import SignalPath, equation5_group_delay, looking_in_resistance
 
 # The first point, found by levers.py's balance(): rppd of the odd segment and C_unit are the values it
@@ -41,6 +41,20 @@ CELLS = {
     "fast_cold": (70.26, 235.32, 0.50952e-12, 120.45),
 }
 
+# Wiring on each side of the RF, baseband, path and output nodes, in F. The sign cells and the bank
+# are taken from `signoff extract signoff/primitives.toml sign_cell delay_bank`: 19.2 fF on each bb
+# net and 34.9 fF on each path net of a sign cell, and the bank's 96 fF from bb_n and 14 fF from
+# bb_p to vss with about 20 fF of switch sources, 65 fF a side. The mixers keep switch_quad's
+# 0.25 fF per um of switch, and every node keeps 20 fF of routing between cells.
+ROUTING = 20e-15
+MIXER_WIRING = 0.25e-15
+EXTRACTED_EXTRA = (
+    4 * 14.0 * MIXER_WIRING + ROUTING,
+    2 * 14.0 * MIXER_WIRING + 2 * 19.2e-15 + 65e-15 + ROUTING,
+    34.9e-15 + 2 * 27.0 * MIXER_WIRING + ROUTING,
+    8 * 27.0 * MIXER_WIRING + ROUTING,
+)
+
 # The point with the clock that the clock bench measures, 27 um up-conversion switches, the odd
 # segment's rppd at 4.5 units of the even one's 50 ohm, and the bank of bank_room.py
 BUILT = FIRST_POINT.replace(up_width=27.0, odd_poly_ohm=225.0, fixed_units=9, unit_scale=0.56e-12 / NOMINAL_UNIT,
@@ -48,7 +62,7 @@ BUILT = FIRST_POINT.replace(up_width=27.0, odd_poly_ohm=225.0, fixed_units=9, un
 CHOSEN = BUILT.replace(
     clocks=tuple((corner, *measured_clock(corner)) for corner in CORNERS),
     cells=tuple((corner, *CELLS[corner]) for corner in CORNERS),
-    node_extra=tuple(increments(BUILT)[node] for node in ("rf", "baseband", "path", "output")),
+    node_extra=EXTRACTED_EXTRA,
 )
 
 

@@ -87,7 +87,7 @@ delay_bank holds the baseband capacitance of one I or Q pair of the delay elemen
 | delay0, delay1, delay2 | gates of the switches in front of the 1, 2 and 4 units of bank bits 0, 1 and 2 |
 | vss | substrate rings and the switches' bulk |
 
-The switches are on the bb_p side of the pair, between bb_p and the top plates of their groups, and bb_n is the bottom plate. They float at the baseband common mode of 0 V (architecture, "Baseband, delay and the sign cells"). A unit is 1.5 fF/µm² × 18.52² µm² plus 0.04 fF/µm of edge, 517.45 fF in the kit's cmim model. Each switch is sg13_lv_nmos at 0.13 µm with two 2.7 µm fingers per unit of its group, so every group has the same R × C.
+The switches are on the bb_p side of the pair, between bb_p and the top plates of their groups, and bb_n is the bottom plate. They float at the baseband common mode of 0 V (architecture, "Baseband, delay and the sign cells"). A unit is 1.5 fF/µm² × 19.27² µm² plus 0.04 fF/µm of edge, 560.08 fF in the kit's cmim model. Each switch is sg13_lv_nmos at 0.13 µm with two 2.7 µm fingers per unit of its group, so every group has the same R × C.
 
 The mirrors take a reference current at ref and deliver ratio times it at out. The generator takes the ratio, the unit's width and length, and its fingers.
 
@@ -115,7 +115,7 @@ Each device comes from the kit's Magic generator (`magic::gencell sg13g2::sg13_l
 
 cmim_array takes one 24.45 µm unit from `magic::gencell sg13g2::cap_cmim` and places it in rows of five at a 25.69 µm pitch, filled in snake order so that the units of each group are neighbours. TopMetal1 straps join each group's plates. The 1.24 µm gap between units is TM1.b less the generator's 0.2 µm inset of TopMetal1 on each side, since the shared Metal5 plate leaves MIM.c only at the array's edge. Around the units runs a ring of 2 µm MIM strips at the same gap, with the unit's Vmim pattern. Their top plates are tied to the bottom plate through TopVia1, so they are shorted dummies that LVS drops. A ring of full dummy units would have taken the delay element's area over its 0.1 mm² stretch row (design review R10).
 
-delay_bank draws cmim_array with groups of 10, 1, 2 and 4 units of 18.52 µm in rows of six, and one switch row for each bit from the row generator behind switch_quad, each row inside its own ring. The rows are turned a quarter clockwise and stand left of the array, with the bb_p bus on the left, the bus of the group's plates towards the array, and each row at the height of its group's first unit. Via stacks on the plate buses reach TopMetal2, which runs straight over the dummy strips to that first unit and drops through TopVia2 onto its TopMetal1 plate. The 2-unit group's line ends on its plate, and the 1-unit group's passes over it to the next unit. A TopMetal2 spine over the bb_p buses joins the switches' sources and feeds the fixed group the same way, and bb_p is labelled on it. The pins of cmim_array and of the rows are cleared, since they name inner nets, and Metal1 straps join the rows' rings to the array's.
+delay_bank draws cmim_array with groups of 9, 1, 2 and 4 units of 19.27 µm in rows of six, and one switch row for each bit from the row generator behind switch_quad, each row inside its own ring. The rows are turned a quarter clockwise and stand left of the array, with the bb_p bus on the left, the bus of the group's plates towards the array, and each row at the height of its group's first unit. Via stacks on the plate buses reach TopMetal2, which runs straight over the dummy strips to that first unit and drops through TopVia2 onto its TopMetal1 plate. The 2-unit group's line ends on its plate, and the 1-unit group's passes over it to the next unit. A TopMetal2 spine over the bb_p buses joins the switches' sources and feeds the fixed group the same way, and bb_p is labelled on it. The pins of cmim_array and of the rows are cleared, since they name inner nets, and Metal1 straps join the rows' rings to the array's.
 
 hbt_pair is built from the kit's own npn13G2 cell. Magic reads it from the kit's GDS library after `gds readonly true` and writes it out again, because the kit's Magic npn generators give GDS that the kit's DRC deck refuses. The library holds one size, an emitter of 0.07 × 0.9 µm, so the generator takes only the units per side, which must be even. The cell keeps its labels on the TEXT layer, since the deck knows the device by them.
 
@@ -175,29 +175,29 @@ Capacitance across bb_p and bb_n of delay_bank for each code on the extracted la
 
 | code | hand figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| 0 | 5.1745 pF | 5.2296 pF | 5.7453 pF | 5.7428 pF | 4.7140 pF |
-| 1 | 5.6920 pF | 5.7524 pF | 6.3197 pF | 6.3169 pF | 5.1852 pF |
-| 2 | 6.2094 pF | 6.2798 pF | 6.8987 pF | 6.8957 pF | 5.6611 pF |
-| 3 | 6.7269 pF | 6.7926 pF | 7.4630 pF | 7.4597 pF | 6.1223 pF |
-| 4 | 7.2443 pF | 7.3134 pF | 8.0354 pF | 8.0318 pF | 6.5915 pF |
-| 5 | 7.7618 pF | 7.8332 pF | 8.6068 pF | 8.6030 pF | 7.0598 pF |
-| 6 | 8.2792 pF | 8.3553 pF | 9.1805 pF | 9.1764 pF | 7.5304 pF |
-| 7 | 8.7967 pF | 8.8651 pF | 9.7419 pF | 9.7375 pF | 7.9887 pF |
-| largest step | 10.00% | 9.997% | 9.998% | 9.998% | 9.997% |
-| smallest step | 6.25% | 6.102% | 6.115% | 6.115% | 6.086% |
+| 0 | 5.0407 pF | 5.0942 pF | 5.5967 pF | 5.5942 pF | 4.5918 pF |
+| 1 | 5.6008 pF | 5.6627 pF | 6.2210 pF | 6.2183 pF | 5.1044 pF |
+| 2 | 6.1609 pF | 6.2275 pF | 6.8417 pF | 6.8387 pF | 5.6135 pF |
+| 3 | 6.7210 pF | 6.7801 pF | 7.4501 pF | 7.4467 pF | 6.1102 pF |
+| 4 | 7.2811 pF | 7.3525 pF | 8.0783 pF | 8.0747 pF | 6.6268 pF |
+| 5 | 7.8412 pF | 7.9178 pF | 8.6995 pF | 8.6957 pF | 7.1364 pF |
+| 6 | 8.4012 pF | 8.4793 pF | 9.3169 pF | 9.3127 pF | 7.6420 pF |
+| 7 | 8.9613 pF | 9.0289 pF | 9.9222 pF | 9.9178 pF | 8.1358 pF |
+| largest step | 11.11% | 11.158% | 11.154% | 11.154% | 11.163% |
+| smallest step | 6.67% | 6.481% | 6.497% | 6.497% | 6.462% |
 
-The hand figure is (10 + k) × 517.45 fF. At tt the extracted layout is 55 fF above it at code 0. That is wiring capacitance in Magic's extraction, 38 fF between bb_p and bb_n and 18 fF from bb_p onto the plates of the open groups. Each group adds 0.7 to 1.5% more than its units by hand. On the schematic, with `--schematic` added, every code is within 0.01% of the hand figure at tt, and 10.0% above and below it at the cmim corners.
+The hand figure is (9 + k) × 560.08 fF. At tt the extracted layout is 53 fF above it at code 0. That is wiring capacitance in Magic's extraction (`signoff extract signoff/primitives.toml delay_bank`), 37 fF between bb_p and bb_n and 17 fF from bb_p onto the plates of the open groups. The same extraction puts 96 fF from bb_n, the bottom plate, to vss and 14 fF from bb_p. On the schematic, with `--schematic` added, every code is within 0.01% of the hand figure at tt, and 10.0% above and below it at the cmim corners.
 
 Resistance of each bit's switch with its wiring, Re(1 / (Y_k − Y_0)) at 100 MHz with Y_k the admittance from bb_p into bb_n with bit k alone on, printed by the same commands:
 
 | corner | bit 0, 1 unit | bit 1, 2 units | bit 2, 4 units | bit 0, schematic | bit 1, schematic | bit 2, schematic |
 |---|---|---|---|---|---|---|
-| tt | 139.9 Ω | 70.45 Ω | 35.81 Ω | 121.2 Ω | 60.59 Ω | 30.29 Ω |
-| slow_hot | 172.6 Ω | 86.67 Ω | 43.92 Ω | 153.5 Ω | 76.73 Ω | 38.36 Ω |
-| slow_cold | 145.2 Ω | 73.13 Ω | 37.15 Ω | 126.7 Ω | 63.31 Ω | 31.65 Ω |
-| fast_cold | 120.8 Ω | 60.93 Ω | 31.05 Ω | 102.3 Ω | 51.10 Ω | 25.54 Ω |
+| tt | 139.6 Ω | 70.55 Ω | 35.62 Ω | 121.1 Ω | 60.54 Ω | 30.26 Ω |
+| slow_hot | 172.2 Ω | 86.79 Ω | 43.72 Ω | 153.4 Ω | 76.67 Ω | 38.33 Ω |
+| slow_cold | 144.9 Ω | 73.23 Ω | 36.97 Ω | 126.6 Ω | 63.26 Ω | 31.62 Ω |
+| fast_cold | 120.5 Ω | 61.03 Ω | 30.87 Ω | 102.2 Ω | 51.05 Ω | 25.52 Ω |
 
-Every figure meets our own rows in `signoff/primitives.toml`, which hold the steps of the binary bank and the switch sizes of the switch model study. The closest is bit 2 at slow_hot. The extracted switches are 15 to 19% above the schematic. Nearly all of it is the rows' own strips, in Magic's extraction about 10.5 Ω from each drain strip through its contacts and vias to the plate bus, while the stacks and TopMetal2 lines add less than 0.1 Ω. `python3 -m pytest tests/test_delay_bank.py` holds each code on the schematic at tt to the hand figure within 2% and above the code before it, and each switch to 1/gds of the same device at its operating point within 3%. The bench reads about 1.2% above 1/gds, because the drain capacitance of the switch sits on the node between switch and units.
+Every figure meets our own rows in `signoff/primitives.toml`, which hold the steps of the binary bank and the switch sizes of the switch model study. The closest is bit 2 at slow_hot. The extracted switches are 14 to 21% above the schematic. Nearly all of it is the rows' own strips, in Magic's extraction about 10.5 Ω from each drain strip through its contacts and vias to the plate bus, while the stacks and TopMetal2 lines add less than 0.1 Ω. `python3 -m pytest tests/test_delay_bank.py` holds each code on the schematic at tt to the hand figure within 2% and above the code before it, and each switch to 1/gds of the same device at its operating point within 3%. The bench reads about 1.2% above 1/gds, because the drain capacitance of the switch sits on the node between switch and units.
 
 Mirror ratio error, output over four times the 100 µA reference minus one, with the output held at vdd/2. The nominal figures are printed by `signoff sim signoff/primitives.toml mirror --samples 0`, and the mismatch figures, mean minus and plus 3 sigma over 40 samples at tt, by `signoff run signoff/primitives.toml`:
 
@@ -217,7 +217,7 @@ Both benches were also run at the corner crossings outside CI (`doc/crossings.md
 
 The kit's npn13G2 model prints "The temperature limiting function received NaN" on every pair run. In a plain ngspice deck a unit with every terminal at 0 V prints it, and a biased unit alone does not, so it comes from the dummies, which carry no current.
 
-Cell areas from `signoff run signoff/primitives.toml`: switch_quad 556.4 µm², sign_cell 1485.7 µm², cmim_array 16123 µm², delay_bank 10333 µm², nmos_mirror 1600.8 µm², pmos_mirror 1757.5 µm², hbt_pair 1401.6 µm². The mirrors are wide because each unit keeps a dummy gate of its own 2 or 4 µm length on both sides. The Metal3 buses are 2 µm wide with their pins at the middle. With BUS_WIDTH set to 1 µm in `dryphase/primitives/switches.py` the cells were 20% smaller, but `signoff run signoff/primitives.toml` then gave 15.15 Ω at tt instead of 13.92 Ω. That run was made before the dummy gates were added, and the dummy gates left the on-resistance figures above unchanged to the digit.
+Cell areas from `signoff run signoff/primitives.toml`: switch_quad 556.4 µm², sign_cell 1485.7 µm², cmim_array 16123 µm², delay_bank 10990 µm², nmos_mirror 1600.8 µm², pmos_mirror 1757.5 µm², hbt_pair 1401.6 µm². The mirrors are wide because each unit keeps a dummy gate of its own 2 or 4 µm length on both sides. The Metal3 buses are 2 µm wide with their pins at the middle. With BUS_WIDTH set to 1 µm in `dryphase/primitives/switches.py` the cells were 20% smaller, but `signoff run signoff/primitives.toml` then gave 15.15 Ω at tt instead of 13.92 Ω. That run was made before the dummy gates were added, and the dummy gates left the on-resistance figures above unchanged to the digit.
 
 ### Mirror sizes
 
