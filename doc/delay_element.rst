@@ -1223,11 +1223,12 @@ The delays hold. Every calibrated delay lies within 2.7% of 2.5 ns, also with cm
 side at the corner's resistances, and codes 0 and 1 stay within 1.1% of each other at their
 codes, so the odd segment's 4.5 units keep the parities together. Three targets of the point are
 lost. The largest step is 10.1% against our 6%, which the bank's room bought on purpose. With the
-measured clock the code 0 gain is -16.77 dB at tt, past the specification's -16 dB, because the
-136.3 ps windows there overlap I and Q, and the third harmonic is 9.77 dB at slow_hot, past its
-10 dB, because the 117.7 ps windows there are short. With 122.4 ps windows both rows hold, but
-gain sits at -15.73 to -16.00 dB against our -15 dB, the third harmonic at 10.65 dB against our
-11 dB, and flatness reaches 4.36% against our 4%.
+measured clock the code 0 gain is -16.77 dB at tt and -16.002 dB at fast_cold, past the
+specification's -16 dB, because the 136.3 and 127.1 ps windows there overlap I and Q, and the
+third harmonic is 9.77 dB at slow_hot, past its 10 dB, because the 117.7 ps windows there are
+short. With 122.4 ps windows both rows hold, slow_hot's gain by 0.001 dB. Gain then sits at
+-15.73 to -16.00 dB against our -15 dB, the third harmonic at 10.65 dB against our 11 dB, and
+flatness reaches 4.36% against our 4%.
 
 We looked for a rebalance with ``python3 studies/signal_path/design_point.py --levers``, which
 moves one lever at a time from the second table's point.
