@@ -42,11 +42,12 @@ First review
        carries both loadings, to the review deck's -12.60 and -18.08 dB. In the switch-level
        study a 10.8 µm odd segment is almost all switch, so at equal C_d code 1's delay moved by
        1.295 times from fast_cold to slow_hot against 1.196 for code 0
-       (``python3 studies/signal_path/levers.py``). The design point gives both segments 32.4 µm
-       in series with rppd, 213.9 Ω on segment 0 and 50 Ω on segment 1, and
-       ``python3 studies/signal_path/design_point.py`` then puts code 1 within 1.9% of code 0 at
-       the calibrated codes of all three corners. The envelope_delay row of the delay bench and the
-       calibration will carry it and do not exist yet.
+       (``python3 studies/signal_path/levers.py``). The first design point gave both segments
+       32.4 µm in series with rppd, 213.9 Ω on segment 0 and 50 Ω on segment 1, and the built
+       sign_cell has 4.5 and 1 units of one 50 Ω rppd shape. With its extracted paths of 253.3 and
+       76.5 Ω at tt, ``python3 studies/signal_path/design_point.py`` puts code 1 within 1.1% of
+       code 0 at the calibrated codes of all three corners. The envelope_delay row of the delay
+       bench and the calibration will carry it and do not exist yet.
    * - R3
      - high
      - The bank could not reach 2.5 ns at fast_cold, because the output network and the gap
@@ -56,10 +57,13 @@ First review
      - ``python3 studies/signal_path/design_point.py`` sets C_unit to 0.3515 pF, a 15.25 µm
        square, and N_fixed to 17. Codes 0 and 1 then reach 2.423 to 2.577 ns at the calibrated
        codes of tt, slow_hot and fast_cold, with steps of at most 5.67%, and 2.422 to 2.578 ns
-       with cmim 10% either side of nominal. slow_hot uses code 0 and fast_cold code 7, so the bank has no room to
-       spare. cmim_array is still built with the first cut's 0.9006 pF unit and N_fixed of 13.
-       The calibration and the envelope_delay row at fast_cold with the bank_unit_halved fault
-       have not run.
+       with cmim 10% either side of nominal. slow_hot uses code 0 and fast_cold code 7, so the bank
+       had no room to spare (D1). The built delay_bank has 9 fixed units of 0.56 pF, chosen for
+       room by ``python3 studies/signal_path/bank_room.py``, and with its extracted figures
+       ``design_point.py`` calibrates codes 0 and 1 to 2.450 to 2.566 ns at the three corners.
+       cmim_array keeps the first cut's 0.9006 pF unit and N_fixed of 13 as its own signed-off
+       instance. The calibration and the envelope_delay row at fast_cold with the
+       bank_unit_halved fault have not run.
    * - R4
      - high
      - A four-phase 25% up-conversion leaves the third harmonic at 1/3 (9.5 dB), and the output
@@ -126,7 +130,8 @@ First review
      - A ring of full cmim dummies around the bank took the area to 0.11 to 0.13 mm².
      - One shared array with narrow dummy strips, and the smaller C_d of R3.
      - cmim_array has a ring of 2 µm dummy strips and takes 16123 µm² in ``signoff run
-       signoff/primitives.toml``, so the I and Q banks come to 0.032 mm². The layout checker
+       signoff/primitives.toml``. delay_bank draws the same array with its switches in 10990 µm²,
+       so the I and Q banks come to 0.022 mm². The layout checker
        reports an array without its strips in
        ``tests/test_check.py::test_mim_array_with_strips_on_three_sides_is_reported`` and
        ``test_mim_array_of_full_units_only_is_reported``, and finds nothing on the built array in
@@ -370,10 +375,11 @@ from the transistor-level check that followed.
      - The plan has even codes keep segment 0 on. Built that way, the even path falls from 76
        to 57.5 Ω at tt and fast_cold code 0 reaches only 2.113 ns at code 7.
      - The design note makes the segments exclusive by parity, and the transistor-level deck
-       drives them so. The sign cell's rppd, its schematic and a decoder test that one segment
-       is on come with the delay element's schematic.
-     - ``studies/signal_path/transistor_level.py`` with exclusive_segments at 1. The decoder
-       test is not written.
+       drives them so. The built sign_cell has its rppd and schematic, and its bench turns one
+       segment on at a time. A decoder test that one segment is on comes with the delay
+       element's schematic.
+     - ``studies/signal_path/transistor_level.py`` with exclusive_segments at 1, and the sign
+       bench of ``signoff run signoff/primitives.toml``. The decoder test is not written.
    * - D6
      - medium
      - The plan calls equation (5) the model of the model_delay row. At the point it runs 6 to 9%
@@ -385,18 +391,23 @@ from the transistor-level check that followed.
      - medium
      - The two 32.4 µm segments were scaled from different extracted figures, 842 and 714 Ω·µm.
        With segment 1 at segment 0's figure, fast_cold code 0 fell to 2.354 ns, 5.8% short.
-     - Every switch now takes switch_quad's extracted 752 Ω·µm, and the point was balanced
-       again. A 32.4 µm segment with its rppd needs its own extraction when the sign cell is
-       rebuilt.
-     - ``studies/signal_path/evaluate.py``. The sign bench of the rebuilt cell will carry it.
+     - Every switch took switch_quad's extracted 752 Ω·µm, and the point was balanced again.
+       The rebuilt sign cell's segments with their rppd are now extracted, 76.5 and 253.3 Ω at
+       tt, 4.6 and 2.1% above the figures scaled from switch_quad, and the point as built takes
+       them at each corner.
+     - ``signoff sim signoff/primitives.toml sign`` and ``python3
+       studies/signal_path/design_point.py``.
    * - D8
      - medium
      - The 50 and 205 Ω resistors can drift apart in ratio, because end resistance does not
        scale with sheet resistance. Odd rppd 10% low against even, with node capacitance 30%
        high, put fast_cold code 1 at 2.214 ns.
-     - Both resistors are to be built from one rppd unit shape, so that their ratio holds.
-       That is for the sign cell's layout.
-     - The reviewer's model run. Not built.
+     - Both resistors are built from one rppd unit of 5.5 µm by 0.79 µm, 50 Ω at tt, one unit on
+       segment 1 and 4.5 units on segment 0, so their ratio holds. The extracted paths, switch
+       and rppd together, are 3.31, 3.22 and 3.35 times apart at tt, slow_hot and fast_cold,
+       which the switches' own spread sets.
+     - ``signoff sim signoff/primitives.toml sign``, and ``tests/test_switch_bench.py``, which
+       holds both paths to the switch and the rppd by hand.
    * - D9
      - low
      - The plan's third-harmonic table came from a model with zero threshold and contradicts
