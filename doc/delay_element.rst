@@ -532,7 +532,7 @@ slow_hot's code 0 sits at 2.966 ns, past the envelope_delay row. Balanced again 
 ``levers.py`` balances, with 226.7 Ω on the odd segment and C_unit of 0.3183 pF, the calibrated
 delays are 2.517 / 2.518 ns at tt, 2.699 / 2.586 ns at slow_hot on code 0 and 2.302 / 2.331 ns
 at fast_cold on code 7 for codes 0 / 1. They are inside the specification's ±10% but not inside
-our ±4%, so the bank needs the room that the baseband cells' issue is to give it (D1).
+our ±4%, so the bank needed more room, which the section "Baseband cells" gives it (D1).
 
 ``python3 studies/clock_path/transistor_level.py`` runs the balanced point at transistor level
 with the signal path study's deck, ideal clock phases of 122.4 ps and each corner's driver edges,
@@ -953,7 +953,8 @@ measures. ``python3 studies/signal_path/bank_room.py`` runs the switch-level mod
 slow_hot and fast_cold and at the crossings of the plan, slow_cold, ff_hot_low (ff at 85 °C and
 1.14 V), sf, fs, and tt transistors with wcs and with bcs passives. At each one it takes the
 windows and edges that ``signoff sim signoff/clock_path.toml clock --samples 0 --at
-clock_vpk=0.3`` and the same run of ``signoff/clock_path_crossings.toml`` measured. It moves the
+clock_vpk=0.3`` and the same run of ``signoff/clock_path_crossings.toml``, to which we added
+ff_hot_low, measured. It moves the
 up-conversion window to 118.4 and 126.4 ps, the ends of the clock path's tolerance, and to the
 measured window less and plus 4 ps, because slow_hot, slow_cold and fast_cold already lie outside
 the tolerance (B3). That makes 45 cases. Switch resistance, unit capacitance and the gate
