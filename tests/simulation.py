@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -59,3 +60,15 @@ def run_log(run, output):
     if FAILURE.search(text):
         raise SimulationError(f"ngspice failed in {run}:\n{text[-1500:]}")
     return text
+
+
+def run_post(script, folder, *arguments):
+    """A bench's post script on a run folder, as signoff runs it."""
+    command = [sys.executable, str(ROOT / "benches" / script), *arguments]
+    return subprocess.run(command, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
+
+
+def printed_figures(done):
+    """Every "name = number" line of a post script's output."""
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    return {name: float(value) for name, value in printed.items()}

@@ -1,8 +1,4 @@
-import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy
 import pytest
@@ -10,8 +6,8 @@ import pytest
 from dryphase.clock import (
     DOWN_PHASES, PERIOD, PHASES, UP_PHASES, down_gap, means, quadrature_skew, read_phases, read_pulses, up_window_error,
 )
+from simulation import run_post
 
-ROOT = Path(__file__).resolve().parents[1]
 SUPPLY = 1.2
 PS = 1e-12
 
@@ -231,8 +227,7 @@ def write_table(folder, columns=None, garble=None, period=PERIOD, change=None):
 
 
 def post(folder, window_ps=110.0):
-    command = [sys.executable, str(ROOT / "benches" / "clock_path.py"), "--up-window-ps", str(window_ps)]
-    return subprocess.run(command, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
+    return run_post("clock_path.py", folder, "--up-window-ps", str(window_ps))
 
 
 def test_post_script_prints_figures(tmp_path):

@@ -1,9 +1,6 @@
 import math
-import os
 import re
 import shutil
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -13,7 +10,7 @@ import pytest
 from dryphase import bank
 from dryphase.draw import Canvas, DrawError
 from dryphase.primitives import delay_bank
-from simulation import SimulationError, read_figure, run_log, signoff_sim, simulate
+from simulation import SimulationError, printed_figures, read_figure, run_log, run_post, signoff_sim, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -146,10 +143,8 @@ def write_table(folder, picofarads=None, codes=range(bank.CODES), change=None, g
 
 
 def post(folder):
-    command = [sys.executable, str(ROOT / "benches" / "delay_bank.py")]
-    done = subprocess.run(command, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
-    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    return done, {name: float(value) for name, value in printed.items()}
+    done = run_post("delay_bank.py", folder)
+    return done, printed_figures(done)
 
 
 def test_planted_bank_gives_every_figure(tmp_path):

@@ -1,13 +1,10 @@
-import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from simulation import printed_figures, run_post
+
 PS = 1e-12
 CLOCK_PERIOD = 1 / 4.9e9
 COLUMNS = ("time", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(xdut.master_hold)", "i(vdivider)")
@@ -33,10 +30,8 @@ def write_table(folder, period=2 * CLOCK_PERIOD, skew=-2.2 * PS, columns=COLUMNS
 
 
 def post(folder):
-    command = [sys.executable, str(ROOT / "benches" / "divider.py")]
-    done = subprocess.run(command, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
-    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    return done, {name: float(value) for name, value in printed.items()}
+    done = run_post("divider.py", folder)
+    return done, printed_figures(done)
 
 
 def test_divided_clock(tmp_path):
