@@ -72,3 +72,16 @@ def printed_figures(done):
     """Every "name = number" line of a post script's output."""
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     return {name: float(value) for name, value in printed.items()}
+
+
+def write_wrdata(path, table, names, garble=None):
+    """A table as ngspice's wrdata writes it with wr_vecnames, one column per name.
+
+    garble is the index of a line whose first "e" becomes "x", so that it no longer parses.
+    """
+    rows = len(table[names[0]])
+    lines = [" " + " ".join(f"{name:<22}" for name in names)]
+    lines += [" " + " ".join(f"{table[name][row]:.12e}" for name in names) for row in range(rows)]
+    if garble:
+        lines[garble] = lines[garble].replace("e", "x", 1)
+    Path(path).write_text("\n".join(lines) + "\n")

@@ -6,7 +6,7 @@ import pytest
 from dryphase.clock import (
     DOWN_PHASES, PERIOD, PHASES, UP_PHASES, down_gap, means, quadrature_skew, read_phases, read_pulses, up_window_error,
 )
-from simulation import run_post
+from simulation import run_post, write_wrdata
 
 SUPPLY = 1.2
 PS = 1e-12
@@ -218,12 +218,7 @@ def write_table(folder, columns=None, garble=None, period=PERIOD, change=None):
         table[f"i(v{supply})"] = numpy.full(len(times), -milliamperes * 1e-3)
     table["i(vdivider)"] = table["i(vdivider)"] * (1 + 0.5 * numpy.sign(numpy.sin(2 * numpy.pi * times / (PERIOD / 2))))
 
-    names = columns or list(table)
-    lines = [" " + " ".join(f"{name:<15}" for name in names)]
-    lines += [" " + " ".join(f"{table[name][row]:.8e}" for name in names) for row in range(len(times))]
-    if garble:
-        lines[garble] = lines[garble].replace("e", "x", 1)
-    (folder / "phases.txt").write_text("\n".join(lines) + "\n")
+    write_wrdata(folder / "phases.txt", table, columns or list(table), garble)
 
 
 def post(folder, window_ps=110.0):

@@ -10,7 +10,7 @@ import pytest
 from dryphase import bank
 from dryphase.draw import Canvas, DrawError
 from dryphase.primitives import delay_bank
-from simulation import SimulationError, printed_figures, read_figure, run_log, run_post, signoff_sim, simulate
+from simulation import SimulationError, printed_figures, read_figure, run_log, run_post, signoff_sim, simulate, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -135,11 +135,8 @@ def write_table(folder, picofarads=None, codes=range(bank.CODES), change=None, g
             change(row)
         rows.append(row)
     names = list(rows[0])
-    lines = [" " + " ".join(f"{name:<19}" for name in names)]
-    lines += [" " + " ".join(f"{row[name]:.12e}" for name in names) for row in rows]
-    if garble:
-        lines[garble] = lines[garble].replace("e", "x", 1)
-    (folder / "bank.txt").write_text("\n".join(lines) + "\n")
+    table = {name: [row[name] for row in rows] for name in names}
+    write_wrdata(folder / "bank.txt", table, names, garble)
 
 
 def post(folder):

@@ -3,7 +3,7 @@ import re
 import numpy
 import pytest
 
-from simulation import printed_figures, run_post
+from simulation import printed_figures, run_post, write_wrdata
 
 PS = 1e-12
 CLOCK_PERIOD = 1 / 4.9e9
@@ -22,11 +22,7 @@ def write_table(folder, period=2 * CLOCK_PERIOD, skew=-2.2 * PS, columns=COLUMNS
     table["v(xdut.master_hold)"] = 0.3 + 0.1 * numpy.sin(2 * numpy.pi * times / CLOCK_PERIOD)
     table["i(vdivider)"] = numpy.full(len(times), -1.6e-3)
 
-    lines = [" " + " ".join(f"{name:<22}" for name in columns)]
-    lines += [" " + " ".join(f"{table[name][row]:.10e}" for name in columns) for row in range(len(times))]
-    if garble:
-        lines[garble] = lines[garble].replace("e", "x", 1)
-    (folder / "divider.txt").write_text("\n".join(lines) + "\n")
+    write_wrdata(folder / "divider.txt", table, columns, garble)
 
 
 def post(folder):
