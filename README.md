@@ -82,8 +82,8 @@ delay_bank holds the baseband capacitance of one I or Q pair of the delay elemen
 
 | port | connects |
 |---|---|
-| bb_p | top plates of the 10 fixed units, and the sources of the three switches |
-| bb_n | the shared Metal5 bottom plate of all 17 units |
+| bb_p | top plates of the 9 fixed units, and the sources of the three switches |
+| bb_n | the shared Metal5 bottom plate of all 16 units |
 | delay0, delay1, delay2 | gates of the switches in front of the 1, 2 and 4 units of bank bits 0, 1 and 2 |
 | vss | substrate rings and the switches' bulk |
 
