@@ -92,13 +92,17 @@ def ring(canvas, cell, around, kind="p"):
     return guard_ring.draw(canvas, cell, (left - 1.0, bottom - 1.0, right + 1.0, top + 1.0), kind=kind)
 
 
-def npn_array(canvas, cell, library, columns, rows, strap=None):
-    """Units of the kit's npn13G2, all but the middle one strapped into dummies. Returns the array's box."""
+def npn_array(canvas, cell, library, columns, rows, strap=None, moved=None):
+    """Units of the kit's npn13G2, all but the middle one strapped into dummies. Returns the array's box.
+
+    moved maps a unit's (column, row) to the (x, y) shift that takes it off the pitch.
+    """
     npn = canvas.layout.create_cell("npn13G2")
     npn.copy_tree(library.cell("npn13G2"))
     for column in range(columns):
         for row in range(rows):
-            x, y = column * NPN_PITCH, row * NPN_PITCH
+            shift_x, shift_y = (moved or {}).get((column, row), (0.0, 0.0))
+            x, y = column * NPN_PITCH + shift_x, row * NPN_PITCH + shift_y
             cell.insert(db.DCellInstArray(npn.cell_index(), db.DTrans(x, y)))
             if (column, row) == (columns // 2, rows // 2) or strap is None:
                 continue
@@ -429,6 +433,70 @@ def test_hbt_array_without_dummies_is_reported(kit, tmp_path, library):
     assert not any("(7.000, 7.225)" in line for line in found)
 
 
+@pytest.mark.parametrize("past, reported", [(0.0, False), (0.005, True)])
+def test_corner_dummy_reach(kit, tmp_path, library, past, reported):
+    canvas, cell = new(kit)
+
+    # The lower left dummy moved left until its gap to the live unit is HBT_REACH + past. The
+    # units are 4.9 um wide, so the gap on the pitch is 2.1 um.
+    shift = -(HBT_REACH + past - (NPN_PITCH - 4.9))
+    npn_array(canvas, cell, library, 3, 3, strap="Metal1", moved={(0, 0): (shift, 0.0)})
+    outline = cell.dbbox()
+    ring(canvas, cell, (outline.left, outline.bottom, outline.right, outline.top))
+    expected = ["HBT array 1: live HBT at (7.000, 7.225) um has no neighbour on its lower left"]
+    assert messages(check(canvas, cell, tmp_path)) == (expected if reported else [])
+
+
+@pytest.fixture(scope="module")
+def built_pair(kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("hbt_pair")
+    return build("hbt_pair", folder / "gds", folder / "magic", kit.name, [])
+
+
+def without_unit(kit, pair, centre, tmp_path):
+    """A copy of the pair without the unit whose TRANS box is centred at centre, in um."""
+    layout = db.Layout()
+    layout.read(str(pair))
+    cell = layout.top_cell()
+    trans = layout.find_layer(*kit.layer("TRANS"))
+    point = db.DPoint(*centre)
+    found = [instance for instance in cell.each_inst() if instance.dbbox(trans).center().distance(point) < 0.01]
+    assert len(found) == 1
+    cell.erase(found[0])
+    path = tmp_path / pair.name
+    layout.write(str(path))
+    return path
+
+
+def test_hbt_pair_passes(kit, built_pair):
+    assert check_file(built_pair, kit) == []
+
+
+@pytest.mark.parametrize("centre, expected", [
+    # the corner dummy of the review's fault draw
+    ((0.0, 0.225), ["live HBT at (6.700, 7.785) um has no neighbour on its lower left"]),
+    ((33.5, 22.455), ["live HBT at (26.800, 14.895) um has no neighbour on its upper right"]),
+
+    # an edge dummy, which is also a corner of the next live unit
+    ((6.7, 0.225), ["live HBT at (6.700, 7.785) um has no neighbour on its bottom",
+                    "live HBT at (13.400, 7.785) um has no neighbour on its lower left"]),
+])
+def test_missing_dummy_of_hbt_pair_is_reported(kit, tmp_path, built_pair, centre, expected):
+    path = without_unit(kit, built_pair, centre, tmp_path)
+    assert [finding.message for finding in check_file(path, kit)] == expected
+
+
+@pytest.mark.parametrize("fault, reason", [("missing", "no such file"), ("truncated", "cannot read it")])
+def test_hbt_pair_that_cannot_be_read_fails(kit, tmp_path, capsys, built_pair, fault, reason):
+    path = tmp_path / built_pair.name
+    if fault == "truncated":
+        path.write_bytes(built_pair.read_bytes()[:2000])
+    assert main(["check", str(path), str(built_pair)]) == 2
+    output = capsys.readouterr()
+    assert str(path) in output.err and reason in output.err
+    assert output.out == ""
+
+
 @pytest.mark.parametrize("short_top", [None, 10.995])
 def test_mim_array_with_strips_on_three_sides_is_reported(kit, tmp_path, short_top):
     canvas, cell = new(kit)
@@ -478,6 +546,14 @@ def broken_file(kit, tmp_path, fault):
         box(canvas, cell, "RES", 0.0, 0.0, 1.0, 1.0)
         canvas.write(cell, path)
         return path, "RES at (0.500, 0.500) um marks no poly"
+    if fault == "EmWind outside a TRANS":
+        box(canvas, cell, "EmWind", 0.0, 0.0, 0.07, 0.9)
+        canvas.write(cell, path)
+        return path, "EmWind at (0.035, 0.450) um is not inside a TRANS"
+    if fault == "TRANS without EmWind":
+        box(canvas, cell, "TRANS", 0.0, 0.0, 1.0, 1.0)
+        canvas.write(cell, path)
+        return path, "TRANS at (0.500, 0.500) um holds no EmWind"
     box(canvas, cell, "Activ", 0.0, 0.0, 1.0, 1.0)
     box(canvas, cell, "GatPoly", 0.4, 0.0, 0.55, 1.0)
     canvas.write(cell, path)
@@ -486,6 +562,7 @@ def broken_file(kit, tmp_path, fault):
 
 @pytest.mark.parametrize("fault", [
     "missing", "truncated", "two top cells", "unclassifiable", "resistor over Activ", "RES over no poly",
+    "EmWind outside a TRANS", "TRANS without EmWind",
 ])
 def test_file_that_cannot_be_judged_fails(kit, tmp_path, capsys, fault):
     path, reason = broken_file(kit, tmp_path, fault)

@@ -27,6 +27,14 @@ RESISTOR_MARKERS = ("PolyRes", "RES")
 
 SIDES = ("left", "right", "bottom", "top")
 
+# Corners of a unit and the two sides beside each
+CORNERS = {
+    "lower left": ("left", "bottom"),
+    "lower right": ("right", "bottom"),
+    "upper left": ("left", "top"),
+    "upper right": ("right", "top"),
+}
+
 # Tap kind each group's polarity needs, and the finding when the ring is the other kind
 TAP_NEEDED = {
     "NMOS": ("ptap", "NMOS row needs a ptap ring, found an ntap ring"),
@@ -352,6 +360,8 @@ def _hbt_arrays(shapes, dbu):
         return []
     _mark_dummies(shapes, units, dbu)
 
+    # Every live unit needs a unit on its four sides and its four corners, so the dummy ring is
+    # whole. A missing side already names the unit, so we leave out the corners beside it.
     reach = round(HBT_REACH / dbu)
     groups = []
     for members in _clusters(units, lambda a, b: _near(a.box, b.box, reach)):
@@ -359,9 +369,14 @@ def _hbt_arrays(shapes, dbu):
         for unit in sorted(members, key=lambda unit: (unit.box.left, unit.box.bottom)):
             if not unit.live:
                 continue
-            for side in SIDES:
-                if not any(_neighbour(unit.box, other.box, side, reach) for other in members if other is not unit):
-                    group.problems.append(f"live HBT at {_centre_text(unit.box, dbu)} um has no neighbour on its {side}")
+            others = [other.box for other in members if other is not unit]
+            missing = [side for side in SIDES if not any(_neighbour(unit.box, other, side, reach) for other in others)]
+            missing += [
+                corner for corner, sides in CORNERS.items()
+                if not set(sides) & set(missing) and not any(_corner_neighbour(unit.box, other, sides, reach) for other in others)
+            ]
+            where = _centre_text(unit.box, dbu)
+            group.problems += [f"live HBT at {where} um has no neighbour on its {place}" for place in missing]
         groups.append(group)
     return groups
 
@@ -406,6 +421,11 @@ def _mark_dummies(shapes, units, dbu):
 def _neighbour(box, other, side, reach):
     gap, (low, high) = _beyond(box, other, side)
     return 0 <= gap <= reach and _overlap(low, high, *_side_span(box, side)) > 0
+
+
+def _corner_neighbour(box, other, sides, reach):
+    """True when other lies wholly past both sides of box, within reach of each."""
+    return all(0 <= _beyond(box, other, side)[0] <= reach for side in sides)
 
 
 # MIM arrays
