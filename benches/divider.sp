@@ -10,9 +10,13 @@ Divide-by-2 alone, from clk_p and clk_n into its four level converters
 vdivider vdd_divider 0 {vdd}
 vconverters vdd 0 {vdd}
 
-* Bias, as clock_phases gives it
-iref vdd ibias 50u
-xbias ibias divider_bias 0 nmos_mirror
+* Bias
+* The block's 50 uA reference goes straight into divider_bias, drawn from vdd_divider so that the
+* divider's current includes it. The old converters keep their own reference on ibias, and the
+* mirror's 200 uA output, which they do not use, returns to vdd.
+idivider vdd_divider divider_bias 50u
+iconverters vdd ibias 50u
+xbias ibias vdd 0 nmos_mirror
 
 * Clock
 * With clock_vpk = 0 the divider free-runs.
@@ -25,7 +29,7 @@ ikick 0 i_p pulse(0 200u 0 10p 10p 50p 1)
 xdut clk_p clk_n divider_bias i_p i_n q_p q_n vdd_divider 0 divider
 
 * Load
-* The four converters of clock_phases, each output driving two inputs
+* The four old converters of clock_phases, each output driving two inputs
 xconvert_i i_p i_n ibias i 0 vdd level_converter
 xconvert_q q_p q_n ibias q 0 vdd level_converter
 xconvert_ib i_n i_p ibias ib 0 vdd level_converter

@@ -7,7 +7,7 @@ S {}
 E {}
 T {cml_latch: CML latch on two hbt_pairs with rppd loads, track and hold pairs on one level} -420 -260 0 0 0.4 0.4 {}
 T {The track pair follows data while its tail conducts, and the cross-coupled hold pair keeps the state while the other tail does.} -420 -220 0 0 0.3 0.3 {}
-T {Each load is 0.55 kOhm of rppd, 2 um wide and 4 um long.} -420 -190 0 0 0.3 0.3 {}
+T {Each load is 0.75 kOhm of rppd, 2 um wide and 5.5 um long.} -420 -190 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -140 0 0 {name=p1 lab=data_p}
 C {devices/ipin.sym} -400 -100 0 0 {name=p2 lab=data_n}
 C {devices/opin.sym} -400 -60 0 0 {name=p3 lab=out_p}
@@ -18,7 +18,7 @@ C {devices/iopin.sym} -400 100 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 140 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rload_p
 w=2e-6
-l=4e-6
+l=5.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -31,7 +31,7 @@ N 0 30 0 70 {lab=out_p}
 C {devices/lab_pin.sym} 0 70 2 0 {name=l_rload_p_m sig_type=std_logic lab=out_p}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=Rload_n
 w=2e-6
-l=4e-6
+l=5.5e-6
 model=rppd
 body=vss
 spiceprefix=X

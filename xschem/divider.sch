@@ -6,8 +6,8 @@ V {}
 S {}
 E {}
 T {divider: master-slave CML divide-by-2, I from the master and Q from the slave, Q a quarter period behind I} -420 -260 0 0 0.4 0.4 {}
-T {divider_bias sinks the nmos_mirror's 200 uA through a PMOS diode of four units, and one more unit gives the replica 50 uA.} -420 -220 0 0 0.3 0.3 {}
-T {The replica has the tails' 0.26 um length at a sixth of one tail's width, so each tail idles near 300 uA.} -420 -190 0 0 0.3 0.3 {}
+T {divider_bias takes the block's 50 uA reference straight into the replica, with no mirror between.} -420 -220 0 0 0.3 0.3 {}
+T {The replica is a sixth of one tail, in width and in the conductance of its source rppd, so each tail idles near 300 uA.} -420 -190 0 0 0.3 0.3 {}
 T {The master tracks while clk_p is high and the slave while clk_n is high.} -420 -160 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -140 0 0 {name=p1 lab=clk_p}
 C {devices/ipin.sym} -400 -100 0 0 {name=p2 lab=clk_n}
@@ -18,65 +18,46 @@ C {devices/opin.sym} -400 60 0 0 {name=p6 lab=q_p}
 C {devices/opin.sym} -400 100 0 0 {name=p7 lab=q_n}
 C {devices/iopin.sym} -400 140 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 180 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mdiode[3:0]
-l=1u
-w=5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 20 -30 20 -70 {lab=vdd}
-C {devices/lab_pin.sym} 20 -70 2 0 {name=l_mdiode_top sig_type=std_logic lab=vdd}
-N -20 0 -60 0 {lab=divider_bias}
-C {devices/lab_pin.sym} -60 0 0 0 {name=l_mdiode_g sig_type=std_logic lab=divider_bias}
-N 20 30 20 70 {lab=divider_bias}
-C {devices/lab_pin.sym} 20 70 2 0 {name=l_mdiode_bottom sig_type=std_logic lab=divider_bias}
-N 20 0 60 0 {lab=vdd}
-C {devices/lab_pin.sym} 60 0 2 0 {name=l_mdiode_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Mfeed
-l=1u
-w=5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 320 -30 320 -70 {lab=vdd}
-C {devices/lab_pin.sym} 320 -70 2 0 {name=l_mfeed_top sig_type=std_logic lab=vdd}
-N 280 0 240 0 {lab=divider_bias}
-C {devices/lab_pin.sym} 240 0 0 0 {name=l_mfeed_g sig_type=std_logic lab=divider_bias}
-N 320 30 320 70 {lab=tail_bias}
-C {devices/lab_pin.sym} 320 70 2 0 {name=l_mfeed_bottom sig_type=std_logic lab=tail_bias}
-N 320 0 360 0 {lab=vdd}
-C {devices/lab_pin.sym} 360 0 2 0 {name=l_mfeed_b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=Mreplica
 l=0.26u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 620 -30 620 -70 {lab=tail_bias}
-C {devices/lab_pin.sym} 620 -70 2 0 {name=l_mreplica_top sig_type=std_logic lab=tail_bias}
-N 580 0 540 0 {lab=tail_bias}
-C {devices/lab_pin.sym} 540 0 0 0 {name=l_mreplica_g sig_type=std_logic lab=tail_bias}
-N 620 30 620 70 {lab=vss}
-C {devices/lab_pin.sym} 620 70 2 0 {name=l_mreplica_bottom sig_type=std_logic lab=vss}
+N 620 -30 620 -70 {lab=divider_bias}
+C {devices/lab_pin.sym} 620 -70 2 0 {name=l_mreplica_top sig_type=std_logic lab=divider_bias}
+N 580 0 540 0 {lab=divider_bias}
+C {devices/lab_pin.sym} 540 0 0 0 {name=l_mreplica_g sig_type=std_logic lab=divider_bias}
+N 620 30 620 70 {lab=replica_source}
+C {devices/lab_pin.sym} 620 70 2 0 {name=l_mreplica_bottom sig_type=std_logic lab=replica_source}
+C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=Rreplica
+w=0.5e-6
+l=3.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 720 170 720 130 {lab=replica_source}
+C {devices/lab_pin.sym} 720 130 2 0 {name=l_rreplica_p sig_type=std_logic lab=replica_source}
+N 720 230 720 270 {lab=vss}
+C {devices/lab_pin.sym} 720 270 2 0 {name=l_rreplica_m sig_type=std_logic lab=vss}
 N 620 0 660 0 {lab=vss}
 C {devices/lab_pin.sym} 660 0 2 0 {name=l_mreplica_b sig_type=std_logic lab=vss}
 C {clocked_tails.sym} 0 400 0 0 {name=xtails_master}
 C {devices/lab_pin.sym} -140 360 0 0 {name=l_xtails_master_clock_track sig_type=std_logic lab=clk_p}
 C {devices/lab_pin.sym} -140 400 0 0 {name=l_xtails_master_clock_hold sig_type=std_logic lab=clk_n}
-C {devices/lab_pin.sym} -140 440 0 0 {name=l_xtails_master_bias sig_type=std_logic lab=tail_bias}
+C {devices/lab_pin.sym} -140 440 0 0 {name=l_xtails_master_bias sig_type=std_logic lab=divider_bias}
 C {devices/lab_pin.sym} 140 360 2 0 {name=l_xtails_master_tail_track sig_type=std_logic lab=master_track}
 C {devices/lab_pin.sym} 140 400 2 0 {name=l_xtails_master_tail_hold sig_type=std_logic lab=master_hold}
 C {devices/lab_pin.sym} -80 500 0 0 {name=l_xtails_master_vss sig_type=std_logic lab=vss}
 C {clocked_tails.sym} 600 400 0 0 {name=xtails_slave}
 C {devices/lab_pin.sym} 460 360 0 0 {name=l_xtails_slave_clock_track sig_type=std_logic lab=clk_n}
 C {devices/lab_pin.sym} 460 400 0 0 {name=l_xtails_slave_clock_hold sig_type=std_logic lab=clk_p}
-C {devices/lab_pin.sym} 460 440 0 0 {name=l_xtails_slave_bias sig_type=std_logic lab=tail_bias}
+C {devices/lab_pin.sym} 460 440 0 0 {name=l_xtails_slave_bias sig_type=std_logic lab=divider_bias}
 C {devices/lab_pin.sym} 740 360 2 0 {name=l_xtails_slave_tail_track sig_type=std_logic lab=slave_track}
 C {devices/lab_pin.sym} 740 400 2 0 {name=l_xtails_slave_tail_hold sig_type=std_logic lab=slave_hold}
 C {devices/lab_pin.sym} 520 500 0 0 {name=l_xtails_slave_vss sig_type=std_logic lab=vss}
