@@ -577,8 +577,8 @@ Divider
 ~~~~~~~
 
 ``divider`` is the master-slave CML divide-by-2 of the plan, drawn in xschem from two
-``cml_latch`` cells, two ``clocked_tails`` cells and a bias branch. The master gives I and the
-slave gives Q, a quarter period later. Every device is the kit's, placed by us.
+``cml_latch`` cells, two ``clocked_tails`` cells and a replica. The master gives I and the slave
+gives Q, a quarter period later. Every device is the kit's, placed by us.
 
 .. list-table::
    :header-rows: 1
@@ -587,104 +587,185 @@ slave gives Q, a quarter period later. Every device is the kit's, placed by us.
      - What it does
    * - cml_latch, two
      - A track pair and a cross-coupled hold pair on one level, each an hbt_pair of 4 + 4 npn13G2
-       units, share two rppd loads of 0.55 kΩ, 2 µm wide and 4 µm long.
+       units, share two rppd loads of 0.75 kΩ, 2 µm wide and 5.5 µm long.
    * - clocked_tails, two
-     - The tails of one latch, sg13_lv_nmos of 24 µm by 0.26 µm, each with a gate of its own. Each
-       gate takes the clock through a 14 µm cmim of about 0.29 pF and its bias through 10.4 kΩ of
-       rppd from the replica. The master's track tail and the slave's hold tail take clk_p, the
-       other two clk_n.
-   * - bias branch
-     - divider_bias sinks the nmos_mirror's 200 µA through a PMOS diode of four units of 5 µm by
-       1 µm, and a fifth unit feeds 50 µA into the replica, a 4 µm by 0.26 µm sg13_lv_nmos diode.
-       Each tail is six times the replica's width.
+     - The tails of one latch, sg13_lv_nmos of 48 µm by 0.26 µm in 12 fingers, each with a gate of
+       its own and 0.33 kΩ of rppd, 3 µm wide and 3.5 µm long, from its source to vss. Each gate
+       takes the clock through a 17 µm cmim of about 0.43 pF and its bias through 10.4 kΩ of rppd
+       from the replica. The master's track tail and the slave's hold tail take clk_p, the other
+       two clk_n.
+   * - replica
+     - An sg13_lv_nmos diode of 8 µm by 0.26 µm in two fingers over 1.94 kΩ of rppd, 0.5 µm wide
+       and 3.5 µm long. It is a sixth of one tail in width and in conductance, so each tail idles
+       near 300 µA.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Connection
+   * - clk_p, clk_n
+     - The 4.9 GHz clock, 0.3 to 0.6 V peak differential, on a common level of its own. The
+       cmim block its DC level.
+   * - divider_bias
+     - Takes 50 µA sourced into it, the block's reference from the port ibias, and sits at the
+       replica's gate voltage. Nothing else may load it.
+   * - i_p, i_n, q_p, q_n
+     - I from the master and Q from the slave, for AC-coupled converters.
+   * - vdd, vss
+     - vdd_divider of the clock path, and ground.
+
+In the clock path, the port ibias of ``clock_path`` goes straight to the divider's divider_bias.
+The nmos_mirror of ``clock_phases`` and its divider_bias port go, since the self-biased
+converters need no bias from it. Until ``clock_path`` is rewired this way, its clock bench runs the
+divider without bias, so the clock-path figures below are those of the earlier divider.
 
 The clock moves the tails' gates around the replica's voltage, so each tail carries more current
 while its clock is high and little while it is low. A mirror unit of 12 µm by 4 µm could do
-neither at 4.9 GHz (design review C4). Because a tail's current rises faster than its gate
-voltage, the divider draws more and swings further with 0.6 V of clock than with 0.3 V.
+neither at 4.9 GHz (design review C4). A bare tail's current rises faster than its gate voltage,
+so the earlier divider, with 24 µm tails straight on vss, drew 1.60 / 2.38 mA at tt with 0.3 /
+0.6 V of clock and 1.77 / 2.84 mA at fast_cold. The rppd under each tail makes its current follow
+the gate nearly linearly, so what one tail gains while its clock is high the other loses, and the
+sum moves little with the amplitude. The wide tails keep the gain that the resistor takes
+away, so the divider still divides from weak clocks, and the larger cmim makes up for their gate
+capacitance. The bias branch is the replica alone, 50 µA where the nmos_mirror and the PMOS
+diode drew 0.25 mA.
 
-We chose the loads and tails on the clock bench, each try a run of ``signoff sim
-signoff/clock_path.toml clock`` on the edited schematic. Those drawings are not in the tree. The
-converters of the phase generator are sensitive to the swing. With loads of 0.85 kΩ the
-up-conversion windows were 141.8 ps at tt and the gap -41.1 ps at slow_hot with 0.3 V of clock,
-and with 0.44 kΩ LO0 never switched at slow_hot with 0.3 V. Tails of 12 µm by 0.13 µm moved I and Q apart by
-up to 4.1 ps on the 8 mismatch samples at tt, against 2.6 ps for the 0.26 µm tails. Narrower tails of
-6 µm by 0.26 µm with 0.68 kΩ loads drew 1.46 and 1.68 mA at tt with
-0.3 and 0.6 V of clock, but I and Q then moved apart by 3.8 ps on the same samples and the
-divider free-ran at 1.98 GHz at slow_hot, so we kept the wide tails.
+We chose the sizes on the divider bench, with the 50 µA sourced straight into the replica, each
+try a run of ``signoff sim`` on a deck of the edited cells, with fast_cold at its own 1.26 V.
+Those decks are not in the tree.
+
+.. list-table:: Tries, current at 0.3 / 0.6 V of clock
+   :header-rows: 1
+
+   * - Drawing
+     - What it gave
+   * - earlier divider, bias straight into the replica
+     - 1.44 / 2.23 mA at tt. The bias alone was not enough.
+   * - 24 µm tails on vss with a 7 or 5 µm cmim
+     - 1.28 / 1.71 and 1.20 / 1.45 mA at tt, with 0.26 and 0.23 V of swing at 0.3 V. Neither
+       divided at fast_cold with 0.05 V, and the current still followed the clock.
+   * - 24 µm tails idling at 200 µA over 0.17 to 0.42 kΩ, 0.55 kΩ loads
+     - 0.85 / 1.14 to 0.79 / 0.90 mA at tt, flat enough, but only 0.15 to 0.18 V of swing at 0.3 V.
+   * - 24 µm tails idling at 300 µA over 0.20 kΩ, 0.78 kΩ loads
+     - 1.18 / 1.33 mA at tt and 1.23 / 1.48 mA at fast_cold, with 0.29 V of swing at slow_hot and
+       0.3 V. The current still rose by a fifth at fast_cold.
+   * - the same over 0.33 kΩ
+     - 1.14 / 1.19 mA at tt, the flattest, but 0.258 V of swing at slow_cold with 0.3 V.
+   * - 48 µm tails over 0.33 kΩ, 14 µm cmim, 0.78 kΩ loads
+     - 0.274 V of swing at slow_cold with 0.3 V, and the emitter node down to 0.137 V there.
+   * - the same with 6 + 6 HBT units
+     - 0.213 V of swing at slow_hot with 0.3 V, and no division there at 0.07 V.
+
+The 17 µm cmim and 0.75 kΩ loads of the drawing gave the most swing at the slow corners for the
+least loss of emitter headroom. Before the bias changed, the loads and tails were chosen on the
+clock bench. With loads of 0.85 kΩ the old converters gave up-conversion windows of 141.8 ps at
+tt, and tails of 12 µm by 0.13 µm moved I and Q apart by up to 4.1 ps on the 8 mismatch samples.
 
 ``python3 studies/clock_path/divider.py`` runs ``signoff sim signoff/divider.toml divider``,
-the divider alone with the four converters as its load, at each corner for clock amplitudes from
-0 to 0.6 V peak differential. With no clock it free-runs. The lowest dividing clock is the
-smallest amplitude of the list (0.01, 0.02, 0.03, 0.05, 0.07, 0.1 V and up) from which every
-larger one gives I at exactly half the clock. The current includes the bias branch, 0.25 mA of
-it. Swing is half the peak-to-peak of I.
+the divider alone with the four old converters as its load, at each corner and crossing for
+clock amplitudes from 0 to 0.6 V peak differential. It runs the current again at 1.2 V for every
+corner, and the 8 fixed-seed mismatch samples at tt. With no clock the divider free-runs. The
+lowest dividing clock is the smallest amplitude of the list (0.01, 0.02, 0.03, 0.05, 0.07, 0.1 V
+and up) from which every larger one gives I at exactly half the clock. The current includes the
+50 µA of bias, which the bench draws from vdd_divider. Swing is half the peak-to-peak of I.
 
-.. list-table:: Divider alone, 96 runs, 274 s of wall time with six ngspice processes
+.. list-table:: Divider alone, 142 runs, 746 s of wall time with four ngspice processes
    :header-rows: 1
 
    * - Corner
      - Free-running output
      - Lowest dividing clock
-     - Current, 0.3 / 0.6 V
+     - Current at 1.2 V, 0.3 / 0.6 V
      - Swing, 0.3 / 0.6 V
-     - Lowest emitter node
+     - I/Q skew, 0.3 / 0.6 V
+     - Lowest emitter node, 0.3 / 0.6 V
+     - Lowest emitter node, any clock
    * - tt
-     - 3.232 GHz
-     - 0.03 V
-     - 1.60 / 2.38 mA
-     - 0.327 / 0.609 V
-     - 0.247 V
+     - 3.167 GHz
+     - 0.05 V
+     - 1.21 / 1.31 mA
+     - 0.301 / 0.399 V
+     - 0.25 / 0.21 ps
+     - 0.275 / 0.264 V
+     - 0.227 V
    * - slow_hot
-     - 2.592 GHz
+     - 2.455 GHz
      - 0.01 V
-     - 1.38 / 1.94 mA
-     - 0.288 / 0.487 V
-     - 0.229 V
-   * - fast_cold
-     - 4.144 GHz
-     - 0.05 V
-     - 1.77 / 2.84 mA
-     - 0.353 / 0.723 V
-     - 0.262 V
-   * - slow_cold
-     - 3.278 GHz
-     - 0.03 V
-     - 1.46 / 2.22 mA
-     - 0.313 / 0.574 V
-     - 0.149 V
-   * - sf
-     - 3.430 GHz
-     - 0.03 V
-     - 1.58 / 2.35 mA
-     - 0.323 / 0.603 V
-     - 0.248 V
-   * - fs
-     - 3.127 GHz
-     - 0.03 V
-     - 1.62 / 2.41 mA
-     - 0.333 / 0.615 V
-     - 0.246 V
-   * - tt, wcs passives
-     - 2.731 GHz
-     - 0.02 V
-     - 1.58 / 2.31 mA
-     - 0.340 / 0.598 V
+     - 1.19 / 1.26 mA
+     - 0.298 / 0.359 V
+     - 0.16 / 0.16 ps
+     - 0.253 / 0.220 V
      - 0.211 V
-   * - tt, bcs passives
-     - 3.916 GHz
+   * - fast_cold
+     - 4.324 GHz
      - 0.05 V
-     - 1.60 / 2.42 mA
-     - 0.304 / 0.597 V
-     - 0.280 V
+     - 1.21 / 1.33 mA
+     - 0.293 / 0.426 V
+     - 0.32 / 0.26 ps
+     - 0.277 / 0.298 V
+     - 0.239 V
+   * - slow_cold
+     - 3.836 GHz
+     - 0.07 V
+     - 1.16 / 1.22 mA
+     - 0.294 / 0.358 V
+     - 0.17 / 0.13 ps
+     - 0.177 / 0.152 V
+     - 0.122 V
+   * - ff_hot_low
+     - 3.528 GHz
+     - 0.07 V
+     - 1.28 / 1.44 mA
+     - 0.295 / 0.412 V
+     - 0.28 / 0.25 ps
+     - 0.295 / 0.296 V
+     - 0.249 V
+   * - sf
+     - 3.309 GHz
+     - 0.05 V
+     - 1.20 / 1.30 mA
+     - 0.299 / 0.398 V
+     - 0.25 / 0.21 ps
+     - 0.276 / 0.265 V
+     - 0.228 V
+   * - fs
+     - 3.009 GHz
+     - 0.03 V
+     - 1.22 / 1.31 mA
+     - 0.305 / 0.401 V
+     - 0.25 / 0.21 ps
+     - 0.275 / 0.263 V
+     - 0.226 V
+   * - tt, wcs passives
+     - 2.657 GHz
+     - 0.02 V
+     - 1.18 / 1.24 mA
+     - 0.305 / 0.374 V
+     - 0.20 / 0.17 ps
+     - 0.252 / 0.225 V
+     - 0.203 V
+   * - tt, bcs passives
+     - 3.872 GHz
+     - 0.07 V
+     - 1.23 / 1.38 mA
+     - 0.290 / 0.414 V
+     - 0.31 / 0.26 ps
+     - 0.293 / 0.302 V
+     - 0.250 V
 
-The free-running output lies 0.14 to 1.69 GHz above the 2.45 GHz that the clock asks for, and the
-divider follows the clock from 0.05 V at every corner, six times below the weakest clock that the
-port accepts. The master's hold-pair emitter node comes lowest at slow_cold, 0.149 V at its lowest
-instant against the review's 0.25 V for the node's level from Vbe alone, and the divider still
-divides there from 0.03 V. The slow_cold crossing has typical passives. With wcs passives the design review
-found the node at 0.124 V and the divider still dividing from 0.1 V (V7). I and Q stay within
-0.47 ps of quadrature at every corner without mismatch.
+The divider draws 1.16 to 1.28 mA with 0.3 V of clock and 1.22 to 1.44 mA with 0.6 V, and at
+fast_cold 1.33 mA against the 2.0 mA of the budget. Between the two amplitudes its current grows
+by 5 to 13%, where the earlier divider's grew by 49% at tt and 60% at fast_cold. Every corner divides from 0.07 V of
+clock or less, and the swing stays between 0.290 and 0.426 V over the port's range. I and Q
+stay within 0.32 ps of quadrature without mismatch. On the 8 mismatch samples at tt they stay
+within 1.35 / 1.19 ps with 0.3 / 0.6 V of clock, and the current reaches 1.23 / 1.32 mA.
+
+The master's hold-pair emitter node comes lowest at slow_cold. Over the port's range it stays at
+0.152 V or above, where the earlier divider reached 0.149 V. Below the port's range it comes
+lower, to 0.122 V at 0.05 V of clock and 0.128 V with no clock. We take it that a weak clock
+leaves the hold tail conducting while the outputs cross. The divider divides there from 0.07 V
+all the same, and the review found it dividing with the node at 0.124 V (V7).
 
 Phase generator
 ~~~~~~~~~~~~~~~

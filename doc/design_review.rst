@@ -488,11 +488,11 @@ divider, unless it says that ideal sines stood in for it.
      - The plan had the clock switch the divider's tails, taken from nmos_mirror, whose 12 µm by
        4 µm unit has its output gates tied together. Such a tail can neither follow 4.9 GHz nor
        take two clocks in antiphase, so the latches would free-run.
-     - ``clocked_tails`` gives each latch two tails of 24 µm by 0.26 µm with gates of their own,
-       the clock through a 14 µm cmim and the bias through 10.4 kΩ of rppd from a replica of
-       their length. The nmos_mirror's 1:4 output feeds the replica through a PMOS mirror of
-       4:1. The divider follows the clock from 0.05 V at every corner and crossing, and without
-       it its outputs free-run at 2.59 to 4.14 GHz.
+     - ``clocked_tails`` gives each latch two tails of 48 µm by 0.26 µm with gates of their own
+       and 0.33 kΩ of rppd under each, the clock through a 17 µm cmim and the bias through
+       10.4 kΩ of rppd from a replica of their length. The block's 50 µA reference feeds the
+       replica directly. The divider follows the clock from 0.07 V at every corner and
+       crossing, and without it its outputs free-run at 2.46 to 4.32 GHz.
      - ``signoff run signoff/clock_path.toml``, rows half_rate and divider_skew, and the planted
        fault divider_unclocked, whose tails lose their clock and fail half_rate.
        ``python3 studies/clock_path/divider.py`` outside CI.
@@ -618,12 +618,13 @@ output, with no kick or a kick of the other sign, and after a 60 mV supply step.
        0.327 to 0.609 V at tt and from 0.352 to 0.722 V at fast_cold between 0.3 and 0.6 V of
        clock, and the current with the bias branch from 1.59 to 2.38 mA at tt. The converters
        follow the swing.
-     - None in this drawing. A 7 µm cmim and a replica of 6 µm each cut the current in the
-       review's trials but left the dependence. A limiting clock input buffer, for which the
-       budget still holds 0.8 mA, would give the gates one swing at every amplitude, and is the
-       next try. The narrower tails that we tried instead are in the design note.
-     - ``signoff run signoff/clock_path.toml`` at 0.3 and 0.6 V, row supply_current, and
-       ``python3 studies/clock_path/divider.py``.
+     - Each tail has 0.33 kΩ of rppd under it, so its current follows the gate nearly linearly
+       and the latch's two tails trade current instead of both gaining it. The tails are 48 µm
+       wide to keep their gain, and the loads 0.75 kΩ. With the bias branch the divider draws
+       1.21 / 1.31 mA at tt and 1.21 / 1.33 mA at fast_cold at 1.2 V with 0.3 / 0.6 V of clock,
+       and swings 0.290 to 0.426 V at every corner. No clock input buffer is needed.
+     - ``python3 studies/clock_path/divider.py``, and ``signoff run signoff/clock_path.toml``
+       at 0.3 and 0.6 V, row supply_current, once the clock path feeds divider_bias from ibias.
    * - V2
      - medium
      - I and Q take most of the image-rejection budget under mismatch. The review's
@@ -646,9 +647,10 @@ output, with no kick or a kick of the other sign, and after a 60 mV supply step.
        0.2 mA for all bias. At slow_hot the nmos_mirror's output has 0.254 V across it against a
        Vdsat of 0.329 V, so its units give 44.8 µA instead of 48.7 µA and each tail idles at
        221 µA instead of 245 µA.
-     - None in this drawing. The divider still divides there from 0.01 V of clock. A smaller tap
-       of the mirror and a wider PMOS diode would save 0.15 mA and give the mirror its headroom.
-     - The review's operating point at slow_hot.
+     - The divider takes the block's 50 µA reference straight into its replica, so the PMOS
+       diode and the mirror's output are gone and the bias branch draws 50 µA. The replica has
+       an rppd source resistor of six times the tails', so each tail idles near 300 µA.
+     - ``python3 studies/clock_path/divider.py``, whose current includes the 50 µA.
    * - V5
      - low
      - The ibias node carries about 7 pF of gate, so after a 20 ns supply ramp the bias settles in
