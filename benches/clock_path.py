@@ -14,9 +14,11 @@ from dryphase.table import read_table  # noqa: E402
 
 TABLE = "phases.txt"
 OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
+CONVERTED = ("i", "q", "ib", "qb")
 SUPPLIES = ("gates", "drivers", "divider", "bias")
 COLUMNS = (("time", "v(vdd)") + tuple(f"v({phase})" for phase in clock.PHASES)
-           + tuple(f"v(xdut.{output})" for output in OUTPUTS) + tuple(f"i(v{supply})" for supply in SUPPLIES))
+           + tuple(f"v(xdut.{output})" for output in OUTPUTS) + tuple(f"v(xdut.xphases.{name})" for name in CONVERTED)
+           + tuple(f"i(v{supply})" for supply in SUPPLIES))
 
 # the clock at clk_p and clk_n
 CLOCK_PERIOD = clock.PERIOD / 2
@@ -42,6 +44,25 @@ def figures(table, up_window):
     found.append(("down_gap", clock.down_gap(phases)[0]))
     found.append(("up_skew", clock.quadrature_skew(phases, clock.UP_PHASES)[0]))
     found.append(("down_skew", clock.quadrature_skew(phases, clock.DOWN_PHASES)[0]))
+    shortest, longest = clock.up_window_range(phases)
+    found += [("up_window_min", shortest), ("up_window_max", longest)]
+    return found
+
+
+def swing(table):
+    """Lowest pulse top at the switch gates, in percent of the supply."""
+    supply = float(numpy.mean(table["v(vdd)"]))
+    phases = clock.read_phases(table["time"], {phase: table[f"v({phase})"] for phase in clock.PHASES}, supply)
+    return 100 * clock.gate_swing(phases, supply)[0]
+
+
+def duties(table):
+    """(name, percent) of each converter output's duty, and the largest distance from 50%."""
+    supply = float(numpy.mean(table["v(vdd)"]))
+    found = []
+    for name in CONVERTED:
+        found.append((f"duty_{name}_pct", 100 * clock.duty(table["time"], table[f"v(xdut.xphases.{name})"], supply, name)))
+    found.append(("duty_error_pct", max(abs(value - 50) for _, value in found)))
     return found
 
 
@@ -101,13 +122,23 @@ def main():
     # supplies' figures still print
     try:
         found = figures(table, arguments.up_window_ps * 1e-12)
+        percentages = [("gate_swing_pct", swing(table))]
     except ValueError as error:
         print(f"clock_path: no phase figures, {error}", file=sys.stderr)
         found = []
+        percentages = []
+
+    # A converter that never switches leaves the duty rows without a figure
+    try:
+        percentages += duties(table)
+    except ValueError as error:
+        print(f"clock_path: no duty figures, {error}", file=sys.stderr)
+
     found.append(("divider_skew", skew))
     if lock:
         found.append(("lo0_period", lock.mean_period))
     print("\n".join(f"{name}_ps = {seconds * 1e12:.4f}" for name, seconds in found))
+    print("\n".join(f"{name} = {value:.4f}" for name, value in percentages))
     print(f"half_rate = {int(bool(lock and lock.locked))}")
 
     # A divider that runs at another rate draws another current, so none is printed

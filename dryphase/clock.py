@@ -41,6 +41,7 @@ class Pulse:
     fall_time: Optional[float]
     gap_rise: Optional[float]
     gap_fall: Optional[float]
+    peak: Optional[float] = None
 
     @property
     def window(self):
@@ -145,7 +146,9 @@ def read_pulses(times, values, supply, phase):
 
         rise_time = None if low_rise is None else float(top_rising[0]) - low_rise
         fall_time = None if low_fall is None else low_fall - float(top_falling[-1])
-        pulses.append(Pulse(float(rise), fall, rise_time, fall_time, gap_rise, gap_fall))
+        inside = (times >= rise) & (times <= fall)
+        peak = float(numpy.max(values[inside])) if numpy.any(inside) else supply / 2
+        pulses.append(Pulse(float(rise), fall, rise_time, fall_time, gap_rise, gap_fall, peak))
 
     if not pulses:
         raise ValueError(f"{phase} has no whole pulse in the record, from a rise through {supply / 2:g} V to the next fall")
@@ -231,3 +234,51 @@ def quadrature_skew(phases, names):
     skews = [(abs(following.centre - pulse.centre - PERIOD / 4), (first, second))
              for first, second, pulse, following in _pairs(phases, tuple(names))]
     return max(skews, key=lambda skew: skew[0])
+
+
+def up_window_range(phases):
+    """(shortest, longest) up-conversion window in seconds, over every pulse of the four phases."""
+    windows = [pulse.window for phase in UP_PHASES for pulse in _pulses_of(phases, phase)]
+    return min(windows), max(windows)
+
+
+def gate_swing(phases, supply):
+    """(fraction, phase) of the lowest pulse top over every pulse of the eight phases, as a fraction of supply."""
+    supply = float(supply)
+    if not math.isfinite(supply) or supply <= 0:
+        raise ValueError(f"supply of {supply} V is not a positive number")
+    lowest = None
+    for phase in PHASES:
+        for pulse in _pulses_of(phases, phase):
+            if pulse.peak is None:
+                raise ValueError(f"a {phase} pulse has no top")
+            if lowest is None or pulse.peak / supply < lowest[0]:
+                lowest = (pulse.peak / supply, phase)
+    return lowest
+
+
+def duty(times, values, supply, name):
+    """Share of the period that a square wave spends above half the supply, over its whole periods."""
+    supply = float(supply)
+    times, values = _waveform(times, values, supply, name)
+    rises, falls = crossings(times, values, supply / 2)
+    if len(rises) < 2:
+        raise ValueError(f"{name} rises through {supply / 2:g} V {len(rises)} times, where a period needs two")
+    highs = []
+    for rise in rises[:-1]:
+        later = falls[falls > rise]
+        if not len(later):
+            raise ValueError(f"{name} rises at {_ps(rise)} and never falls again")
+        highs.append(float(later[0]) - rise)
+    periods = numpy.diff(rises)
+    if any(high >= period for high, period in zip(highs, periods)):
+        raise ValueError(f"{name} does not fall between two of its rises")
+    return float(numpy.sum(highs) / numpy.sum(periods))
+
+
+def duty_error(times, waveforms, supply):
+    """(error, name) of the square wave whose duty is farthest from one half, as a fraction of the period."""
+    if not waveforms:
+        raise ValueError("no converter output to read a duty from")
+    found = [(abs(duty(times, values, supply, name) - 0.5), name) for name, values in waveforms.items()]
+    return max(found, key=lambda item: item[0])
