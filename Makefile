@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KIT := ihp-sg13g2
 CELLS := switch_quad sign_cell cmim_array delay_bank nmos_mirror pmos_mirror hbt_pair
 # schematic only until the clock path's layout
-CLOCK_CELLS := clock_path clock_phases divider level_converter up_quad down_quad
+CLOCK_CELLS := clock_path clock_phases divider level_converter clock_converter up_quad down_quad
 
 export PDK_ROOT
 
