@@ -78,6 +78,10 @@ def figures(table, supply):
             (f"{name}b_edge_ps", _edge(times, table[minus], supply) * 1e12),
         ]
 
+    # the divider's swing under the converters' load, as the divider bench reads it
+    in_phase = table["v(i_p)"] - table["v(i_n)"]
+    found.append(("input_swing_v", float(numpy.max(in_phase) - numpy.min(in_phase)) / 2))
+
     # I against Q, like edges
     found.append(("delay_difference_ps", max(abs(rising_delays["i"][side] - rising_delays["q"][side]) for side in (0, 1)) * 1e12))
 

@@ -58,7 +58,7 @@ def test_planted_converters(tmp_path):
         "i_edge_ps": 24, "ib_edge_ps": 24,
         "q_duty_pct": 50, "qb_duty_pct": 50, "q_rise_skew_pct": skew_pct, "q_delay_ps": 101, "qb_delay_ps": 103,
         "q_edge_ps": 24, "qb_edge_ps": 24,
-        "delay_difference_ps": 1, "converters_ma": 1.0}, abs=2e-3)
+        "input_swing_v": 0.3, "delay_difference_ps": 1, "converters_ma": 1.0}, abs=2e-3)
 
 
 @pytest.mark.parametrize("write, message", [

@@ -56,7 +56,7 @@ def row(label, figures):
     skew = max(figures["i_rise_skew_pct"], figures["q_rise_skew_pct"])
     edge = max(figures[f"{output}_edge_ps"] for output in OUTPUTS)
     return (f"| {label} | {duties} | {skew:.2f} | {figures['i_delay_ps']:.1f} / {figures['q_delay_ps']:.1f} "
-            f"| {figures['delay_difference_ps']:.2f} | {edge:.1f} | {figures['converters_ma']:.3f} |")
+            f"| {figures['delay_difference_ps']:.2f} | {edge:.1f} | {figures['converters_ma']:.3f} | {figures['input_swing_v']:.3f} |")
 
 
 def main():
@@ -74,8 +74,8 @@ def main():
     samples = read(samples_out)
 
     header = ("| {} | duty of i / ib / q / qb, % | rising skew, % of the period | delay of i / q, ps | I-Q rising delay difference, ps "
-              "| slowest 20-80% edge, ps | current of both, mA |")
-    rule = "|---|---|---|---|---|---|---|"
+              "| slowest 20-80% edge, ps | current of both, mA | divider swing, V |")
+    rule = "|---|---|---|---|---|---|---|---|"
     print(f"{corners_command}\n")
     print(header.format("corner, clock") + "\n" + rule)
     for corner in CORNERS:
