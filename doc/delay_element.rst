@@ -936,6 +936,145 @@ The drivers' current is checked against a hand calculation in ``tests/test_drive
 C × V × f over the three inverters' nodes of one up-conversion driver at tt, with each inverter's
 gate-drain overlap counted twice, because its two ends swing in opposite directions.
 
+Clock converter
+~~~~~~~~~~~~~~~
+
+``clock_converter`` is the converter of the second phase generator. Two of them, one on I and one
+on Q, give i, ib, q and qb. Each turns one CML pair of the divider into two complementary
+rail-to-rail outputs, and its output crosses half the supply where its input crosses zero. It is
+drawn in xschem from sg13_lv devices, rppd and cmim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - in_p, in_n
+     - input
+     - one CML pair of the divider, i_p and i_n or q_p and q_n
+   * - nbias
+     - input
+     - gate of the nmos_mirror's 50 µA reference, as the level_converter took it
+   * - out_p, out_n
+     - output
+     - rail-to-rail, out_p high while in_p is above in_n
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - What it does
+   * - pre-amplifier
+     - A pair of 8 µm NMOS at 0.13 µm, two fingers, on four nmos_mirror units of nbias, 200 µA,
+       with rppd loads of 0.5 µm by 8.2 µm, about 4.4 kΩ. Each side swings by up to about 0.9 V peak to peak.
+   * - coupling
+     - A cmim of 4 µm by 4 µm on each side into the gain inverter, which 20 kΩ of rppd
+       (0.5 µm by 40 µm) from its own output biases at its trip point.
+   * - gain inverters
+     - 2 µm NMOS and 4 µm PMOS, with cross-coupled inverters of 0.5 / 1 µm between the sides.
+   * - square inverters
+     - 2 / 4 µm, with cross-coupled inverters of 0.7 / 1.4 µm between the sides.
+   * - drive and output inverters
+     - 3 / 6 µm and 5 / 10 µm. out_p is the in_p side after four inversions.
+
+The converter takes its tail current from nbias because a self-biased first stage has no gain at
+slow_cold. There the sg13_lv devices sit near their threshold at the trip point of an inverter, so
+an inverter biased there carries little current and cannot amplify 0.3 V of clock at 2.45 GHz.
+A mirrored tail holds the pre-amplifier's current and swing over the corners instead.
+
+The pair's loads charge through the rppd more slowly than the tail pulls them down, so each side
+alone, cut at its own mean, would be high for more than half a period. The difference of the two
+sides still crosses at exactly half a period. The cross-coupled inverters at two stages hold the
+sides complementary, which cancels that common error, and the coupling capacitors take away the
+offset between the pair's level and the inverters' trip points.
+
+Converter figures
+~~~~~~~~~~~~~~~~~
+
+Printed by ``python3 studies/clock_path/converter.py``, which runs ``signoff sim
+signoff/converter.toml converter`` on the schematic at each corner and crossing, and on 8
+fixed-seed mismatch samples at tt. The bench ``benches/converter.sp`` drives the real divider as
+``benches/divider.sp`` does and loads each converter output with 25 fF. Duty is read at half the
+supply, the rising skew is the distance of out_n's rise from half a period after out_p's, the
+delay runs from the input's zero crossing to the output's rising 50% point, and the edge is the
+slowest from 20 to 80%. Current is that of both converters at the corner's own supply, and the
+swing is the divider's I under this load.
+
+.. list-table:: Corners and crossings, 0.3 / 0.6 V of clock
+   :header-rows: 1
+
+   * - Corner
+     - Duty, worst of i, ib, q, qb
+     - Rising skew
+     - Edge
+     - Current
+     - Divider swing
+   * - tt
+     - 49.82 / 49.28%
+     - 0.00 / 0.00%
+     - 22.7 / 22.7 ps
+     - 2.193 / 2.187 mA
+     - 0.351 / 0.655 V
+   * - slow_hot
+     - 50.31 / 49.90%
+     - 0.04 / 0.00%
+     - 31.8 / 31.3 ps
+     - 1.925 / 1.956 mA
+     - 0.313 / 0.531 V
+   * - fast_cold
+     - 49.72 / 49.54%
+     - 0.00 / 0.00%
+     - 16.4 / 16.4 ps
+     - 2.443 / 2.425 mA
+     - 0.368 / 0.763 V
+   * - slow_cold
+     - 50.46 / 50.29%
+     - 0.04 / 0.01%
+     - 29.5 / 28.3 ps
+     - 1.866 / 1.917 mA
+     - 0.340 / 0.623 V
+   * - sf
+     - 49.95 / 49.42%
+     - 0.00 / 0.00%
+     - 21.3 / 21.3 ps
+     - 2.200 / 2.194 mA
+     - 0.347 / 0.647 V
+   * - fs
+     - 49.75 / 49.21%
+     - 0.00 / 0.00%
+     - 24.3 / 24.3 ps
+     - 2.185 / 2.179 mA
+     - 0.356 / 0.663 V
+   * - tt, wcs passives
+     - 49.96 / 49.33%
+     - 0.00 / 0.00%
+     - 22.7 / 22.7 ps
+     - 2.189 / 2.180 mA
+     - 0.373 / 0.652 V
+   * - tt, bcs passives
+     - 49.76 / 49.31%
+     - 0.00 / 0.00%
+     - 22.8 / 22.7 ps
+     - 2.197 / 2.194 mA
+     - 0.318 / 0.630 V
+
+The duty holds within 50 ± 1% and the rising edges within 0.04% of the period of half a period
+apart at every corner and crossing, and the edges within 35 ps. The divider swings more than under
+the four level_converters (0.327 / 0.609 V at tt), because each of its outputs now drives one
+8 µm gate instead of two. At 1.2 V with 0.6 V of clock both converters draw 2.187 mA at tt and
+2.279 mA at fast_cold, against our targets of 1.2 and 1.5 mA.
+
+On the 8 mismatch samples at tt the duty ran from 48.94 to 50.85% with 0.3 V of clock and from
+48.38 to 50.32% with 0.6 V, the rising skew reached 1.45% of the period, and the rising delays
+of the I and Q converters differed by 0.62 to 7.97 ps. The targets of 1% and about 1 ps are not
+met there. A pair of 16 µm, square inverters of 4 / 8 µm, rppd loads three times as wide and
+cross-coupled inverters twice as wide and twice as long each left the largest difference between 7.2 and 9.5 ps
+on the same samples with 0.3 V of clock.
+
 Baseband cells
 --------------
 

@@ -5,7 +5,8 @@ This document carries every case of the design review of the first architecture 
 and of a second review of the revised plan (N1 to N6), each with its fix and the test or run
 that covers it, the cases found while the primitives were built (P1 to P5), and a review of the
 delay element's design point (D1 to D12), the clock path's cases (C1, C3 to C5, D2 and K1 to K9),
-a review of the divider (V1 to V7) and a review of the bank's unit and fixed group (B1 to B9).
+a review of the divider (V1 to V7), a review of the bank's unit and fixed group (B1 to B9)
+and the fourth review's case on the converters (F3).
 Only the primitives, the models and the clock path's schematic are built so far, so most cases of
 the reviews name the part that will carry their test, which has not run.
 
@@ -761,3 +762,31 @@ row says otherwise.
        they came from the cells' benches.
      - Replaced by the benches' figures.
      - ``design_point.py``.
+
+Clock converter
+---------------
+
+The fourth review worked F1 to F5 on the plan of the second phase generator. F3 is on the
+converters, and ``clock_converter`` is the part built for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 30 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - F3
+     - high
+     - At slow_cold with 0.3 V of clock the self-biased first stage has a gain of about 1.5 at
+       2.45 GHz, and the converters' duty went to 40 to 71%. Offsets between DC-coupled stages
+       turn into edge shifts, and no mismatch was run.
+     - A pre-amplifier on a mirrored tail ahead of AC-coupled self-biased inverters, with the two
+       sides cross-coupled at two stages. The duty holds within 49.21 to 50.46% at every corner
+       and crossing with both clock amplitudes. On 8 mismatch samples at tt it runs from 48.38 to
+       50.85%, and the I and Q converters' rising delays differ by up to 7.97 ps, so the
+       mismatch part is still open. Both converters draw 2.19 mA at tt against 1.2 mA.
+     - ``python3 studies/clock_path/converter.py``, which runs ``signoff sim
+       signoff/converter.toml converter`` at the corners and on the samples.
