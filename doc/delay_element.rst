@@ -1073,7 +1073,12 @@ On the 8 mismatch samples at tt the duty ran from 48.94 to 50.85% with 0.3 V of 
 of the I and Q converters differed by 0.62 to 7.97 ps. The targets of 1% and about 1 ps are not
 met there. A pair of 16 µm, square inverters of 4 / 8 µm, rppd loads three times as wide and
 cross-coupled inverters twice as wide and twice as long each left the largest difference between 7.2 and 9.5 ps
-on the same samples with 0.3 V of clock.
+on the same samples with 0.3 V of clock. Without the gain stage's cross-coupled inverters it was
+9.2 ps, and with gain inverters of 3 / 6 µm 6.2 ps for 0.08 mA more. We reran the deck of sample
+1 with the inner nodes recorded. The I and Q converters' differential delays there differ by
+0.7 ps at the pair's output and by 5.2 ps after the gain inverters, of 8.0 ps at the output, so
+the gain stage is where the mismatch is spent. It takes 81 ps at tt, and a faster gain stage is
+the next try.
 
 Baseband cells
 --------------
