@@ -45,9 +45,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	! grep -q 'IS MISSING' $@
 
 # the subcells that clock_phases instantiates
-build/netlist/clock_phases.spice: $(foreach cell,level_converter phase_buffer phase_driver_up phase_driver_down nmos_mirror,xschem/$(cell).sch xschem/$(cell).sym)
+build/netlist/clock_phases.spice: $(foreach cell,clock_converter phase_buffer phase_driver_up phase_driver_down nmos_mirror,xschem/$(cell).sch xschem/$(cell).sym)
 build/netlist/divider.spice: $(foreach cell,clocked_tails cml_latch hbt_pair,xschem/$(cell).sch xschem/$(cell).sym)
-build/netlist/clock_path.spice: $(foreach cell,divider clocked_tails cml_latch hbt_pair clock_phases level_converter phase_buffer phase_driver_up phase_driver_down nmos_mirror,xschem/$(cell).sch xschem/$(cell).sym)
+build/netlist/clock_path.spice: $(foreach cell,divider clocked_tails cml_latch hbt_pair clock_phases clock_converter phase_buffer phase_driver_up phase_driver_down nmos_mirror,xschem/$(cell).sch xschem/$(cell).sym)
 
 # guard rings and dummies of every cell
 check: layouts $(INSTALLED)

@@ -82,11 +82,11 @@ cwire_down270 down270 0 20f
 .control
 set num_threads=1
 tran 0.5p 4.8980e-9 2.8571e-9
-linearize v(vdd) v(up0) v(up90) v(up180) v(up270) v(down0) v(down90) v(down180) v(down270) v(xdut.i_p) v(xdut.i_n) v(xdut.q_p) v(xdut.q_n) i(vgates) i(vdrivers) i(vdivider) i(vbias)
+linearize v(vdd) v(up0) v(up90) v(up180) v(up270) v(down0) v(down90) v(down180) v(down270) v(xdut.i_p) v(xdut.i_n) v(xdut.q_p) v(xdut.q_n) v(xdut.xphases.i) v(xdut.xphases.q) v(xdut.xphases.ib) v(xdut.xphases.qb) i(vgates) i(vdrivers) i(vdivider) i(vbias)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata phases.txt v(vdd) v(up0) v(up90) v(up180) v(up270) v(down0) v(down90) v(down180) v(down270) v(xdut.i_p) v(xdut.i_n) v(xdut.q_p) v(xdut.q_n) i(vgates) i(vdrivers) i(vdivider) i(vbias)
+wrdata phases.txt v(vdd) v(up0) v(up90) v(up180) v(up270) v(down0) v(down90) v(down180) v(down270) v(xdut.i_p) v(xdut.i_n) v(xdut.q_p) v(xdut.q_n) v(xdut.xphases.i) v(xdut.xphases.q) v(xdut.xphases.ib) v(xdut.xphases.qb) i(vgates) i(vdrivers) i(vdivider) i(vbias)
 .endc
 
 .end

@@ -20,15 +20,19 @@ FINGER = 4.0
 
 # Widths in um, chosen on the clock bench (design note "Delay element", section "Second phase generator")
 SIZES = {
-    "inverse": (14, 28),
-    "up_start": (24, 6),
-    "up_stop": (24, 24),
-    "up_drive": (24, 48),
-    "down_previous": (28, 3),
-    "down_start": (28, 3),
-    "down_stop": (28, 24),
-    "down_drive": (20, 40),
+    "phase": (15, 30),
+    "inverse": (22, 36),
+    "up_start": (19.2, 4.8),
+    "up_stop": (19.2, 16),
+    "up_drive": (20, 46),
+    "down_previous": (26, 2),
+    "down_start": (26, 2),
+    "down_stop": (26, 52),
+    "down_drive": (12, 36),
 }
+
+# The divider's 50 uA, fed from a PMOS diode that sinks the nmos_mirror's 1:4 output
+BIAS_PMOS = (5, 1)
 
 # each up-conversion window runs from the opposite output's fall to the next output's rise
 SIGNALS = ("i", "q", "ib", "qb")
@@ -86,23 +90,29 @@ def down_driver():
 
 
 def buffer():
-    devices = inverter("inverse", "in", "inverse", "vdd", SIZES["inverse"])
-    notes = ["one converter output inverted, for the window gates"]
-    ports = [("in", "in"), ("inverse", "out"), ("vdd", "inout"), ("vss", "inout")]
+    devices = inverter("phase", "in", "phase", "vdd", SIZES["phase"])
+    devices += inverter("inverse", "phase", "inverse", "vdd", SIZES["inverse"])
+    notes = ["one phase signal from a converter output, and the same signal inverted",
+             "in is the converter's opposite output, so phase rises where the converter's own output would, with the drive that the gates need."]
+    ports = [("in", "in"), ("phase", "out"), ("inverse", "out"), ("vdd", "inout"), ("vss", "inout")]
     write_schematic(FOLDER, "phase_buffer", notes, ports, devices, generator=GENERATOR)
-    write_symbol(FOLDER, "phase_buffer", ["in"], ["inverse"], [("vdd", True), ("vss", False)])
+    write_symbol(FOLDER, "phase_buffer", ["in"], ["phase", "inverse"], [("vdd", True), ("vss", False)])
 
 
 def phases():
-    instances = [
-        Instance("xconvert_i", "clock_converter", {"in_p": "i_p", "in_n": "i_n", "out_p": "i", "out_n": "ib",
-                                                   "vdd": "vdd", "vss": "vss"}),
-        Instance("xconvert_q", "clock_converter", {"in_p": "q_p", "in_n": "q_n", "out_p": "q", "out_n": "qb",
-                                                   "vdd": "vdd", "vss": "vss"}),
-    ]
+    width, length = BIAS_PMOS
+    devices = [Mos(f"Mdiode{unit}", "pmos", "divider_feed", "divider_feed", "vdd", "vdd", width, 1, length) for unit in range(4)]
+    devices.append(Mos("Mfeed", "pmos", "divider_bias", "divider_feed", "vdd", "vdd", width, 1, length))
+    instances = [Instance("xbias", "nmos_mirror", {"ref": "ibias", "out": "divider_feed", "vss": "vss"})]
+    for converter, (positive, negative) in (("i", ("i_p", "i_n")), ("q", ("q_p", "q_n"))):
+        instances.append(Instance(f"xconvert_{converter}", "clock_converter",
+                                  {"in_p": positive, "in_n": negative, "nbias": "ibias", "out_p": f"{converter}_converter",
+                                   "out_n": f"{converter}b_converter", "vdd": "vdd", "vss": "vss"}))
+    opposite_output = {"i": "ib_converter", "q": "qb_converter", "ib": "i_converter", "qb": "q_converter"}
     for signal in SIGNALS:
         instances.append(Instance(f"xbuffer_{signal}", "phase_buffer",
-                                  {"in": signal, "inverse": f"{signal}_inverse", "vdd": "vdd", "vss": "vss"}))
+                                  {"in": opposite_output[signal], "phase": signal, "inverse": f"{signal}_inverse",
+                                   "vdd": "vdd", "vss": "vss"}))
     for index, (signal, angle) in enumerate(zip(SIGNALS, ANGLES)):
         following = SIGNALS[(index + 1) % 4]
         opposite = SIGNALS[(index + 2) % 4]
@@ -114,16 +124,35 @@ def phases():
                                   {"previous": f"down{previous}_window_b", "start": signal, "stop": f"{following}_inverse",
                                    "out": f"down{angle}", "window_b": f"down{angle}_window_b", **supplies}))
     notes = ["the eight mixer phases from the divider's quadrature outputs",
-             "Each up-conversion window starts one stage after the opposite converter output falls, which is where its own output rises,",
-             "and ends one stage after the next output rises. Each down-conversion window ends on the same edge as its up window,",
-             "less the stretch, and starts only once the previous down driver's input has risen."]
-    ports = [("i_p", "in"), ("i_n", "in"), ("q_p", "in"), ("q_n", "in")]
+             "Each up-conversion window starts one stage after the opposite phase signal falls, which is where its own signal rises,",
+             "and ends one stage after the next signal rises. Each down-conversion window ends on the same edge as its up window",
+             "and starts only once the previous down driver's input has risen. ibias is the nmos_mirror's reference, which also biases",
+             "the converters' pairs, and divider_bias carries 50 uA into the divider's replica."]
+    ports = [("i_p", "in"), ("i_n", "in"), ("q_p", "in"), ("q_n", "in"), ("ibias", "in"), ("divider_bias", "out")]
     ports += [(f"up{angle}", "out") for angle in ANGLES] + [(f"down{angle}", "out") for angle in ANGLES]
     ports += [("vdd", "inout"), ("vdd_drive", "inout"), ("vss", "inout")]
-    write_schematic(FOLDER, "clock_phases", notes, ports, instances=instances, generator=GENERATOR)
-    write_symbol(FOLDER, "clock_phases", ["i_p", "i_n", "q_p", "q_n"],
-                 [f"up{angle}" for angle in ANGLES] + [f"down{angle}" for angle in ANGLES],
+    write_schematic(FOLDER, "clock_phases", notes, ports, devices, instances, generator=GENERATOR)
+    write_symbol(FOLDER, "clock_phases", ["i_p", "i_n", "q_p", "q_n", "ibias"],
+                 ["divider_bias"] + [f"up{angle}" for angle in ANGLES] + [f"down{angle}" for angle in ANGLES],
                  [("vdd", True), ("vdd_drive", True), ("vss", False)])
+
+
+def path():
+    outputs = [f"up{angle}" for angle in ANGLES] + [f"down{angle}" for angle in ANGLES]
+    instances = [
+        Instance("xdivider", "divider", {"clk_p": "clk_p", "clk_n": "clk_n", "divider_bias": "divider_bias", "i_p": "i_p",
+                                         "i_n": "i_n", "q_p": "q_p", "q_n": "q_n", "vdd": "vdd_divider", "vss": "vss"}),
+        Instance("xphases", "clock_phases", {"i_p": "i_p", "i_n": "i_n", "q_p": "q_p", "q_n": "q_n", "ibias": "ibias",
+                                             "divider_bias": "divider_bias", **{name: name for name in outputs},
+                                             "vdd": "vdd", "vdd_drive": "vdd_drive", "vss": "vss"}),
+    ]
+    notes = ["the delay element's clock path, from the 4.9 GHz clock to the eight mixer phases",
+             "vdd_divider feeds the divider, vdd the bias, converters and phase gates, and vdd_drive the switch drivers.",
+             "The delay element ties the three together. They are apart here so that the clock bench can read each part's current.",
+             "Benches start the divider with a current kick into i_p, the net labelled here."]
+    ports = [("clk_p", "in"), ("clk_n", "in"), ("ibias", "in")] + [(name, "out") for name in outputs]
+    ports += [("vdd", "inout"), ("vdd_drive", "inout"), ("vdd_divider", "inout"), ("vss", "inout")]
+    write_schematic(FOLDER, "clock_path", notes, ports, instances=instances, generator=GENERATOR)
 
 
 def main():
@@ -131,6 +160,7 @@ def main():
     up_driver()
     down_driver()
     phases()
+    path()
 
 
 if __name__ == "__main__":
