@@ -137,8 +137,10 @@ def main():
     found.append(("divider_skew", skew))
     if lock:
         found.append(("lo0_period", lock.mean_period))
-    print("\n".join(f"{name}_ps = {seconds * 1e12:.4f}" for name, seconds in found))
-    print("\n".join(f"{name} = {value:.4f}" for name, value in percentages))
+    for name, seconds in found:
+        print(f"{name}_ps = {seconds * 1e12:.4f}")
+    for name, value in percentages:
+        print(f"{name} = {value:.4f}")
     print(f"half_rate = {int(bool(lock and lock.locked))}")
 
     # A divider that runs at another rate draws another current, so none is printed

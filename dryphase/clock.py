@@ -264,16 +264,9 @@ def duty(times, values, supply, name):
     rises, falls = crossings(times, values, supply / 2)
     if len(rises) < 2:
         raise ValueError(f"{name} rises through {supply / 2:g} V {len(rises)} times, where a period needs two")
-    highs = []
-    for rise in rises[:-1]:
-        later = falls[falls > rise]
-        if not len(later):
-            raise ValueError(f"{name} rises at {_ps(rise)} and never falls again")
-        highs.append(float(later[0]) - rise)
-    periods = numpy.diff(rises)
-    if any(high >= period for high, period in zip(highs, periods)):
-        raise ValueError(f"{name} does not fall between two of its rises")
-    return float(numpy.sum(highs) / numpy.sum(periods))
+    # Crossings alternate, so a fall follows every rise but the last
+    highs = [float(falls[falls > rise][0]) - rise for rise in rises[:-1]]
+    return float(numpy.sum(highs) / numpy.sum(numpy.diff(rises)))
 
 
 def duty_error(times, waveforms, supply):

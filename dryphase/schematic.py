@@ -5,6 +5,7 @@ xschem's own netlister makes the LVS reference from it.
 """
 
 import dataclasses
+import math
 import re
 from pathlib import Path
 
@@ -29,8 +30,10 @@ class Mos:
     def __post_init__(self):
         if self.kind not in ("nmos", "pmos"):
             raise ValueError(f"{self.name}: kind {self.kind!r} is neither nmos nor pmos")
-        if self.width <= 0 or self.fingers < 1 or self.width / self.fingers < 0.15:
+        if not math.isfinite(self.width) or self.width <= 0 or self.fingers < 1 or self.width / self.fingers < 0.15:
             raise ValueError(f"{self.name}: {self.width} um in {self.fingers} fingers is not a drawable device")
+        if not math.isfinite(self.length) or self.length < 0.13:
+            raise ValueError(f"{self.name}: a length of {self.length} um is below the kit's 0.13 um")
 
 
 @dataclasses.dataclass(frozen=True)

@@ -497,8 +497,6 @@ def test_post_script_without_duty_figures(tmp_path, name):
     assert f"no duty figures, {name} rises through 0.6 V 0 times" in done.stderr
 
 
-@pytest.mark.xfail(reason="benches/clock_path.py prints an empty line where it has neither phase nor duty figures",
-                   raises=ValueError, strict=True)
 def test_post_script_without_phase_or_duty_figures(tmp_path):
     write_table(tmp_path, change=lambda waveforms: capped(waveforms, "down180", 0.9), shares={"i": None})
     done = post(tmp_path)

@@ -48,8 +48,6 @@ def test_narrowest_fingers_pass(width, fingers):
     assert Mos("M1", "pmos", "d", "g", "s", "b", width, fingers).width == width
 
 
-@pytest.mark.xfail(reason="Mos takes a width that is not finite and any length, and writes them into the schematic",
-                   raises=pytest.fail.Exception, strict=True)
 @pytest.mark.parametrize("width, length", [(float("nan"), 0.13), (float("inf"), 0.13), (1.0, 0.0)],
                          ids=["nan width", "infinite width", "zero length"])
 def test_garbled_size_fails(width, length):
