@@ -73,7 +73,7 @@ N 1220 200 1320 200 {lab=vdd}
 C {devices/lab_pin.sym} 1320 200 2 0 {name=l_mstop_p_b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=Mstop_p
 l=0.13u
-w=16u
+w=14u
 ng=4
 m=1
 model=sg13_lv_pmos

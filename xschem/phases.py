@@ -23,7 +23,7 @@ SIZES = {
     "phase": (15, 30),
     "inverse": (22, 36),
     "up_start": (19.2, 4.8),
-    "up_stop": (19.2, 16),
+    "up_stop": (19.2, 14),
     "up_drive": (20, 46),
     "down_previous": (26, 2),
     "down_start": (26, 2),
