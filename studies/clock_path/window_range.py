@@ -111,7 +111,7 @@ def slotted_run(banks, corner, code, window):
 
 
 def slotted_figures(run, result, earlier=0):
-    """Code gain and third-harmonic rejection of one slotted run."""
+    """Gain and third-harmonic rejection of one slotted run, with every window read earlier by some periods if asked."""
     times, values, _ = result
     components = {1: {}, 3: {}}
     for phase, begin in zip(measure.INPUT_PHASES, slot_begins(earlier)):
@@ -153,18 +153,23 @@ class Bench:
 
 @dataclasses.dataclass(frozen=True)
 class End:
-    """One end of a window range: the row that binds it, at which corner and codes, and which way it holds."""
+    """One end of a window range: the row that binds it, at which corners and codes, and which way it holds."""
 
     label: str
     figure: str
     floor: float
-    corner: str
+    corners: tuple
     codes: tuple
     longer_holds: bool
 
     def value(self, bench, window):
-        found = bench.measure([(self.corner, code, window) for code in self.codes])
-        return min(row[self.figure] for row in found.values())
+        return min(self.values(bench, window).values())
+
+    def values(self, bench, window):
+        """{(corner, code): figure} at a window."""
+        found = bench.measure([(corner, code, window) for corner in self.corners for code in self.codes])
+        return {(corner, code): found[key(corner, code, window)][self.figure]
+                for corner in self.corners for code in self.codes}
 
 
 def grid_window(steps):
@@ -237,13 +242,83 @@ def print_check(label, window, table, floors):
     print(f"  {'corner':10} {'code 0 gain dB':>14} {'worst h3 dB':>11} {'codes':>7} {'holds':>6}")
     for corner, row in table.items():
         holds = row["gain_db"] >= gain_floor and row["h3_db"] >= harmonic_floor
-        print(f"  {corner:10} {row['gain_db']:14.3f} {row['h3_db']:11.3f} "
+        print(f"  {corner:10} {row['gain_db']:14.4f} {row['h3_db']:11.4f} "
               f"{' and '.join(map(str, row['h3_codes'])):>7} {'yes' if holds else 'no':>6}")
+
+
+def find_ranges(bench, floors, side):
+    """{label: {side: end window}} for the specification's floors and ours, each end checked at every code and corner."""
+    ends = {}
+    first = []
+
+    # The short end is the third harmonic at slow_hot. First all codes, then those that can bind.
+    short_windows = (grid_window(-7), grid_window(-3))
+    if side in ("short", "both"):
+        first += [("slow_hot", code, window) for code in CODES for window in short_windows]
+
+    # The long end is code 0's gain, at whichever corner comes lowest
+    long_windows = tuple(grid_window(8 * step) for step in range(3))
+    if side in ("long", "both"):
+        first += [(corner, 0, window) for corner in CORNERS for window in long_windows]
+
+    # first round
+    bench.measure(first)
+    print("first round")
+    if side in ("short", "both"):
+        worst = {}
+        for window in short_windows:
+            rows = {code: bench.figures[key("slow_hot", code, window)]["h3_db"] for code in CODES}
+            worst[window] = min(rows.values())
+            print(f"  {window * 1e12:7.2f} ps  slow_hot h3 by code " + " ".join(f"{rows[code]:.2f}" for code in CODES))
+
+        # Codes within 1 dB of the worst at either window can bind the short end
+        binding = tuple(code for code in CODES if any(
+            bench.figures[key("slow_hot", code, window)]["h3_db"] - worst[window] < 1.0 for window in short_windows))
+        print(f"  codes kept for the short end: {', '.join(map(str, binding))}")
+        for label, (_, harmonic_floor) in floors.items():
+            ends[(label, "short")] = End(f"{label} short end", "h3_db", harmonic_floor, ("slow_hot",), binding, True)
+    if side in ("long", "both"):
+        for window in long_windows:
+            print(f"  {window * 1e12:7.2f} ps  code 0 gain " + ", ".join(
+                f"{corner} {bench.figures[key(corner, 0, window)]['gain_db']:.3f}" for corner in CORNERS) + " dB")
+        for label, (gain_floor, _) in floors.items():
+            ends[(label, "long")] = End(f"{label} long end", "gain_db", gain_floor, tuple(CORNERS), (0,), False)
+    print()
+
+    # first grid windows of every end in one batch, so the processes stay busy
+    starts = {}
+    for name, end in ends.items():
+        windows = long_windows if name[1] == "long" else short_windows
+        starts[name] = first_steps(end, [(window, end.value(bench, window)) for window in windows])
+    bench.measure([(corner, code, grid_window(step)) for name, end in ends.items()
+                   for step in starts[name][1] for corner in end.corners for code in end.codes])
+
+    ranges = {label: {} for label in floors}
+    for (label, end_side), end in ends.items():
+        crossing, rounded, swept = find_end(bench, end, *starts[(label, end_side)])
+        nearest = min(swept, key=lambda window: abs(window - crossing))
+        lowest = min(end.values(bench, nearest).items(), key=lambda item: item[1])[0]
+        print(f"{end.label}: {end.figure[:-3]} crosses {end.floor:g} dB at {crossing * 1e12:.2f} ps, lowest at "
+              f"{lowest[0]} code {lowest[1]}, on the grid " + ", ".join(
+                  f"{window * 1e12:.2f} ps {value:.3f}" for window, value in swept.items()))
+        ranges[label][end_side] = rounded
+    print()
+
+    # all eight codes at every corner at the ends, in one batch
+    bench.measure([(corner, code, window) for sides in ranges.values() for window in sides.values()
+                   for corner in CORNERS for code in CODES])
+    for label, sides in ranges.items():
+        for end_side, window in sides.items():
+            print_check(f"{label}, {end_side} end", window, check(bench, window), floors[label])
+        print()
+    return ranges
 
 
 def main():
     parser = argparse.ArgumentParser(description="Up-conversion windows where the gain and third-harmonic rows hold.")
     parser.add_argument("--keep", type=Path, help="run in this new folder and leave the decks there")
+    parser.add_argument("--side", choices=("short", "long", "both"), default="both",
+                        help="find only the short or the long ends")
     arguments = parser.parse_args()
     begin = time.monotonic()
     deck.PROCESSES = PROCESSES
@@ -265,61 +340,12 @@ def main():
             top.mkdir(parents=True)
         bench = Bench(banks, top)
         try:
-            # first round, all codes on the short side and code 0 on the long side
-            short_windows = (grid_window(-7), grid_window(-3))
-            long_windows = tuple(grid_window(4 * step) for step in range(5))
-            bench.measure([("slow_hot", code, window) for code in CODES for window in short_windows]
-                          + [("fast_cold", 0, window) for window in long_windows])
-            print("first round, worst third harmonic at slow_hot and code 0 gain at fast_cold")
-            worst = {}
-            for window in short_windows:
-                rows = {code: bench.figures[key("slow_hot", code, window)]["h3_db"] for code in CODES}
-                worst[window] = min(rows.values())
-                print(f"  {window * 1e12:7.2f} ps  h3 by code " + " ".join(f"{rows[code]:.2f}" for code in CODES))
-            for window in long_windows:
-                print(f"  {window * 1e12:7.2f} ps  gain {bench.figures[key('fast_cold', 0, window)]['gain_db']:.3f} dB")
-            print()
-
-            # Codes within 1 dB of the worst at either window can bind the short end
-            binding = tuple(code for code in CODES if any(
-                bench.figures[key("slow_hot", code, window)]["h3_db"] - worst[window] < 1.0 for window in short_windows))
-            print(f"codes kept for the short end: {', '.join(map(str, binding))}")
-            print()
-
-            ends = {}
-            for label, (gain_floor, harmonic_floor) in floors.items():
-                ends[(label, "short")] = End(f"{label} short end", "h3_db", harmonic_floor, "slow_hot", binding, True)
-                ends[(label, "long")] = End(f"{label} long end", "gain_db", gain_floor, "fast_cold", (0,), False)
-
-            # first grid windows of every end in one batch, so the processes stay busy
-            starts = {}
-            for name, end in ends.items():
-                windows = short_windows if end.longer_holds else long_windows
-                starts[name] = first_steps(end, [(window, end.value(bench, window)) for window in windows])
-            bench.measure([(end.corner, code, grid_window(step)) for name, end in ends.items()
-                           for step in starts[name][1] for code in end.codes])
-
-            ranges = {label: {} for label in floors}
-            for (label, side), end in ends.items():
-                crossing, rounded, swept = find_end(bench, end, *starts[(label, side)])
-                print(f"{end.label}: {end.figure[:-3]} at {end.corner} crosses {end.floor:g} dB at "
-                      f"{crossing * 1e12:.2f} ps on the grid " + ", ".join(
-                          f"{window * 1e12:.2f} ps {value:.3f}" for window, value in swept.items()))
-                ranges[label][side] = rounded
-            print()
-
-            # all eight codes at every corner at the ends, in one batch
-            bench.measure([(corner, code, window) for sides in ranges.values() for window in sides.values()
-                           for corner in CORNERS for code in CODES])
-            for label, sides in ranges.items():
-                for side, window in sides.items():
-                    print_check(f"{label}, {side} end", window, check(bench, window), floors[label])
-                print()
+            ranges = find_ranges(bench, floors, arguments.side)
         except RuntimeError as error:
             sys.exit(str(error))
 
     for label, sides in ranges.items():
-        print(f"{label}: windows from {sides['short'] * 1e12:.1f} to {sides['long'] * 1e12:.1f} ps")
+        print(f"{label}: " + ", ".join(f"{side} end {window * 1e12:.1f} ps" for side, window in sides.items()))
     moves = [max(abs(bench.earlier[name][figure] - row[figure]) for name, row in bench.figures.items())
              for figure in ("gain_db", "h3_db")]
     print(f"settling: reading every window {EARLIER_PERIODS} periods earlier moves gain by at most {moves[0]:.4f} dB "
