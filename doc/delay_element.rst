@@ -573,6 +573,72 @@ half the time step moved code 0 at tt by 0.001 dB of gain and 0.014 dB of third 
 runs took 3537 s of wall time with five ngspice processes, at 1.78 s per simulated ns for the
 phase runs and 1.21 s for the delay runs while other studies shared the cores.
 
+Window range
+~~~~~~~~~~~~
+
+``python3 studies/clock_path/window_range.py`` finds how far the up-conversion windows may move
+before the gain or third-harmonic row fails. It runs the point as built in the signal path
+study's deck, with 27 µm up-conversion switches in 5 fingers, the sign cell's 50 and 225 Ω of
+rppd and 9 fixed units of 0.56 pF. The bank codes are those that the design point calibrates to
+at 122.4 ps, 3 / 3 at tt, 0 / 1 at slow_hot and 6 / 6 at fast_cold. Every gate is an ideal pulse
+with the clock bench's slowest edges, 30, 40 and 23 ps from 20 to 80% at tt, slow_hot and
+fast_cold, and the down-conversion windows are the point's 86.0 ps. The switches are the
+schematic's, with no wiring on the nodes.
+
+The script first runs every code at slow_hot on the short side and code 0 at every corner on the
+long side. It then steps on a 2 ps grid near each end and takes the crossing between the two grid
+windows that straddle the floor. Each end, rounded into the range to 0.1 ps, is checked at all
+eight codes and all three corners.
+
+.. list-table:: Up-conversion windows where the rows hold
+   :header-rows: 1
+
+   * - Rows
+     - Short end
+     - Long end
+   * - specification, -16 dB and 10 dB
+     - 109.6 ps, third harmonic of codes 2 and 6 at slow_hot
+     - 145.1 ps, code 0 gain at slow_hot
+   * - our targets, -15 dB and 11 dB
+     - 114.7 ps, third harmonic of codes 2 and 6 at slow_hot
+     - 117.2 ps, code 0 gain at slow_hot
+
+.. list-table:: The ends, code 0 gain / worst third harmonic of the eight codes
+   :header-rows: 1
+
+   * - End
+     - tt
+     - slow_hot
+     - fast_cold
+   * - 109.6 ps
+     - -14.47 / 11.00 dB
+     - -14.75 / 10.01 dB
+     - -14.32 / 11.53 dB
+   * - 114.7 ps
+     - -14.66 / 12.02 dB
+     - -14.91 / 11.000 dB
+     - -14.52 / 12.53 dB
+
+The short end is the third harmonic of codes 2 and 6 at slow_hot, and the long end is the gain of
+code 0 at slow_hot, not at fast_cold. Code 0 at fast_cold crosses -16 dB at 147.9 ps, and at
+147.8 ps slow_hot is already at -16.11 dB and tt at -16.00 dB. At 114.7 ps slow_hot's third
+harmonic rounds to 11.000 dB but lies just under it, so our targets' short end is between 114.7
+and 114.8 ps. Our targets leave 2.5 ps, and the point's 122.4 ps is not among them, because
+slow_hot's code 0 gain is -15.17 dB there. The specification's rows leave 35.5 ps, 12.8 ps short
+of the point and 22.7 ps past it.
+
+The long ends are not yet checked at all eight codes. That check stopped when ngspice failed on
+one run, fast_cold code 4 at 117.2 ps, which ran cleanly alone afterwards. The gain row is judged
+on code 0, which the search ran at every corner. The third harmonic rose with the window in every run,
+and it was 11.36 dB or better at 116.45 ps at slow_hot and 13.50 dB or better at 125.9 ps at every
+corner, so we do not expect it to bind the long ends.
+
+Each run carries the three input phases in turn, after a lead-in of 80 periods for the common
+mode and 40 periods after each phase step for the baseband. Reading every window 10 periods
+earlier moves gain by at most 0.026 dB and the third harmonic by 0.013 dB. The short ends come
+from a run of both sides, 136 runs in 2199 s of wall time with four ngspice processes at 0.70 s
+per simulated ns. The long ends come from ``--side long``.
+
 Divider
 ~~~~~~~
 
