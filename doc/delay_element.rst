@@ -455,9 +455,10 @@ Clock path
 The design point above asks for 20 ps edges into 54 µm up-conversion switches, and those edges
 cost more current than the block may draw. We chose the point again for a clock that 11 mA can
 buy, and drew the divider and a phase generator for it at transistor level. ``clock_path`` joins
-them, from clk_p and clk_n to the eight switch gates. The divider divides at every corner, but
-the phase generator does not reach the point yet. This section gives the point, the divider and
-the generator as they stand, and what they miss.
+them, from clk_p and clk_n to the eight switch gates. The first phase generator missed its
+current and its down-conversion gap, so we drew a second one on the plan's five rules. It holds
+the gap at every corner, crossing, amplitude and sample, but draws more current than the first.
+This section gives the point, the divider and both generators, and what they miss.
 
 Drivers
 ~~~~~~~
@@ -833,10 +834,11 @@ lower, to 0.122 V at 0.05 V of clock and 0.128 V with no clock. We take it that 
 leaves the hold tail conducting while the outputs cross. The divider divides there from 0.07 V
 all the same, and the review found it dividing with the node at 0.124 V (V7).
 
-Phase generator
-~~~~~~~~~~~~~~~
+First phase generator
+~~~~~~~~~~~~~~~~~~~~~
 
-``clock_phases`` is drawn in xschem from sg13_lv devices of our own and the nmos_mirror.
+This subsection and the next describe the first ``clock_phases``, which the second phase
+generator replaced. It was drawn in xschem from sg13_lv devices of our own and the nmos_mirror.
 
 .. list-table::
    :header-rows: 1
@@ -876,8 +878,8 @@ K9 in the design review gives what one try of it did. The down-conversion gap is
 overlap, so break-before-make holds wherever the up-conversion phases overlap by more than the
 down-conversion edges.
 
-Figures
-~~~~~~~
+Figures of the first generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Printed by ``signoff run signoff/clock_path.toml`` on the schematic of ``clock_path``, with the
 switch gates of up_quad and down_quad as loads. The bench drives clk_p and clk_n with a 4.9 GHz
@@ -1079,9 +1081,10 @@ clock, and it gave 4.6449, 8.4697, 1.5958 and 0.0500 mA for the gates, drivers, 
 against the post script's 4.6449, 8.4694, 1.5958 and 0.0500 mA. ``tests/test_clock.py`` checks
 the same averages on planted currents against their hand sums.
 
-The drivers' current is checked against a hand calculation in ``tests/test_driver_current.py``:
+The drivers' current was checked against a hand calculation in ``tests/test_driver_current.py``:
 C × V × f over the three inverters' nodes of one up-conversion driver at tt, with each inverter's
-gate-drain overlap counted twice, because its two ends swing in opposite directions.
+gate-drain overlap counted twice, because its two ends swing in opposite directions. The same
+test now runs on the second generator's up driver, whose vdd_drive feeds one inverter.
 
 Clock converter
 ~~~~~~~~~~~~~~~
@@ -1226,6 +1229,308 @@ on the same samples with 0.3 V of clock. Without the gain stage's cross-coupled 
 0.7 ps at the pair's output and by 5.2 ps after the gain inverters, of 8.0 ps at the output, so
 the gain stage is where the mismatch is spent. It takes 81 ps at tt, and a faster gain stage is
 the next try.
+
+Second phase generator
+~~~~~~~~~~~~~~~~~~~~~~
+
+The second ``clock_phases`` follows the plan's rules as far as the kit's speed let us. Its
+cells are written by ``python3 xschem/phases.py`` through ``dryphase.schematic``, which draws each
+device and instance pin with a label of its net. Every device is an sg13_lv transistor of our own
+sizes, apart from the two converters and the nmos_mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - What it does
+   * - clock_converter, two
+     - The I and Q converters of the subsection "Clock converter", each with complementary outputs.
+   * - phase_buffer, four
+     - An inverter of 15 / 30 µm (NMOS / PMOS) turns a converter's opposite output into the phase
+       signal i, q, ib or qb, and one of 22 / 36 µm inverts it again. All four phase signals rise
+       on like edges through the same two stages.
+   * - phase_driver_up, four
+     - A NAND of the opposite signal's inverse (start, rising where the phase's own signal rises)
+       and the next signal's inverse (stop), with 19.2 µm NMOS, a 4.8 µm start PMOS and a 14 µm
+       stop PMOS, then an inverter of 20 / 46 µm into the gates. The window is the quarter period
+       between two converters' crossings, stretched by the stop path's NAND rise and inverter fall
+       against the start path's NAND fall and inverter rise.
+   * - phase_driver_down, four
+     - A NAND3 of the previous down driver's input node (previous), the phase signal (start) and
+       the next signal's inverse (stop), with 26 µm NMOS, 2 µm PMOS on previous and start and a
+       52 µm PMOS on stop, then an inverter of 12 / 36 µm. It ends with its up window's
+       neighbour starting, and it opens only once the previous down driver's input has risen.
+   * - bias
+     - ibias is the nmos_mirror's reference, which also sets the converters' pair tails. The
+       mirror's 200 µA output sinks through a PMOS diode of four 5 / 1 µm units, and a fifth unit
+       feeds 50 µA into the divider's replica.
+
+The up-conversion windows are formed near the gates and both ends come from like edges, so the
+quarter period is the divider's quadrature. The stretch beyond the quarter is the difference of
+two gate paths, not a delay cell, and it moves with the ratio of NMOS to PMOS strength. We found
+no place for a trim, because the windows stay inside the range where the specification's rows
+hold (section "Window range") at every corner, crossing and sample.
+
+A down-conversion window is interlocked on its predecessor. Its NAND3 cannot pull down until the
+previous down driver's input has risen, which is the moment that driver starts to pull its gates
+down, so a down window always starts a NAND3 fall after the previous one ends. That is the gap
+below 0.3 V, 9.5 to 23 ps over the corners. We read the previous driver's input and not its gate,
+because both tries that read the gates lost the down pulses: a sense inverter on each gate into
+the next NAND3, and a NOR2 of the window and the previous gate as the last stage. The plan asks for the gates themselves (design review F1), and G1 in
+the design review gives what this leaves open.
+
+Figures of the second generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Printed by ``signoff run signoff/clock_path.toml`` on the schematic of ``clock_path`` and the
+switch gates of up_quad and down_quad, as for the first generator. Windows are between 50% points,
+the edges the slowest from 20 to 80%, the gap below 0.3 V, the gate swing the lowest pulse top in
+percent of the supply, and the duty the largest distance from 50% of i, q, ib and qb. The
+current is at 1.2 V, the rest at each corner's own supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, clock
+     - Up windows, edge
+     - Down window, edge
+     - Gap
+     - Gate swing
+     - Duty
+     - Current
+   * - tt, 0.3 V
+     - 127.1 to 127.9 ps, 34.3 ps
+     - 73.2 ps, 18.5 ps
+     - 14.3 ps
+     - 102.3%
+     - 1.61
+     - 17.65 mA
+   * - tt, 0.6 V
+     - 126.6 to 127.7 ps, 34.3 ps
+     - 73.1 ps, 18.5 ps
+     - 14.3 ps
+     - 102.3%
+     - 1.66
+     - 17.75 mA
+   * - slow_hot, 0.3 V
+     - 123.3 to 125.0 ps, 47.4 ps
+     - 59.4 ps, 26.6 ps
+     - 23.2 ps
+     - 91.8%
+     - 2.39
+     - 16.49 mA
+   * - slow_hot, 0.6 V
+     - 121.3 to 123.5 ps, 47.8 ps
+     - 59.1 ps, 26.8 ps
+     - 23.1 ps
+     - 91.3%
+     - 2.59
+     - 16.59 mA
+   * - fast_cold, 0.3 V
+     - 121.6 to 122.3 ps, 25.1 ps
+     - 80.4 ps, 14.9 ps
+     - 9.5 ps
+     - 102.8%
+     - 1.32
+     - 18.59 mA
+   * - fast_cold, 0.6 V
+     - 121.8 to 122.5 ps, 25.1 ps
+     - 80.4 ps, 14.9 ps
+     - 9.5 ps
+     - 102.8%
+     - 1.28
+     - 18.72 mA
+
+Every pulse reaches its gates, LO0 runs at exactly half the clock in every run, and the two
+phase sets stay within 0.70 ps of quadrature. The gap is met everywhere, and so is the gate swing
+of 90%. The up windows are inside the specification's 109.6 to 145.1 ps everywhere but miss our
+122.4 ± 4 ps by 5.5 ps at tt. The up edges miss our 40 ps at slow_hot, 47.8 ps, and the down
+edges our 25 ps there, 26.8 ps. The duty of the phase signals is 1.3 to 2.6 points from 50%,
+against our 1%, although the converters alone hold 1% (subsection "Converter figures"): the phase
+buffer's first inverter adds its own rise and fall difference.
+
+On the 8 mismatch samples at tt with 0.3 V of clock the gap is 12.97 to 13.84 ps, the up windows
+117.6 to 140.0 ps, the up-conversion skew 1.48 to 5.65 ps and the down-conversion skew 0.52 to
+4.29 ps, the duty 1.59 to 2.95 points from 50%, and the current 17.61 to 17.70 mA. The skews come
+from the converters' I and Q delays, which differ by up to 7.97 ps on the same samples (F3).
+
+.. list-table:: Current at 1.2 V by supply, mA
+   :header-rows: 1
+
+   * - Part
+     - tt, 0.3 V
+     - fast_cold, 0.6 V
+     - Budget, tt / fast_cold
+   * - converters, bias branch, phase buffers and window gates, on vdd
+     - 12.30
+     - 13.03
+     - 1.8 / 2.2 for converters and gates
+   * - drivers, on vdd_drive
+     - 4.17
+     - 4.35
+     - 5.0 / 6.2 for both phase sets
+   * - divider, on vdd_divider
+     - 1.12
+     - 1.29
+     - 1.6 / 2.0
+   * - reference, 50 µA
+     - 0.05
+     - 0.05
+     - 0.1 / 0.1
+   * - in all
+     - 17.65
+     - 18.72
+     - 8.5 / 10.5
+
+The drivers fit their budget and the divider its own, but the gates and buffers on vdd draw seven
+times theirs. The kit's lv inverter has a fanout-of-four delay of 70 to 90 ps at tt (chains of
+inverters from 1 / 2 µm to 4 / 8 µm on a throwaway deck), close to the quarter period, so every
+stage that forms a window must run at a fanout near two to keep its edges inside the window at
+slow_hot. The interlocked down windows are 59 ps long there, so their NAND3 must fall and rise
+well inside that, which sets the down NAND3 and the large stop PMOS that loads the inverse nodes. The converters draw 2.19 mA of it and the bias branch 0.25 mA.
+
+The crossings, printed by ``signoff sim signoff/clock_path_crossings.toml clock --schematic
+--samples 0`` outside CI, keep every pulse too. slow_cold has typical passives.
+
+.. list-table:: Crossings, at each crossing's own supply, current at 1.2 V
+   :header-rows: 1
+
+   * - Crossing, clock
+     - Up windows, edge
+     - Down window, edge
+     - Gap
+     - Duty
+     - Current
+   * - slow_cold, 0.3 / 0.6 V
+     - 128.9 to 130.8 / 125.4 to 128.3 ps, 42.9 ps
+     - 61.4 ps, 22.8 ps
+     - 22.7 ps
+     - 2.01 / 2.45
+     - 16.74 / 16.83 mA
+   * - ff_hot_low, 0.3 / 0.6 V
+     - 126.1 to 127.4 ps, 33.5 ps
+     - 74.0 ps, 19.1 ps
+     - 13.5 ps
+     - 1.09 / 1.18
+     - 18.74 / 18.86 mA
+   * - sf, 0.3 / 0.6 V
+     - 129.2 to 130.3 ps, 34.3 ps
+     - 74.8 ps, 18.2 ps
+     - 12.5 ps
+     - 1.78 / 1.82
+     - 17.60 / 17.71 mA
+   * - fs, 0.3 / 0.6 V
+     - 124.6 to 126.0 ps, 34.7 ps
+     - 71.3 ps, 19.3 ps
+     - 15.9 ps
+     - 1.23 / 1.30
+     - 17.68 / 17.79 mA
+   * - tt, wcs passives, 0.3 / 0.6 V
+     - 127.7 to 128.8 ps, 34.3 ps
+     - 73.1 ps, 18.5 ps
+     - 14.3 ps
+     - 1.47 / 1.45
+     - 17.63 / 17.69 mA
+   * - tt, bcs passives, 0.3 / 0.6 V
+     - 125.9 to 127.5 ps, 34.3 ps
+     - 73.1 ps, 18.5 ps
+     - 14.3 ps
+     - 1.70 / 1.81
+     - 17.66 / 17.81 mA
+
+Between sf and fs the up windows move by 4.3 ps, a share that no per-corner code can see. The
+corners move them by 6.6 ps at most, from 121.3 ps at slow_hot to 127.9 ps at tt, and mismatch
+takes them from 117.6 to 140.0 ps on the samples at tt. All of it stays inside 109.6 to 145.1 ps.
+
+``signoff run signoff/clock_path.toml`` took 4 min 4 s of wall time on 8 cores with other
+studies running, 26 core-minutes of ngspice and post scripts, for its 28 runs and the planted
+fault. The bench still simulates 4.9 ns with a 0.5 ps step. We did not compare it with ngspice's
+own step on this generator, so the step stays.
+
+Attempts on the current
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification's supply_current row is missed. Each attempt below was one structure of the
+phase generator, sized on throwaway decks with ideal 50% inputs through a 15 / 30 µm inverter and
+the bench's switch gates as loads, which are not in the tree. The currents are those of the phase
+generator with that input inverter and without the converters and divider, at tt with 1.2 V and at
+fast_cold with its own 1.26 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Current, tt / fast_cold
+     - Why it was dropped
+   * - First generator, mirror-loaded converters and taper-of-three drivers from a NAND
+     - 13.16 / 13.96 mA with its converters
+     - lost down pulses at fs and on half the mismatch samples, and its gap was -48.9 ps
+   * - Like-edge up windows as built, down windows from the signal delayed one more stage, no
+       interlock
+     - 12.4 / 13.7 mA
+     - the down gap came out 14.4 ps at slow_hot but -2.6 ps at tt and -3.8 ps at fast_cold, and
+       any sizing that moved one corner moved the others the other way
+   * - Interlocked as built, every gate and buffer at 0.65 of its width
+     - 10.8 / 12.4 mA
+     - the down pulses topped out at 65% of the supply at slow_hot
+   * - Interlock in the last stage, a NOR2 of the window and the previous down gate
+     - 9.9 / 11.4 mA
+     - no down pulse reached 80% of the supply at tt and slow_hot, through the stacked PMOS
+   * - Interlocked, the sizing that we drew
+     - 13.7 / 15.3 mA
+     - kept: it holds the gap and every pulse
+
+The plan's budget assumed drivers close to C × V × f over their nodes, which ours are, but it
+left 1.8 mA for the converters and all the window logic. At this kit's speed we see no way to
+form 25% windows with 40 ps edges at slow_hot within it. Narrower up-conversion switches would
+take about 0.5 mA off the drivers and their gates, but cost third-harmonic rejection at
+slow_hot, where the design point below has none to spare, so we did not try them at transistor
+level.
+
+Design point with the second generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 studies/signal_path/design_point.py`` runs the point as built with the second
+generator's windows, edges and down-conversion windows at each corner, the means over the four
+phases from the bench with 0.3 V of clock (``MEASURED_CLOCK`` in ``studies/signal_path/evaluate.py``).
+
+.. list-table:: With the measured clock of the second generator
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 gain
+     - Worst third harmonic
+     - Bank code, even / odd
+     - Delay, code 0 / 1
+     - Flatness, code 0 / 1
+   * - tt
+     - -16.01 dB
+     - 13.16 dB
+     - 3 / 4
+     - 2.444 / 2.542 ns
+     - 4.01 / 3.83%
+   * - slow_hot
+     - -16.19 dB
+     - 10.69 dB
+     - 0 / 1
+     - 2.500 / 2.522 ns
+     - 4.28 / 3.91%
+   * - fast_cold
+     - -15.69 dB
+     - 13.31 dB
+     - 6 / 6
+     - 2.527 / 2.459 ns
+     - 4.31 / 3.65%
+
+The third harmonic now meets the specification's 10 dB at every corner, where the first
+generator's clock left 9.77 dB at slow_hot, and the delays sit within 2.3% of 2.5 ns. Gain now
+misses the specification's -16 dB in the model at tt by 0.01 dB and at slow_hot by 0.19 dB. At
+tt the window is 5 ps longer than the point's, and at slow_hot the edges are 43.6 ps from 20 to
+80% and the down windows 60 ps. With 122.4 ps windows and the measured edges the model gives
+-15.71, -16.11 and -15.72 dB, so at slow_hot it is the edges and down windows, not the window,
+that cost the gain. Our targets of -15 dB, 11 dB and 4% flatness are missed at every corner.
+The transistor-level window study gave -15.29 dB at slow_hot for a 125.9 ps window with 40 ps
+edges and 86 ps down windows, so the block's own phase bench will decide this row.
 
 Baseband cells
 --------------

@@ -5,8 +5,9 @@ This document carries every case of the design review of the first architecture 
 and of a second review of the revised plan (N1 to N6), each with its fix and the test or run
 that covers it, the cases found while the primitives were built (P1 to P5), and a review of the
 delay element's design point (D1 to D12), the clock path's cases (C1, C3 to C5, D2 and K1 to K9),
-a review of the divider (V1 to V7), a review of the bank's unit and fixed group (B1 to B9)
-and the fourth review's case on the converters (F3).
+a review of the divider (V1 to V7), a review of the bank's unit and fixed group (B1 to B9),
+the fourth review's cases (F1 to F5), the probe's findings on the second phase generator (E1 to
+E5) and a review of that generator (G1 to G8).
 Only the primitives, the models and the clock path's schematic are built so far, so most cases of
 the reviews name the part that will carry their test, which has not run.
 
@@ -792,3 +793,153 @@ converters, and ``clock_converter`` is the part built for it.
        mismatch part is still open. Both converters draw 2.19 mA at tt against 1.2 mA.
      - ``python3 studies/clock_path/converter.py``, which runs ``signoff sim
        signoff/converter.toml converter`` at the corners and on the samples.
+
+Second phase generator
+----------------------
+
+A transistor-level probe written apart from the project tried the second generator's structure
+with ideal inputs and found E1 to E5. The fourth review of the plan worked F1 to F5 from it. F3
+is in the section "Clock converter" above. A review given only the specification, the plan and
+the schematics then worked G1 to G8 on its own decks. Each case below names the run that now
+covers it.
+The runs are ``signoff run signoff/clock_path.toml`` (the clock bench, three corners, both clock
+amplitudes and 8 samples at tt) and ``signoff sim signoff/clock_path_crossings.toml clock
+--schematic --samples 0`` (the crossings, outside CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 30 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - high
+     - The up-conversion window may move further than ±4 ps. The probe put the range where the
+       specification's rows hold at 109.7 to 148.9 ps with its long end at fast_cold.
+     - Redone with our own deck and the cells as built: 109.6 to 145.1 ps, and the long end is
+       code 0's gain at slow_hot. Our targets hold only from 114.7 to 117.2 ps, which leaves out
+       the point's 122.4 ps, so the plan's 115 to 126 ps and its fast_cold long end are off.
+       The windows stay at 117.6 to 140.0 ps everywhere, inside the specification's range, so no
+       trim code was added.
+     - ``python3 studies/clock_path/window_range.py``, and the rows up_window_short and
+       up_window_long with their mismatch rows.
+   * - E2
+     - high
+     - Converters biased at their own trip point lose their gain at slow_cold with 0.3 V of clock.
+     - A pre-amplifier on a mirrored tail ahead of the AC-coupled inverters (F3). The phase
+       signals switch at every corner and crossing.
+     - Row converter_duty, and ``python3 studies/clock_path/converter.py``.
+   * - E3
+     - high
+     - Like edges hold the quarter period, but the overlap moved 5.8 to 25.7 ps in the probe.
+     - Both ends of an up window come from like edges through two gate paths of equal depth. The
+       windows are 121.3 to 127.9 ps at the three corners and 117.6 to 140.0 ps on the samples.
+       The ±4 ps target is missed and listed.
+     - Rows up_window, up_window_short, up_window_long and their mismatch rows.
+   * - E4
+     - high
+     - Tapered drivers lose narrow pulses at slow_hot.
+     - Each window is formed in the second-to-last stage and driven by one inverter. Every gate
+       reaches 91% of the supply or more at slow_hot.
+     - Row gate_swing.
+   * - E5
+     - high
+     - Break-before-make by timing fails below 0.3 V.
+     - Each down window waits for the previous down driver's input to rise. The gap below 0.3 V
+       is 9.5 to 23.2 ps at the corners and 12.97 to 13.84 ps on the samples.
+     - Rows down_gap and down_gap_mismatch.
+   * - F1
+     - high
+     - The down window ends on the up stretch's edge, and a trim of the up window eats the gap.
+     - The interlock above. It reads the previous driver's input, one stage ahead of the gate,
+       not the gate itself as the plan asks (G1).
+     - Rows down_gap and down_gap_mismatch, and the crossings.
+   * - F2
+     - high
+     - Stages of a taper have edges about as wide as the pulse at slow_hot.
+     - As E4. The up edges are 47.8 ps at slow_hot against our 40 ps, listed.
+     - Rows gate_swing and up_edge.
+   * - F4
+     - high
+     - The budget is set at tt, but fast_cold with 0.6 V of clock binds.
+     - The divider's current no longer follows the clock (V1), 1.29 mA at fast_cold with 0.6 V.
+       The phase generator does not fit: the path draws 18.72 mA there against 12 mA, most of it
+       in the converters and window gates (design note "Delay element", section "Attempts on the
+       current").
+     - Rows supply_current and path_current, listed.
+   * - F5
+     - high
+     - The delay element's CI count.
+     - Not this part's, it comes with the block's schematic. The clock bench's own share is the
+       time of ``signoff run signoff/clock_path.toml`` in the design note.
+     - None yet.
+   * - G1
+     - high
+     - A review given only the specification, the plan and the schematics measured the path on
+       its own decks at 17.68 mA at tt and 18.76 mA at fast_cold with 0.6 V of clock at 1.2 V.
+       Ahead of the gates the converters, phase buffers and window gates draw three times what
+       the drivers do, because each NAND drives its last inverter in one step and the buffers
+       drive NAND inputs of up to 78 µm.
+     - None in this work, and listed. The review proposes windows formed in the last stage from
+       separate tapered pull-up and pull-down chains, per-corner driver segments and narrower
+       up-conversion switches. Our attempts are in the design note, "Attempts on the current".
+     - Rows supply_current, path_current and current.
+   * - G2
+     - high
+     - The interlock reads the previous driver's input at the NAND's threshold, not the previous
+       gate at 0.3 V, so the gap rests on how fast that gate falls. The review put 50 fF more on
+       one down gate and the gap at tt fell to 4.0 ps, and with 150 fF it went to -7.2 ps at tt,
+       -14.2 ps at sf and -13.3 ps at fast_cold.
+     - None yet, listed. A sense of the gate itself cost the down window more than slow_hot could
+       spare in our tries. The layout's real wiring on the down gates must be checked against
+       this, and the bench's 20 fF estimate is the only load it holds now.
+     - Rows down_gap and down_gap_mismatch, with 20 fF of wiring. No case with more load is in
+       the bench yet.
+   * - G3
+     - high
+     - The up windows move with corner and there is no trim. The review measured 111.1 to 114.8 ps
+       at slow_hot on the sizing before the stop PMOS went from 16 to 14 µm.
+     - With the 14 µm stop PMOS the windows are 121.3 to 127.9 ps at the corners and 124.6 to
+       130.8 ps at the crossings, inside the specification's range, so we added no trim. The
+       ±4 ps target is missed and listed.
+     - Rows up_window, up_window_short and up_window_long.
+   * - G4
+     - high
+     - The windows are not built from rising converter outputs alone. An up window starts on one
+       converter's output rising and stops on the other converter's complementary output
+       falling, so each converter's rise and fall difference and its stage offsets reach the
+       window. On 8 samples the review found 108.6 to 128.1 ps on the earlier sizing.
+     - None yet, listed. On the sizing as built the samples give 117.6 to 140.0 ps, inside the
+       specification's range, with up-conversion skews up to 5.65 ps against our 3 ps.
+     - Rows up_window_mismatch, up_window_short_mismatch, up_window_long_mismatch and
+       up_skew_mismatch.
+   * - G5
+     - medium
+     - sf and fs move the windows apart by about 6 ps, which a per-corner code cannot see.
+     - 4.3 ps between sf and fs as built, inside the specification's range.
+     - ``signoff sim signoff/clock_path_crossings.toml clock``, outside CI.
+   * - G6
+     - high
+     - The up edges miss 40 ps and the down edges 25 ps at slow_hot, and the gate swing has only a
+       point or two over 90% there.
+     - None, listed. Up 47.8 ps and down 26.8 ps at slow_hot with 0.6 V of clock, and the lowest
+       gate top 91.3%.
+     - Rows up_edge, down_edge and gate_swing.
+   * - G7
+     - low
+     - The review forced down0 and down180 on at start-up with every phase signal high. The
+       generator released after about 270 ps at tt and 370 ps at slow_hot and then ran in order,
+       but at slow_hot down0 and down90 overlapped for 163 ps on the way. The interlock looks
+       at the previous phase only.
+     - None. The bench starts from its operating point with the divider's kick and finds every
+       pulse in order from the first recorded period.
+     - Row half_rate and the phase rows, at every corner.
+   * - G8
+     - medium
+     - The phase signals' duty sits above 50% and drifts with corner, 51.3 to 52.6% in the review,
+       because the stages after the converters' AC coupling are DC coupled.
+     - None, listed. 1.28 to 2.59 points from 50% at the corners and 1.59 to 2.95 on the samples.
+     - Rows converter_duty and converter_duty_mismatch.

@@ -32,8 +32,7 @@ TOLERANCE = 0.15
 FIGURES = ("cgg", "cgsol", "cgdol", "cdd", "cjd")
 
 # Nets of the cell's ports in the deck
-PORTS = {"start": "start", "stop": "vdd", "out": "out", "inverse": "inverse", "vss": "0", "vdd": "vdd",
-         "vdd_drive": "vdd_drive"}
+PORTS = {"start": "start", "stop": "vdd", "out": "out", "vss": "0", "vdd": "vdd", "vdd_drive": "vdd_drive"}
 
 
 def cell_of(netlist):
@@ -105,7 +104,7 @@ def farads(output, device, model, terminal, overlap=1):
 def hand_currents(devices, outputs):
     """C V f of each node that a vdd_drive PMOS pulls up, C the mean over the operating points.
 
-    window_b, the first inverter's input, is the NAND's output on vdd. Its charge comes from vgate,
+    window_b, the inverter's input, is the NAND's output on vdd. Its charge comes from vgate,
     so it stays out of the vdd_drive figure. An inverter's gate and drain swing in opposite
     directions, so each edge moves twice its gate-drain overlap charge, and we count that overlap
     twice. The switches' drains sit on 50 ohm, so their overlap counts once.
@@ -167,7 +166,7 @@ def test_supply_current_is_c_v_f(runs):
 def test_hand_figure_tells_a_factor_of_two(runs):
     simulated, nodes = runs
     hand = sum(nodes.values())
-    assert sorted(nodes) == ["inverse", "out", "window"], report(simulated, nodes)
+    assert sorted(nodes) == ["out"], report(simulated, nodes)
     assert not agrees(hand, simulated / 2), report(simulated, nodes)
     assert not agrees(hand, 2 * simulated), report(simulated, nodes)
 

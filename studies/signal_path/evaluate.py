@@ -58,19 +58,18 @@ RAMP_SHARE = 0.6
 
 # Clock at the switch gates with 0.3 V of clock, the phase and delay benches' amplitude: up window,
 # up edge, down window and down edge in ps, each the mean over the four phases and both edges, read
-# from the phases.txt of `signoff sim signoff/clock_path.toml clock --samples 0 --at clock_vpk=0.3`
-# and of `signoff/clock_path_crossings.toml` the same way. At fs no down-conversion pulse reaches
-# 80% of the supply, so the bench prints no phase figure there and we take tt's down-conversion phases.
+# from the post.log of `signoff sim signoff/clock_path.toml clock --schematic --samples 0 --at clock_vpk=0.3`
+# and of `signoff/clock_path_crossings.toml` the same way, on the second phase generator.
 MEASURED_CLOCK = {
-    "tt": (136.35, 28.33, 67.45, 25.36),
-    "slow_hot": (117.71, 37.77, 74.24, 44.58),
-    "fast_cold": (127.14, 21.67, 83.53, 18.24),
-    "slow_cold": (116.31, 33.04, 86.93, 31.44),
-    "ff_hot_low": (125.21, 27.85, 82.59, 23.54),
-    "sf": (136.21, 27.38, 72.82, 23.57),
-    "fs": (140.23, 29.63, 67.45, 25.36),
-    "tt_slow_passives": (138.00, 28.36, 64.08, 26.23),
-    "tt_fast_passives": (134.78, 28.31, 70.38, 24.80),
+    "tt": (127.47, 32.12, 73.55, 18.00),
+    "slow_hot": (124.07, 43.58, 60.30, 26.09),
+    "fast_cold": (121.94, 23.86, 80.70, 14.19),
+    "slow_cold": (129.83, 38.71, 62.92, 22.51),
+    "ff_hot_low": (126.97, 31.21, 74.45, 18.39),
+    "sf": (129.90, 30.79, 75.33, 17.96),
+    "fs": (125.56, 33.70, 71.76, 18.26),
+    "tt_slow_passives": (128.17, 32.13, 73.56, 18.01),
+    "tt_fast_passives": (127.00, 32.11, 73.55, 17.99),
 }
 
 # At slow_hot the down-conversion pulse is close to a triangle, whose 0 to 100% edge comes out a

@@ -43,7 +43,8 @@ Every tool that the plan names is used as named. None is replaced.
 | pmos_mirror | the same in sg13_lv_pmos, in an ntap ring | 1:4, units of 40 µm / 2 µm in 4 fingers |
 | hbt_pair | a common-centroid differential pair of npn13G2 units inside a ring of dummy units | 4 + 4 units, one switching pair of a divider latch |
 | guard_ring | closed ptap or ntap ring with Metal1 around a box | used by every cell |
-| clock_phases | the eight mixer phases from the divider's quadrature outputs, schematic only | not signed off (design note "Delay element", section "Clock path") |
+| clock_phases | the second phase generator: the eight mixer phases from the divider's quadrature outputs, through two clock_converters, like-edge up windows and interlocked down windows, schematic only | not signed off (design note "Delay element", section "Clock path") |
+| clock_converter | CML-to-CMOS converter with a pre-amplifier and AC-coupled cross-coupled inverters, complementary outputs, schematic only | not signed off |
 | divider | master-slave CML divide-by-2 on two cml_latch cells of two hbt_pairs each, with two clocked_tails cells and a replica bias, schematic only | not signed off (design note "Delay element", section "Clock path") |
 | clock_path | the divider and clock_phases, from clk_p and clk_n to the eight switch gates, schematic only | not signed off |
 
@@ -232,7 +233,9 @@ In the kit's mismatch models each device instance draws its own threshold shift 
 
 ### Clock path
 
-`clock_path` joins the divider and `clock_phases`, from clk_p and clk_n to the eight mixer phases. Both are drawn at schematic level only, and `signoff run signoff/clock_path.toml` drives clk_p and clk_n with 0.3 and 0.6 V peak differential and holds the path to our own rows for the clock's design point and to the specification's 12 mA. The divider divides at every corner and crossing from 0.05 V of clock, and its I and Q stay within 2.61 ps of quadrature on the 8 mismatch samples at tt. The phase generator does not meet its rows yet: the path draws 14.76 mA at tt with 0.3 V of clock, its up-conversion windows move from 97.6 to 139.6 ps over corners, crossings and amplitudes against 122.4 ± 4 ps, and its down-conversion gap is negative at slow_hot with 0.6 V of clock and at slow_cold. The design note "Delay element", section "Clock path", gives the figures and their commands, and every unmet row is listed in `signoff/pending`.
+`clock_path` joins the divider and `clock_phases`, from clk_p and clk_n to the eight mixer phases. Both are drawn at schematic level only, and `signoff run signoff/clock_path.toml` drives clk_p and clk_n with 0.3 and 0.6 V peak differential and holds the path to our own rows for the clock's design point and to the specification's 12 mA. The divider divides at every corner and crossing, and its current no longer follows the clock. The second phase generator keeps every pulse and holds the down-conversion gap at 9.5 ps or more below 0.3 V at every corner, crossing, amplitude and mismatch sample, and its up-conversion windows stay inside the range where the specification's gain and third-harmonic rows hold. It misses the current: the path draws 17.65 mA at tt with 0.3 V of clock and 18.72 mA at fast_cold with 0.6 V, against 12 mA. The design note "Delay element", section "Clock path", gives the figures, the attempts and their commands, and every unmet row is listed in `signoff/pending`.
+
+The phase generator's schematics are written by `python3 xschem/phases.py` through `dryphase/schematic.py`, and the written `.sch` and `.sym` files are committed beside it. Edit the script, run it, and commit what it writes.
 
 ## Signal-path model
 
