@@ -79,9 +79,11 @@ cwire_down180 down180 0 20f
 cwire_down270 down270 0 20f
 
 * Seven output periods to settle and five recorded, the currents read over the last four
+* ngspice picks its own step up to 2 ps. Against a fixed 0.5 ps step it moved every window, edge and
+* gap by at most 0.093 ps at tt, slow_hot and fast_cold, for a quarter of the run time.
 .control
 set num_threads=1
-tran 0.5p 4.8980e-9 2.8571e-9
+tran 2p 4.8980e-9 2.8571e-9
 linearize v(vdd) v(up0) v(up90) v(up180) v(up270) v(down0) v(down90) v(down180) v(down270) v(xdut.i_p) v(xdut.i_n) v(xdut.q_p) v(xdut.q_n) v(xdut.xphases.i) v(xdut.xphases.q) v(xdut.xphases.ib) v(xdut.xphases.qb) i(vgates) i(vdrivers) i(vdivider) i(vbias)
 set wr_singlescale
 set wr_vecnames

@@ -1274,7 +1274,7 @@ hold (section "Window range") at every corner, crossing and sample.
 A down-conversion window is interlocked on its predecessor. Its NAND3 cannot pull down until the
 previous down driver's input has risen, which is the moment that driver starts to pull its gates
 down, so a down window always starts a NAND3 fall after the previous one ends. That is the gap
-below 0.3 V, 9.5 to 23 ps over the corners. We read the previous driver's input and not its gate,
+below 0.3 V, 9.4 to 23 ps over the corners. We read the previous driver's input and not its gate,
 because both tries that read the gates lost the down pulses: a sense inverter on each gate into
 the next NAND3, and a NOR2 of the window and the previous gate as the last stage. The plan asks for the gates themselves (design review F1), and G1 in
 the design review gives what this leaves open.
@@ -1283,7 +1283,10 @@ Figures of the second generator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Printed by ``signoff run signoff/clock_path.toml`` on the schematic of ``clock_path`` and the
-switch gates of up_quad and down_quad, as for the first generator. Windows are between 50% points,
+switch gates of up_quad and down_quad, as for the first generator, while the bench still took a
+fixed 0.5 ps step. With ngspice's own step, which the bench now takes, the same run prints every
+window, edge and gap within 0.1 ps of these, the gap from 9.42 ps and the current from 16.50 to
+18.72 mA. Windows are between 50% points,
 the edges the slowest from 20 to 80%, the gap below 0.3 V, the gate swing the lowest pulse top in
 percent of the supply, and the duty the largest distance from 50% of i, q, ib and qb. The
 current is at 1.2 V, the rest at each corner's own supply.
@@ -1442,10 +1445,13 @@ Between sf and fs the up windows move by 4.3 ps, a share that no per-corner code
 corners move them by 6.6 ps at most, from 121.3 ps at slow_hot to 127.9 ps at tt, and mismatch
 takes them from 117.6 to 140.0 ps on the samples at tt. All of it stays inside 109.6 to 145.1 ps.
 
-``signoff run signoff/clock_path.toml`` took 4 min 4 s of wall time on 8 cores with other
-studies running, 26 core-minutes of ngspice and post scripts, for its 28 runs and the planted
-fault. The bench still simulates 4.9 ns with a 0.5 ps step. We did not compare it with ngspice's
-own step on this generator, so the step stays.
+The bench simulates 4.9 ns. With a fixed 0.5 ps step one run took 49 to 55 s and with ngspice's
+own step of up to 2 ps 13 to 15 s, at tt with 0.3 V and at slow_hot and fast_cold with 0.6 V of
+clock, six runs at once on one thread each while other runs shared the eight cores. That is
+about 10 and 3 s per simulated ns. Every window, edge and gap of the two steps agreed within
+0.093 ps, the currents within 0.07% and the gate swing within 0.07 points, so the bench now uses
+ngspice's own step. With the fixed step ``signoff run signoff/clock_path.toml`` took 4 min 4 s of
+wall time on 8 cores and 26 core-minutes for its 28 runs and the planted fault.
 
 Attempts on the current
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -849,7 +849,7 @@ amplitudes and 8 samples at tt) and ``signoff sim signoff/clock_path_crossings.t
      - high
      - Break-before-make by timing fails below 0.3 V.
      - Each down window waits for the previous down driver's input to rise. The gap below 0.3 V
-       is 9.5 to 23.2 ps at the corners and 12.97 to 13.84 ps on the samples.
+       is 9.4 to 23.2 ps at the corners and 12.90 to 13.77 ps on the samples.
      - Rows down_gap and down_gap_mismatch.
    * - F1
      - high

@@ -233,7 +233,7 @@ In the kit's mismatch models each device instance draws its own threshold shift 
 
 ### Clock path
 
-`clock_path` joins the divider and `clock_phases`, from clk_p and clk_n to the eight mixer phases. Both are drawn at schematic level only, and `signoff run signoff/clock_path.toml` drives clk_p and clk_n with 0.3 and 0.6 V peak differential and holds the path to our own rows for the clock's design point and to the specification's 12 mA. The divider divides at every corner and crossing, and its current no longer follows the clock. The second phase generator keeps every pulse and holds the down-conversion gap at 9.5 ps or more below 0.3 V at every corner, crossing, amplitude and mismatch sample, and its up-conversion windows stay inside the range where the specification's gain and third-harmonic rows hold. It misses the current: the path draws 17.65 mA at tt with 0.3 V of clock and 18.72 mA at fast_cold with 0.6 V, against 12 mA. The design note "Delay element", section "Clock path", gives the figures, the attempts and their commands, and every unmet row is listed in `signoff/pending`.
+`clock_path` joins the divider and `clock_phases`, from clk_p and clk_n to the eight mixer phases. Both are drawn at schematic level only, and `signoff run signoff/clock_path.toml` drives clk_p and clk_n with 0.3 and 0.6 V peak differential and holds the path to our own rows for the clock's design point and to the specification's 12 mA. The divider divides at every corner and crossing, and its current no longer follows the clock. The second phase generator keeps every pulse and holds the down-conversion gap at 9.4 ps or more below 0.3 V at every corner, crossing, amplitude and mismatch sample, and its up-conversion windows stay inside the range where the specification's gain and third-harmonic rows hold. It misses the current: the path draws 17.65 mA at tt with 0.3 V of clock and 18.72 mA at fast_cold with 0.6 V, against 12 mA. The design note "Delay element", section "Clock path", gives the figures, the attempts and their commands, and every unmet row is listed in `signoff/pending`.
 
 The phase generator's schematics are written by `python3 xschem/phases.py` through `dryphase/schematic.py`, and the written `.sch` and `.sym` files are committed beside it. Edit the script, run it, and commit what it writes.
 
