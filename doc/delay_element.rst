@@ -1538,6 +1538,15 @@ that cost the gain. Our targets of -15 dB, 11 dB and 4% flatness are missed at e
 The transistor-level window study gave -15.29 dB at slow_hot for a 125.9 ps window with 40 ps
 edges and 86 ps down windows, so the block's own phase bench will decide this row.
 
+``python3 studies/signal_path/design_point.py --levers`` moves one lever at a time from the point
+with 122.4 ps windows and the measured edges. Down-conversion windows of 86 ps instead of the
+measured ones bring slow_hot's gain from -16.11 to -15.45 dB, so the interlock's short down
+windows at slow_hot cost 0.66 dB there. Narrower up-conversion switches, which would save driver
+current, fail in the model with the same clock. With 20 µm slow_hot gives -16.07 dB, 9.98 dB of
+third-harmonic rejection, 5.34% of flatness and 2.777 ns on code 0, and with 14 µm 9.58 dB,
+6.84% and 3.146 ns. Lighter gates would also give faster edges, which this run does not see, and
+we did not run the narrower switches at transistor level.
+
 Baseband cells
 --------------
 

@@ -93,6 +93,8 @@ def levers():
         ("up-conversion window 31%", base.replace(clocks=tuple((name, 0.31, *rest) for name, _, *rest in base.clocks))),
         ("up-conversion window 29%", base.replace(clocks=tuple((name, 0.29, *rest) for name, _, *rest in base.clocks))),
         ("up-conversion 36 um", base.replace(up_width=36.0)),
+        ("up-conversion 20 um", base.replace(up_width=20.0)),
+        ("up-conversion 14 um", base.replace(up_width=14.0)),
         ("down-conversion window 86 ps", base.replace(clocks=tuple(
             (name, duty, up, period / 4 - down_window, min(down, 0.9 * down_window))
             for name, duty, up, _, down in base.clocks))),
