@@ -6,7 +6,7 @@ Clock path from clk_p and clk_n into the gates of the delay element's mixer swit
 .include ../build/netlist/clock_path.spice
 .include ../build/netlist/up_quad.spice
 .include ../build/netlist/down_quad.spice
-.param vdd=1.2 clock_vpk=0.3
+.param vdd=1.2 clock_vpk=0.3 down_load=0
 
 * Supplies, one a part
 vgates vdd 0 {vdd}
@@ -77,6 +77,11 @@ cwire_down0 down0 0 20f
 cwire_down90 down90 0 20f
 cwire_down180 down180 0 20f
 cwire_down270 down270 0 20f
+
+* Extra load on one down gate
+* The interlock reads the previous driver's input, so the gap rests on how fast down0 falls after it.
+* down_load stands for wiring that the layout may add to that gate alone (design review G2).
+cload_down0 down0 0 {down_load}
 
 * Seven output periods to settle and five recorded, the currents read over the last four
 * ngspice picks its own step up to 2 ps. Against a fixed 0.5 ps step it moved every window, edge and

@@ -1276,8 +1276,11 @@ previous down driver's input has risen, which is the moment that driver starts t
 down, so a down window always starts a NAND3 fall after the previous one ends. That is the gap
 below 0.3 V, 9.4 to 23 ps over the corners. We read the previous driver's input and not its gate,
 because both tries that read the gates lost the down pulses: a sense inverter on each gate into
-the next NAND3, and a NOR2 of the window and the previous gate as the last stage. The plan asks for the gates themselves (design review F1), and G1 in
-the design review gives what this leaves open.
+the next NAND3, and a NOR2 of the window and the previous gate as the last stage. The plan asks
+for the gates themselves (design review F1). What this leaves open is design review G2: with
+50 fF more on the down0 gate alone the gap falls to 1.3 ps at fast_cold and down0 no longer
+reaches 80% of the supply at slow_hot, and with 150 fF the gap is -13.3 ps at fast_cold. The row
+down_gap_loaded holds that case, printed by ``signoff run signoff/clock_path.toml``.
 
 Figures of the second generator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -896,8 +896,9 @@ amplitudes and 8 samples at tt) and ``signoff sim signoff/clock_path_crossings.t
      - None yet, listed. A sense of the gate itself cost the down window more than slow_hot could
        spare in our tries. The layout's real wiring on the down gates must be checked against
        this, and the bench's 20 fF estimate is the only load it holds now.
-     - Rows down_gap and down_gap_mismatch, with 20 fF of wiring. No case with more load is in
-       the bench yet.
+     - Row down_gap_loaded, with 50 and 150 fF more on the down0 gate. With 50 fF the gap is
+       1.3 ps at fast_cold and 4.0 ps at tt, and at slow_hot down0 no longer reaches 80% of the
+       supply. With 150 fF it is -13.3 ps at fast_cold and -7.2 ps at tt. Listed.
    * - G3
      - high
      - The up windows move with corner and there is no trim. The review measured 111.1 to 114.8 ps
