@@ -1454,7 +1454,8 @@ clock, six runs at once on one thread each while other runs shared the eight cor
 about 10 and 3 s per simulated ns. Every window, edge and gap of the two steps agreed within
 0.093 ps, the currents within 0.07% and the gate swing within 0.07 points, so the bench now uses
 ngspice's own step. With the fixed step ``signoff run signoff/clock_path.toml`` took 4 min 4 s of
-wall time on 8 cores and 26 core-minutes for its 28 runs and the planted fault.
+wall time on 8 cores and 26 core-minutes for its 28 runs and the planted fault. With its own
+step, and the six runs of down_gap_loaded added, it took 1 min 3 s and 6.8 core-minutes.
 
 Attempts on the current
 ~~~~~~~~~~~~~~~~~~~~~~~
