@@ -18,7 +18,8 @@ GENERATOR = "xschem/phases.py"
 # Widest finger, in um
 FINGER = 4.0
 
-# Widths in um, chosen on the clock bench (design note "Delay element", section "Second phase generator")
+# Widths in um, sized on throwaway decks and then on the clock bench (design note "Delay element",
+# section "Second phase generator")
 SIZES = {
     "phase": (15, 30),
     "inverse": (22, 36),
