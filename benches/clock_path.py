@@ -59,10 +59,9 @@ def swing(table):
 def duties(table):
     """(name, percent) of each converter output's duty, and the largest distance from 50%."""
     supply = float(numpy.mean(table["v(vdd)"]))
-    found = []
-    for name in CONVERTED:
-        found.append((f"duty_{name}_pct", 100 * clock.duty(table["time"], table[f"v(xdut.xphases.{name})"], supply, name)))
-    found.append(("duty_error_pct", max(abs(value - 50) for _, value in found)))
+    waveforms = {name: table[f"v(xdut.xphases.{name})"] for name in CONVERTED}
+    found = [(f"duty_{name}_pct", 100 * clock.duty(table["time"], values, supply, name)) for name, values in waveforms.items()]
+    found.append(("duty_error_pct", 100 * clock.duty_error(table["time"], waveforms, supply)[0]))
     return found
 
 

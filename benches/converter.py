@@ -55,8 +55,8 @@ def figures(table, supply):
         rises_n, falls_n, _ = _cycles(times, table[minus], level)
 
         # duty at half the supply
-        duty_p = float(numpy.mean(falls_p - rises_p[:-1])) / period * 100
-        duty_n = float(numpy.mean(falls_n - rises_n[:-1])) / period * 100
+        duty_p = 100 * clock.duty(times, table[plus], supply, plus)
+        duty_n = 100 * clock.duty(times, table[minus], supply, minus)
 
         # out_n rises half a period after out_p
         apart = numpy.array([rises_n[rises_n > rise][0] - rise for rise in rises_p if numpy.any(rises_n > rise)])

@@ -146,8 +146,8 @@ def read_pulses(times, values, supply, phase):
 
         rise_time = None if low_rise is None else float(top_rising[0]) - low_rise
         fall_time = None if low_fall is None else low_fall - float(top_falling[-1])
-        inside = (times >= rise) & (times <= fall)
-        peak = float(numpy.max(values[inside])) if numpy.any(inside) else supply / 2
+        # the 80% crossing above leaves at least one sample inside the pulse
+        peak = float(numpy.max(values[(times >= rise) & (times <= fall)]))
         pulses.append(Pulse(float(rise), fall, rise_time, fall_time, gap_rise, gap_fall, peak))
 
     if not pulses:

@@ -55,39 +55,40 @@ def inverter(name, input_net, output, supply, sizes):
             device(f"M{name}_p", "pmos", output, input_net, supply, pmos)]
 
 
+def driver(cell, gate, drive, inputs, outputs, notes):
+    """A window gate on vdd into window_b, then the inverter on vdd_drive into the switch gates."""
+    devices = gate + inverter("drive", "window_b", "out", "vdd_drive", drive)
+    ports = [(name, "in") for name in inputs] + [(name, "out") for name in outputs]
+    ports += [("vdd", "inout"), ("vdd_drive", "inout"), ("vss", "inout")]
+    write_schematic(FOLDER, cell, notes, ports, devices, generator=GENERATOR)
+    write_symbol(FOLDER, cell, inputs, outputs, [("vdd", True), ("vdd_drive", True), ("vss", False)])
+
+
 def up_driver():
     start, stop = SIZES["up_start"], SIZES["up_stop"]
-    devices = [device("Mstart_n", "nmos", "window_b", "start", "stack", start[0]),
-               device("Mstop_n", "nmos", "stack", "stop", "vss", stop[0]),
-               device("Mstart_p", "pmos", "window_b", "start", "vdd", start[1]),
-               device("Mstop_p", "pmos", "window_b", "stop", "vdd", stop[1])]
-    devices += inverter("drive", "window_b", "out", "vdd_drive", SIZES["up_drive"])
-    notes = ["an up-conversion window from start rising to stop falling, into four switch gates of 27 um",
-             "start's NMOS sits at the output and its PMOS is small, so the window's two ends set the stretch beyond a quarter period.",
-             "The gate runs on vdd and the inverter on vdd_drive, so that the bench reads their currents apart."]
-    ports = [("start", "in"), ("stop", "in"), ("out", "out"), ("vdd", "inout"), ("vdd_drive", "inout"), ("vss", "inout")]
-    write_schematic(FOLDER, "phase_driver_up", notes, ports, devices, generator=GENERATOR)
-    write_symbol(FOLDER, "phase_driver_up", ["start", "stop"], ["out"], [("vdd", True), ("vdd_drive", True), ("vss", False)])
+    gate = [device("Mstart_n", "nmos", "window_b", "start", "stack", start[0]),
+            device("Mstop_n", "nmos", "stack", "stop", "vss", stop[0]),
+            device("Mstart_p", "pmos", "window_b", "start", "vdd", start[1]),
+            device("Mstop_p", "pmos", "window_b", "stop", "vdd", stop[1])]
+    driver("phase_driver_up", gate, SIZES["up_drive"], ["start", "stop"], ["out"], [
+        "an up-conversion window from start rising to stop falling, into four switch gates of 27 um",
+        "start's NMOS sits at the output and its PMOS is small, so the window's two ends set the stretch beyond a quarter period.",
+        "The gate runs on vdd and the inverter on vdd_drive, so that the bench reads their currents apart."])
 
 
 def down_driver():
     previous, start, stop = SIZES["down_previous"], SIZES["down_start"], SIZES["down_stop"]
-    devices = [device("Mprevious_n", "nmos", "window_b", "previous", "stack_top", previous[0]),
-               device("Mstart_n", "nmos", "stack_top", "start", "stack_bottom", start[0]),
-               device("Mstop_n", "nmos", "stack_bottom", "stop", "vss", stop[0]),
-               device("Mprevious_p", "pmos", "window_b", "previous", "vdd", previous[1]),
-               device("Mstart_p", "pmos", "window_b", "start", "vdd", start[1]),
-               device("Mstop_p", "pmos", "window_b", "stop", "vdd", stop[1])]
-    devices += inverter("drive", "window_b", "out", "vdd_drive", SIZES["down_drive"])
-    notes = ["a down-conversion window that opens only once the previous phase's driver has turned it off",
-             "previous is the previous down driver's window_b, which rises as that phase starts to fall. start qualifies the window",
-             "to its own quarter and stop ends it, so adjacent down windows are always a NAND's fall apart. The gate runs on vdd and the",
-             "inverter on vdd_drive."]
-    ports = [("previous", "in"), ("start", "in"), ("stop", "in"), ("out", "out"), ("window_b", "out"),
-             ("vdd", "inout"), ("vdd_drive", "inout"), ("vss", "inout")]
-    write_schematic(FOLDER, "phase_driver_down", notes, ports, devices, generator=GENERATOR)
-    write_symbol(FOLDER, "phase_driver_down", ["previous", "start", "stop"], ["out", "window_b"],
-                 [("vdd", True), ("vdd_drive", True), ("vss", False)])
+    gate = [device("Mprevious_n", "nmos", "window_b", "previous", "stack_top", previous[0]),
+            device("Mstart_n", "nmos", "stack_top", "start", "stack_bottom", start[0]),
+            device("Mstop_n", "nmos", "stack_bottom", "stop", "vss", stop[0]),
+            device("Mprevious_p", "pmos", "window_b", "previous", "vdd", previous[1]),
+            device("Mstart_p", "pmos", "window_b", "start", "vdd", start[1]),
+            device("Mstop_p", "pmos", "window_b", "stop", "vdd", stop[1])]
+    driver("phase_driver_down", gate, SIZES["down_drive"], ["previous", "start", "stop"], ["out", "window_b"], [
+        "a down-conversion window that opens only once the previous phase's driver has turned it off",
+        "previous is the previous down driver's window_b, which rises as that phase starts to fall. start qualifies the window",
+        "to its own quarter and stop ends it, so adjacent down windows are always a NAND's fall apart. The gate runs on vdd and the",
+        "inverter on vdd_drive."])
 
 
 def buffer():
