@@ -120,7 +120,7 @@ delay_bank draws cmim_array with groups of 9, 1, 2 and 4 units of 19.27 µm in r
 
 hbt_pair is built from the kit's own npn13G2 cell. Magic reads it from the kit's GDS library after `gds readonly true` and writes it out again, because the kit's Magic npn generators give GDS that the kit's DRC deck refuses. The library holds one size, an emitter of 0.07 × 0.9 µm, so the generator takes only the units per side, which must be even. The cell keeps its labels on the TEXT layer, since the deck knows the device by them.
 
-The live units fill two core rows in the pattern A B B A over B A A B, so each column holds one unit of each side and both sides share the core's centre. A ring of dummy units surrounds the core. The upper two rows are mirrored top to bottom, so the core rows face each other with their collectors, and every A unit has a B unit mirrored across the middle line. A Metal2 bar joins the emitter pads of each core row, the bars meet at the centre, and the emitter tap leaves along the middle line. Both sides therefore see the same emitter resistance. Bases and collectors run on Metal3 tracks beside each core row, each net on the inner track in one row and on the outer track in the other. Metal2 straps over the right dummy column join the rows and carry the pins. A dummy has its emitter strapped to its base strip and its base joined to its collector on Metal1, with a lead into the ptap ring.
+The live units fill two core rows in the pattern A B B A over B A A B, so each column holds one unit of each side and both sides share the core's centre. A ring of dummy units surrounds the core. The upper two rows are mirrored top to bottom, so the core rows face each other with their collectors, and every A unit has a B unit mirrored across the middle line. A Metal2 bar joins the emitter pads of each core row, the bars meet at the centre, and the emitter tap leaves along the middle line. Both sides therefore see the same emitter resistance. Its extraction holds no resistance, so the pair's offset figures below are device mismatch only. Bases and collectors run on Metal3 tracks beside each core row, each net on the inner track in one row and on the outer track in the other. Metal2 straps over the right dummy column join the rows and carry the pins. A dummy has its emitter strapped to its base strip and its base joined to its collector on Metal1, with a lead into the ptap ring.
 
 The mirrors use the same row as the switches, with one device a unit and every gate on one bar. The row is mirror-symmetric, for example out, out, ref, out, out for 1:4, so that reference and output share a centroid. Where a ratio would leave half a unit on each side, every unit is split into two devices of half its fingers. Metal2 straps on both sides of each reference device join the gate bar to the ref bus. The source bus is tied to the ring's lower side. Devices are spaced so that the dummy gates of two neighbours, each of the gate's length, keep the poly space between them. pmos_mirror has one NWell over the whole ring.
 
@@ -134,7 +134,7 @@ The schematics under `xschem/` are drawn apart from the generators and netlisted
 
 ## Results
 
-All figures below are from the extracted layout with wire resistance (`parasitics = "rc"`) unless marked as schematic.
+All figures below are from the extracted layout unless marked as schematic. The extraction carries wire resistance (`parasitics = "rc"`) for every cell but cmim_array and hbt_pair, which are extracted with capacitance only.
 
 On-resistance of one switch of switch_quad, gate at vdd and 10 mV across, printed by `signoff sim signoff/primitives.toml switch --corner tt,slow_hot,slow_cold,fast_cold` (add `--schematic` for the second column):
 
